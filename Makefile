@@ -12,7 +12,7 @@ CONFIG    := signoff/rotator.toml
 BENCH     ?= static
 CORNER    ?= tt
 
-.PHONY: all netlist rtl synth cosim decoder test sim signoff clean
+.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings clean
 
 # What the benches read and CI builds; the committed generated files are remade by `make rtl synth`.
 all: netlist cosim
@@ -55,6 +55,26 @@ decoder:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---- crossings ----
+# The corners the locked set leaves out, outside CI: each bench once a corner, no mismatch, then the
+# record doc/crossings.rst (generated). A run that fails is kept in the record, not hidden.
+CROSS_CORNERS := fs_cold fs_hot sf_cold sf_hot ff_low_hot ff_low_cold ss_high_cold tt_wcs tt_bcs
+CROSS_BENCHES := static ac loop
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)_$(c).log))
+
+crossings: netlist cosim
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory $(CROSS_LOGS)
+	tclsh crossings/table.tcl build/crossings > doc/crossings.rst
+	@grep -c missed doc/crossings.rst | sed 's/^/rows missed at a crossing: /'
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml $(firstword $(subst _, ,$*)) \
+	  --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
+# ---- end crossings ----
 
 sim: netlist cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

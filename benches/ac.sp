@@ -1,18 +1,21 @@
-* ac: small-signal bandwidth from the switch inputs (the DAC nodes NA, NB) to the mixer-pair gates.
-* State: phase code 0 (both DACs at the same weight), symbol (1,1) = state 3 of the decoder's table.
-* A 1 A ac current into NA gives vI (run a), then into NB gives vQ (run b); measure.ac takes the
-* lower -3 dB frequency, each referred to its own 1 MHz response, and prints the load-node one beside it.
+*--------------------------------------------------------------------------------------------------
+* ac: bandwidth from the DAC nodes to the mixer gates
+*--------------------------------------------------------------------------------------------------
+* Code 0, symbol (1,1): state 3 of the table. A 1 A ac current into NA gives vI, then into NB gives vQ.
 .include $ROOT/spice/rot_core.sp
 .include $ROOT/spice/rot_analog.sp
 .include $ROOT/spice/mixer_bb.sp
+.include $ROOT/spice/iref_source.sp
 .include $ROOT/benches/stimulus/states.inc
+.include $ROOT/benches/headroom_probe.sp
 .include $ROOT/benches/headroom.inc
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vddm vddm 0 {vdd}
+* the reference current's source, a PMOS mirror on its own pin at vdd
 virs virs 0 {vdd}
-iref virs iref 50u
+xirf virs 0 iref iref_source
 vstate state 0 3
 * the injections: no dc current, ac magnitude switched between the two runs
 iinja 0 na dc 0 ac 1
@@ -22,6 +25,9 @@ xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb rot_analog
 xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
+* margin probes
+xprba xdut.vbn na xdut.oim xdut.oip vddd headroom_probe
+xprbb xdut.vbn nb xdut.oqm xdut.oqp vddd headroom_probe
 
 .control
 set num_threads=1

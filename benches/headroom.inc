@@ -1,28 +1,40 @@
-* headroom: the stack margins of the architecture's headroom table (section 4), for the decks that sweep
-* `state` over the decoder's table (static, ac): operating points at the full-scale states and at code 0.
+*--------------------------------------------------------------------------------------------------
+* headroom: stack margins at full scale and code 0
+*--------------------------------------------------------------------------------------------------
 * Included ahead of the deck's own .control section, so it runs first and leaves vstate at code 0.
+* Core margins come from the replicas of headroom_probe.sp, which a drawn core's renumbering leaves alone.
 .control
 set num_threads=1
-* DAC A at 63 LSB into OIM: code 112, symbol (1,1) = state 451; DAC B at 63 LSB into OQM: code 16, (1,1) = state 67
+* full scale: A at 63 LSB into OIM is state 451 (code 112, symbol (1,1)), B into OQM is state 67
 alter vstate dc = 451
 op
-let m_unit_a = v(na) - @n.xdut.xcore.xdaca.xmu0.nsg13_lv_nmos[vdss] - 0.1
-let m_switch_a = v(xdut.oim) - v(na) - @n.xdut.xcore.xsw.xmsw1.nsg13_lv_nmos[vdss] - 0.1
+let m_unit_a = v(na) - @n.xprba.xmu.nsg13_lv_nmos[vdss] - 0.1
+let m_switch_a = v(xdut.oim) - v(na) - @n.xprba.xms.nsg13_lv_nmos[vdss] - 0.1
 let m_tail_fs = v(bbim) - @n.xdut.xbim.xmt.nsg13_lv_nmos[vdss] - 0.1
 let ir_drop_fs = v(vdda) - v(xdut.oim)
-let imix_min_ua = 1e6 * min(v(xmixi.dp), v(xmixi.dm)) / 300
-let ioff_sw_ua = 1e6 * max(abs(@n.xdut.xcore.xsw.xmsw0.nsg13_lv_nmos[ids]), max(abs(@n.xdut.xcore.xsw.xmsw2.nsg13_lv_nmos[ids]), abs(@n.xdut.xcore.xsw.xmsw3.nsg13_lv_nmos[ids])))
+let imix_min_ua = 1e6 * min(abs(@n.xmixi.xmp.nsg13_lv_pmos[ids]), abs(@n.xmixi.xmm.nsg13_lv_pmos[ids]))
+let ioff_sw_ua = 1e6 * abs(@n.xprba.xmo.nsg13_lv_nmos[ids])
 echo "margin_unit_fs_v = $&m_unit_a"
 echo "margin_switch_fs_v = $&m_switch_a"
 echo "margin_sf_tail_fs_v = $&m_tail_fs"
 echo "load_drop_fs_v = $&ir_drop_fs"
 echo "mixer_pair_min_current_ua = $&imix_min_ua"
 echo "off_switch_leak_ua = $&ioff_sw_ua"
+let m_iref = v(virs) - v(iref) - abs(@n.xirf.xmpo.nsg13_lv_pmos[vdss]) - 0.1
+let ifs_a_ua = -1e6 * @n.xdut.xload.xrim.nr1[ibody]
+echo "dac_fs_ua = $&ifs_a_ua"
+echo "margin_iref_v = $&m_iref"
+let iref_ua = 1e6 * @n.xirf.xmpo.nsg13_lv_pmos[ids]
+echo "iref_ua = $&iref_ua"
+let itail_fs = 1e6 * @n.xdut.xbim.xmt.nsg13_lv_nmos[ids]
+let itail_idle = 1e6 * @n.xdut.xbip.xmt.nsg13_lv_nmos[ids]
+echo "tail_fs_ua = $&itail_fs"
+echo "tail_idle_ua = $&itail_idle"
 alter vstate dc = 67
 op
-let m_unit_b = v(nb) - @n.xdut.xcore.xdacb.xmu0.nsg13_lv_nmos[vdss] - 0.1
+let m_unit_b = v(nb) - @n.xprbb.xmu.nsg13_lv_nmos[vdss] - 0.1
 echo "margin_unit_b_fs_v = $&m_unit_b"
-* replica check (review A3): the reference drain against the DAC node at code 0 (both DACs at 45 LSB)
+* reference drain against NA at code 0, both DACs at 45 LSB
 alter vstate dc = 3
 op
 let xref_minus_na = v(xdut.xmir.xref) - v(na)

@@ -1,26 +1,31 @@
-* static: the rotator's DC transfer, 512 states (128 phase codes x 4 QPSK symbols) as one DC sweep.
-* The states come from the decoder's committed table (benches/stimulus/states.inc, written by
-* rtl/gen_table.py): DAC weights, switch routes and tags as functions of the swept node `state`.
-* The post script (measure.static) reads static.raw and prints phase, amplitude, efficiency, offset.
+*--------------------------------------------------------------------------------------------------
+* static: DC transfer over all 512 states
+*--------------------------------------------------------------------------------------------------
+* One DC sweep of the node `state` over the decoder's committed table; measure.static reads static.raw.
 .include $ROOT/spice/rot_core.sp
 .include $ROOT/spice/rot_analog.sp
 .include $ROOT/spice/mixer_bb.sp
+.include $ROOT/spice/iref_source.sp
 .include $ROOT/benches/stimulus/states.inc
+.include $ROOT/benches/headroom_probe.sp
 .include $ROOT/benches/headroom.inc
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * the mixer fixture's own supply, held at the corner's vdd
 vddm vddm 0 {vdd}
-* the reference current's source
+* the reference current's source, a PMOS mirror on its own pin at vdd
 virs virs 0 {vdd}
-iref virs iref 50u
+xirf virs 0 iref iref_source
 vstate state 0 0
 
 xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb rot_analog
 xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
+* margin probes
+xprba xdut.vbn na xdut.oim xdut.oip vddd headroom_probe
+xprbb xdut.vbn nb xdut.oqm xdut.oqp vddd headroom_probe
 
 .control
 set num_threads=1

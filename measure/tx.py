@@ -1,3 +1,6 @@
+#--------------------------------------------------------------------------------------------------
+# tx: EVM, delay and transitions of the transmit runs
+#--------------------------------------------------------------------------------------------------
 """Transmit bench: EVM of the whole circuit over the eight phase settings.
 
     python3 -m measure.tx tx_p0.raw tx_p16.raw ... tx_p112.raw
@@ -7,7 +10,7 @@ q_data (digital levels 0 / vddd); vi, vq (differential mixer-gate voltages); g0.
 gate voltages); tag_code (constant, the setting's phase code); vddd (constant supply level).
 There must be eight, codes 0, 16, ..., 112, each once.
 
-Timing (specification "tx", review D1), all thresholds at vddd/2:
+Timing, all thresholds at vddd/2:
   release    the first rise of rst_n (it must start low, and stay high after);
   edge k     the k-th rising clk edge after release, k = 0, 1, ...; at least 40 must follow;
   symbol k   I = +1 if i_data > vddd/2 at edge k else -1, likewise Q; ideal = (I + jQ)·exp(jθ_p);
@@ -18,6 +21,13 @@ Timing (specification "tx", review D1), all thresholds at vddd/2:
 One complex gain g is fitted over all samples of all settings (least squares, no offset removed):
     evm_pct = 100 · rms|measured - g·ideal| / rms|g·ideal|
 evm_p{code}_pct is the same over one setting's samples with the common g.
+
+Transitions, for each sampled symbol k whose ideal differs from symbol k - 1, over the period from
+edge k to edge k + 1 (the output holds the old level until edge k + t_d and the new one from then):
+  excursion  how far vi or vq goes outside the span between its level at edge k and at edge k + 1
+             (a wrong-way kick or an overshoot); the worst in mV and in % of the new vector's size;
+  settle     the time from edge k + t_d until |vi + j·vq - level at edge k + 1| last exceeds 1 % of
+             that level's size (interpolated between points); the worst.
 """
 
 import argparse
@@ -34,6 +44,7 @@ DISCARD = 8
 SAMPLED = 32
 EDGES = DISCARD + SAMPLED
 SETTLE = 0.5e-9                 # sample at edge + t_d + half a 1 GHz period
+BAND = 0.01                     # settling band, share of the settled vector's size
 GATES = tuple(f"g{n}" for n in range(8))
 VECTORS = ("clk", "rst_n", "i_data", "q_data", "vi", "vq") + GATES + ("tag_code", "vddd")
 DATA_MARGIN = 0.2               # data within 20% of vddd of the threshold at an edge is refused
@@ -129,6 +140,43 @@ class Setting:
         ideal = (self.sym_i[k] + 1j * self.sym_q[k]) * np.exp(1j * theta)
         return meas, ideal, at[0]
 
+    def transitions(self, td):
+        """Worst excursion (V), its share of the settled size, and worst settling time, over the
+        sampled symbols that change, and how many there are."""
+        t, vi, vq = self.t, self.v["vi"], self.v["vq"]
+        period = float(np.mean(np.diff(self.edges)))
+        worst_v, worst_share, worst_settle, count = 0.0, 0.0, 0.0, 0
+        for k in range(DISCARD, EDGES):
+            if self.sym_i[k] == self.sym_i[k - 1] and self.sym_q[k] == self.sym_q[k - 1]:
+                continue
+            start = self.edges[k]
+            stop = self.edges[k + 1] if k + 1 < self.edges.size else start + period
+            if stop > t[-1]:
+                raise MeasureError(f"{self.path}: the run ends at {t[-1] * 1e9:.4g} ns, inside the "
+                                   f"transition of symbol {k}")
+            inner = np.flatnonzero((t > start) & (t < stop))
+            tw = np.concatenate([[start], t[inner], [stop]])
+            yi = np.interp(tw, t, vi)
+            yq = np.interp(tw, t, vq)
+            size = abs(complex(yi[-1], yq[-1]))
+            if not size > 0:
+                raise MeasureError(f"{self.path}: no output at symbol {k}")
+            out = 0.0
+            for y in (yi, yq):
+                lo, hi = min(y[0], y[-1]), max(y[0], y[-1])
+                out = max(out, float(np.max(y - hi)), float(np.max(lo - y)))
+            dev = np.abs((yi - yi[-1]) + 1j * (yq - yq[-1])) - BAND * size
+            above = np.flatnonzero(dev > 0)
+            settle_at = start
+            if above.size:
+                n = above[-1]
+                settle_at = tw[n] + dev[n] / (dev[n] - dev[n + 1]) * (tw[n + 1] - tw[n])
+            worst_v = max(worst_v, out)
+            worst_share = max(worst_share, out / size)
+            worst_settle = max(worst_settle, settle_at - (start + td))
+            count += 1
+        return worst_v, worst_share, worst_settle, count
+
 
 def evm(meas, ideal, g):
     return 100 * math.sqrt(np.mean(np.abs(meas - g * ideal) ** 2) / np.mean(np.abs(g * ideal) ** 2))
@@ -170,6 +218,16 @@ def measure(argv):
         ("symbols", int(meas.size)),
         ("gain_v", float(abs(g))),
         ("gain_phase_deg", math.degrees(np.angle(g))),
+    ]
+    moves = [r.transitions(td) for r in runs]
+    count = sum(m[3] for m in moves)
+    if count == 0:
+        raise MeasureError("no sampled symbol changes the output: the transitions cannot be measured")
+    figures += [
+        ("excursion_mv", max(m[0] for m in moves) * 1e3),
+        ("excursion_pct", max(m[1] for m in moves) * 100),
+        ("settle_1pct_ns", max(m[2] for m in moves) * 1e9),
+        ("transitions", count),
     ]
     for c in SETTINGS:
         m, i, _ = samples[c]

@@ -1,5 +1,7 @@
-* rot_analog: the analog half of the rotator: bias mirror, core (DACs and switches), loads and
-* source-follower buffers. Benches probe OIP..OQM, NA, NB, VBN and VBSF as its inner nets.
+*--------------------------------------------------------------------------------------------------
+* rot_analog: mirror, core, loads and followers
+*--------------------------------------------------------------------------------------------------
+* Benches probe OIP..OQM, NA, NB, VBN and VBSF as its inner nets.
 .subckt rot_analog VDDA VDDD VSS IREF DA0 DA1 DA2 DA3 DA4 DA5 DB0 DB1 DB2 DB3 DB4 DB5
 + S0 S1 S2 S3 S4 S5 S6 S7 BBIP BBIM BBQP BBQM NA NB
 xmir VDDA VSS IREF VBN VBSF rot_mirror

@@ -1,5 +1,7 @@
-* rotator: the whole IP, the analog half and the decoder as the kit's standard cells from synthesis
-* (spice/rot_decoder_cells.sp). The transmit bench uses rot_analog with the decoder's RTL co-simulated.
+*--------------------------------------------------------------------------------------------------
+* rotator: the whole IP, analog half and decoder cells
+*--------------------------------------------------------------------------------------------------
+* The decoder as the kit's standard cells from synthesis; the tx bench co-simulates its RTL instead.
 .subckt rotator VDDA VDDD VSS IREF CLK RST_N PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6
 + I_DATA Q_DATA BBIP BBIM BBQP BBQM NA NB
 xdec VDDD VSS CLK RST_N PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6 I_DATA Q_DATA

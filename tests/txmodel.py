@@ -51,7 +51,7 @@ class Pwl:
 def run(code, edges=40, release=3.3e-9, vddd=1.2, amplitude=0.2, gain=1.0, rotate_deg=0.0,
         td_rise=150e-12, td_fall=200e-12, t_out=200e-12, latency=0, gate_extra=None,
         end_after=0.9e-9, seeds=(0x5A, 0x33), data_shift=0.0, rst_start_high=False,
-        rst_fall=None, static_gates=False):
+        rst_fall=None, static_gates=False, kick=0.0):
     """The vectors of one setting's run, as an ordered dict name -> array (time first)."""
     n_before = int(math.floor((release - FIRST_EDGE) / PERIOD)) + 1   # edges before release
     n_total = n_before + edges
@@ -87,6 +87,9 @@ def run(code, edges=40, release=3.3e-9, vddd=1.2, amplitude=0.2, gain=1.0, rotat
                 pwl.to(t + (td_rise if rising else td_fall) + extra, vddd * level)
         out_sym = sym[max(0, len(sym) - 1 - latency)]
         out = (out_sym[0] + 1j * out_sym[1]) * rot
+        if kick and out.real != vi.v[-1]:
+            wrong = vi.v[-1] - math.copysign(kick, out.real - vi.v[-1])
+            vi.to(t + t_out - 15e-12, wrong, 10e-12)
         vi.to(t + t_out + OUT_RAMP / 2, out.real, OUT_RAMP)
         vq.to(t + t_out + OUT_RAMP / 2, out.imag, OUT_RAMP)
     end = edge[-1] + end_after

@@ -1,16 +1,18 @@
-# Design failures: cause and fix
+Design failures: cause and fix
+==============================
 
 Each design failure met while building the rotator, with its cause and its fix (or its state, where the
 fix is still to come). Figures name the run that showed them.
 
-## First issue: first cut of the whole circuit
+1. First issue: first cut of the whole circuit
+----------------------------------------------
 
 1. **Unit current 61 % high in the first mirror trial.** A scratch run at tt gave 1.63 mA of DAC
    full scale against 1.01 mA planned. Cause: the reference device was one 9.4 µm finger and the
    units 3 µm fingers; narrow-width V_T shift made the mirror ratio wrong (the scratch DAC was also
-   one wide device). Fix: the reference is three fingers of 3.125 µm at the unit's L (`ng=3`), and
+   one wide device). Fix: the reference is three fingers of 3.125 µm at the unit's L (``ng=3``), and
    every unit its own 3 µm instance; full scale read 1.008 to 1.016 mA over the four corners.
-2. **Offset 3σ 14.1 mV at tt** (`signoff sim … static --corner tt`, 20 samples, first buffer).
+2. **Offset 3σ 14.1 mV at tt** (``signoff sim … static --corner tt``, 20 samples, first buffer).
    Cause: the source follower at L = 0.13 µm; its V_GS mismatch (2.6 mV a device, read from a
    60-instance mismatch run) barely falls with W at minimum L. Fix: L = 0.3 µm (1.0 mV a device at
    W = 40 µm); with W = 60 µm the offset 3σ read 5.4 to 5.9 mV at ff_hot, ss_cold and ss_hot, and with
@@ -22,21 +24,22 @@ fix is still to come). Figures name the run that showed them.
    pair's V_SG fell. Fix: W = 40 µm raises V_GS again.
 4. **xschem exited 10 on a schematic whose netlist was right.** Cause: the symbol's pins were
    declared in/out while the schematic's pins are inout; xschem counts the mismatch as an error.
-   Fix: every pin inout in symbol and schematic; `make netlist` fails on any non-zero exit.
+   Fix: every pin inout in symbol and schematic; ``make netlist`` fails on any non-zero exit.
 5. **DAC switching: drain switches out of reach at ss_cold.** A group switch in series with the
    units' drains (to keep VBN undisturbed, review D2) needs about 5.4 kΩ·µm at ss_cold, so 136 µm
    of switch for 40 mV at full scale, all of it on the DAC node. Fix: the units are switched at
    their gates (VBN or VSS), and VBN is driven by a low-impedance follower in the mirror; the
-   recovery after a full weight change is printed by the tx bench (`weight_settle_ns`,
-   `vbn_dip_mv`).
+   recovery after a full weight change is printed by the tx bench (``weight_settle_ns``,
+   ``vbn_dip_mv``).
 6. **The replica cascode of the mirror cannot be saturated at every corner with a V_T-based level
    shift.** The reference's top node must sit between the DAC node plus a V_DSAT and VDDA less a
    compliance, a window that follows VDD, while any V_GS shift follows V_T the other way. State:
    the follower (long L, low V_T) keeps the window at tt, ss_cold and ss_hot; at ff_hot the
    replica runs in triode and the reference drain sits about 0.1 V under NA (printed as
-   `xref_minus_na_v`), a common-scale error of about 1 %. To close in the second issue.
+   ``xref_minus_na_v``), a common-scale error of about 1 %. To close in the second issue.
 
-## Decoder (helper's notes)
+2. Decoder (helper's notes)
+---------------------------
 
 7. **Asynchronous reset never fired in simulation.** With RST_N low from t = 0 there is no edge,
    so the RTL stayed X in Icarus and in the co-simulation. Fix: the decoder bench drops RST_N at
@@ -45,17 +48,18 @@ fix is still to come). Figures name the run that showed them.
    reset would have all switches off and zero weights (against review D2). Fix: while RST_N is low
    the co-simulation include supplies the reset state from analog sources (the table at the PHASE
    pins, and S1 + S7).
-9. **An `op` before `tran` broke the co-simulation** ("This VVP simulation has already run", the
+9. **An ``op`` before ``tran`` broke the co-simulation** ("This VVP simulation has already run", the
    outputs stayed 0). Fix: one analysis a ngspice run, with the operating point as the transient's
    own initial solution; the tx bench therefore runs each setting as its own ngspice process.
 10. **No set-only flop in the kit.** The mapper put an inverter after S1 and S7 (the reset state).
     Fix: a techmap to the complement-storing flop's inverted output. S1 and S7 still rise about
     12 ps early and fall about 17 ps late against the other six (cells at tt), in the
     make-before-break direction.
-11. **A stray kit start-up file.** The decoder bench's ngspice read a `.spiceinit` from its working
-    folder that named another kit. Fix: the bench runs in its own folder with `ngspice -n`.
+11. **A stray kit start-up file.** The decoder bench's ngspice read a ``.spiceinit`` from its working
+    folder that named another kit. Fix: the bench runs in its own folder with ``ngspice -n``.
 
-## Switches and drivers (helper's notes, from its own benches at the four corners)
+3. Switches and drivers (helper's notes, from its own benches at the four corners)
+----------------------------------------------------------------------------------
 
 12. **Switch too narrow for the ss_cold headroom.** W = 24 µm left NA at 0.31 V at ss_cold full
     scale, under the 0.36 V that keeps the units' margin. Fix: W = 44 µm (NA 0.369 V), keeping

@@ -1,0 +1,20 @@
+*--------------------------------------------------------------------------------------------------
+* headroom_probe: replicas that read the core's saturation margins
+*--------------------------------------------------------------------------------------------------
+* A drawn core's devices are renumbered in its extracted netlist, so its unit and switch cannot be
+* probed by name. These replicas, each the same device at the same terminal voltages (copied by unity
+* VCVS, outside the IP and off its signal path), give the same V_DSAT and off-state current.
+.subckt headroom_probe VBN NA OIM OIP VDDD
+* unit: gate on VBN (its pass device carries no DC), drain at the DAC node
+eug  ug  0  VBN  0  1
+eud  ud  0  NA   0  1
+xmu  ud  ug  0  0  sg13_lv_nmos w=3u l=2u ng=1 m=1
+* on switch: gate at VDDD, source at NA, drain at its load node
+esg  sg  0  VDDD 0  1
+esd  sd  0  OIM  0  1
+ess  ss  0  NA   0  1
+xms  sd  sg  ss  0  sg13_lv_nmos w=44u l=0.13u ng=7 m=1
+* off switch: gate at VSS, drain at another load node
+eod  od  0  OIP  0  1
+xmo  od  0   ss  0  sg13_lv_nmos w=44u l=0.13u ng=7 m=1
+.ends headroom_probe
