@@ -12,7 +12,7 @@ CONFIG    := signoff/rotator.toml
 BENCH     ?= static
 CORNER    ?= tt
 
-.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings clean
+.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout plots clean
 
 # What the benches read and CI builds; the committed generated files are remade by `make rtl synth`.
 all: netlist cosim
@@ -75,6 +75,24 @@ build/crossings/%.log:
 	  --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --samples 0 -j 1 \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
 # ---- end crossings ----
+
+# ---- layout ----
+# The drawn core: Magic runs layout/rot_core.tcl in build/layout, which writes rot_core.mag with its
+# device subcells and rot_core.gds, and prints the source-rail drop; then the picture for the docs.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rot_core.tcl \
+	  > magic.log 2>&1 < /dev/null
+	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
+	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
+
+# the committed picture of the drawn core
+plots: layout
+	klayout -zz -r layout/rot_core_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
+# ---- end layout ----
 
 sim: netlist cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,16 @@
+#---------------------------------------------------------------------------------------------------
+# rot_core_png.py: small PNG of the drawn core
+#---------------------------------------------------------------------------------------------------
+# klayout -zz -r layout/rot_core_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 860)
