@@ -2,8 +2,9 @@
 # table.tcl: the crossings record from the runs' logs
 #--------------------------------------------------------------------------------------------------
 # usage: tclsh crossings/table.tcl RUNDIR > doc/crossings.rst
-# Each RUNDIR/BENCH_CORNER.log holds what `signoff sim` printed. A run that printed no figure line
-# stands in the table as failed, with its exit status.
+# Each RUNDIR/BENCH_CORNER.log holds what `signoff sim` printed (the verdicts and the figures' names);
+# the figures' values come from the bench's logs in RUNDIR/BENCH_CORNER. A run that printed no figure
+# line stands in the table as failed, with its exit status.
 
 set corners {fs_cold fs_hot sf_cold sf_hot ff_low_hot ff_low_cold ss_high_cold tt_wcs tt_bcs}
 set benches {static ac loop}
@@ -34,20 +35,43 @@ foreach bench $benches {
             set state($bench,$corner) "failed (exit $status)"
         }
         unset -nocomplain status
+        # signoff's summary line names the figures (its tail may read "and N more"); the values are
+        # read from the bench's own logs in the run folder, where each figure is a "name = value" line
+        set listed {}
         foreach line [split $text \n] {
             if {[regexp "^$bench $corner: (.*)\$" $line -> body]} {
                 set state($bench,$corner) "ran"
+                regsub { and \d+ more$} $body {} body
                 foreach pair [split $body ,] {
                     if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
                         puts stderr "table.tcl: $log: cannot read '$pair'"
                         exit 2
                     }
-                    set fig($bench,$corner,$name) $value
-                    if {$name ni $names($bench)} { lappend names($bench) $name }
+                    lappend listed $name
                 }
             } elseif {[regexp {^row (\w+), (met|missed)\M[^:]*: (\S+)} $line -> row verdict value]} {
                 set rows($corner,$row) "$verdict ($value)"
                 set rownames($row) 1
+            }
+        }
+        if {$state($bench,$corner) ne "ran"} continue
+        set rundir [file join $dir ${bench}_$corner spec $bench $corner]
+        foreach name {run.log post.log command.log} {
+            set path [file join $rundir $name]
+            if {![file exists $path]} continue
+            set f [open $path]
+            foreach line [split [read $f] \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                    set fig($bench,$corner,$name) $value
+                    if {$name ni $names($bench)} { lappend names($bench) $name }
+                }
+            }
+            close $f
+        }
+        foreach name $listed {
+            if {![info exists fig($bench,$corner,$name)]} {
+                puts stderr "table.tcl: $rundir: no log line gives $name"
+                exit 2
             }
         }
     }

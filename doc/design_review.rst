@@ -1,23 +1,142 @@
-# The project's review table
+The project's review table
+==========================
 
-One row for each finding of the design review of the plan (design review, sections A to D): what was
-done, the test or run that shows it, and its state. "Shown at tt" means a run at the typical corner shows
-it; the corners and mismatch close in the second issue. Runs are named as in the README's results table
-(R1 is the first issue's whole `signoff run signoff/rotator.toml`).
+The table below has one row for each finding of the design review (sections A to D on the plan, section E
+on the first cut): the case that failed or would have failed, its severity, the fix or the reason for none,
+and the test or run that covers it. Runs are named as in the README's list of runs: R1 is the first issue's
+whole CI run, R4 this issue's, X1 the crossing run (``make crossings``, recorded in the crossing table), and
+D-runs are single benches at one corner while designing, named by their command. "Serious" is the review's
+word; the other findings are marked "finding".
 
-| ID | finding | what was done | test or run that shows it | state |
-|---|---|---|---|---|
-| A1 | mixer pair's common mode (serious) | the mixer fixture is the PMOS pair on its own VDDM (`spice/mixer_bb.sp`); per-side conditions replace the window | static bench prints `mixer_pair_min_current_ua` (the no-current side, at full scale) and `margin_sf_tail_fs_v` at every corner it runs | shown at every corner in R1; see the README's table |
-| A2 | switch saturation binds at ff_hot | switch W 44 µm, L 0.13 µm chosen for ss_cold headroom with the ff_hot margin kept | static bench prints `margin_switch_fs_v` (V_DS − V_DSAT − 0.1 V of the on switch at full scale) at every corner | shown at every corner in R1 |
-| A3 | mirror's replica cascode in triode | the reference leg is IREF → replica of the on switch (gate at VDDA = VDDD) → reference drain XREF → the reference device; VBN follows the IREF node through a long-L follower | static bench prints `xref_minus_na_v` (reference drain against NA at code 0) at every corner | shown at tt (−32 mV); at ff_hot the replica leaves saturation (about −0.1 V): open, second issue |
-| A4 | output polarity | the switch map of architecture section 3 in the generator and the stimulus; the extraction code's tests swap and invert outputs | static bench prints `common_phase_deg`; tests `tests/test_static.py` (swapped, inverted, half-inverted outputs) | shown at every corner in R1 (at most 0.003°) and in the tests |
-| B1 | bandwidth poles with headroom-forced sizes (serious) | switch W and L chosen jointly (NA pole about 4 GHz at ss_hot from the switch's own bench); C(NA) table in the switch schematic's notes | ac bench prints `bw_load_ghz` (load node) beside `bw_ghz` (mixer gates) | shown at tt and at the slow corners in R1, on the schematic; the extracted figure waits for the drawn core |
-| B2 | sign-off time | static is one DC sweep of 512 states a run; tx one ngspice process a setting; power at tt only | CI's own time; the benches print `states`, `symbols`, `settings` | shown by R1's time (README) |
-| B3 | power would count the mixer fixture (serious) | the fixture has its own supply VDDM | power bench prints `power_vdda_mw`, `power_vddd_mw`, `power_iref_mw` and `power_vddm_excluded_mw`, and sums only the first three | shown at tt in R1 (4.98 mW, VDDM's 0.76 mW left out) |
-| C1 | phase contributors add linearly | budgets taken as linear | static bench prints `table_phase_rms_deg` (the table's own floor, 0.150°) beside `phase_rms_deg` | shown at every corner in R1 |
-| C2 | C-only extraction cannot see rail drop | — (the layout is the second issue's) | the layout script's rail computation | pending: second issue |
-| C3 | extraction code could drop failed states (serious) | states tagged; exactly 512 tags, each once, all finite; efficiency from node voltages; both ac measures required; residuals wrapped | `tests/` (pytest): short well-formed raw, repeated state, NaN first and last, missing ac measure and missing raw, residuals across ±180°, truncated and garbled raws | shown by the tests (164 passed) |
-| C4 | efficiency budget against leakage | off switches leak far under 0.1 % of full scale | static bench prints `efficiency_min` and `off_switch_leak_ua` (the three off switches of DAC A at full scale) at every corner | shown at every corner in R1 |
-| D1 | tx timing undefined (serious) | data launched on the falling edge, one cycle of latency, ideal from the symbol sampled at edge k, sample at k + t_d + 0.5 ns with t_d measured from the switch gates | tx bench prints `td_ns`, `td_rise_ns`, `td_fall_ns`, `td_spread_ps` and `t_sample_first_p*_ns` | shown at every corner in R1 (t_d 0.233 to 0.302 ns; the 0.25 ns budget is pending) |
-| D2 | weight change dumps charge on VBN (serious) | reset loads the weights from PHASE (decoder and its co-simulation); units are switched at the gate and VBN is driven by a follower; the benches start from an operating point in reset with a pre-roll at least the settling time | decoder bench (reset without and with clock, release latency; `failures = 0`); tx bench prints `weight_settle_ns` and `vbn_dip_mv` after a full change of both DACs | shown at every corner in R1: settles in 47 to 64 ns (budget 100 ns), but VBN dips 213 to 256 mV on the way (pending, second issue) |
-| D3 | sign bits where a weight is zero | sign bits on the integer code in the generator and in the bench's independent truth table | decoder bench covers codes 16, 48, 80, 112 | shown (`failures = 0`) |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 35 30
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - A1
+     - the mixer pair's common mode: a window on the gate level hid a side with no current
+     - serious
+     - the mixer fixture is the PMOS pair on its own VDDM with the kit's resistors
+       (``spice/mixer_bb.sp``); per-side conditions replace the window
+     - static and ac benches print ``mixer_pair_min_current_ua`` and ``margin_sf_tail_fs_v`` at every
+       corner (R1, R4) and at every crossing (X1)
+   * - A2
+     - switch saturation binds at ff_hot
+     - finding
+     - switch W 44 µm, L 0.13 µm chosen for the ss_cold headroom with the ff_hot margin kept
+     - ``margin_switch_fs_v`` at every corner (R4) and crossing (X1)
+   * - A3
+     - the mirror's replica cascode in triode: the reference drain does not sit at the DAC node
+     - finding
+     - the reference drain sits under a replica of the on-switch; the sense node is ground-referenced
+       while NA follows VDD, so at ff_hot the replica still leaves saturation (a common-scale error,
+       listed in ``signoff/pending``)
+     - ``xref_minus_na_v`` at every corner (R4) and crossing (X1)
+   * - A4
+     - output polarity: a reversed map rotates everything by 180°
+     - finding
+     - the switch map in the generator and the stimulus; the extraction's tests swap and invert outputs
+     - ``common_phase_deg`` at every corner (R4); ``tests/test_static.py``
+   * - B1
+     - bandwidth poles with headroom-forced sizes
+     - serious
+     - switch W and L chosen jointly; the extracted core replaces the wire estimate
+     - ac bench ``bw_ghz`` and ``bw_load_ghz`` on the extracted core at every corner (R4)
+   * - B2
+     - sign-off time
+     - finding
+     - static is one DC sweep of 512 states a run; tx one ngspice process a setting; power at tt only.
+       The whole CI still overruns 30 minutes (the README says why)
+     - R4's time, in the README
+   * - B3
+     - power would count the mixer fixture
+     - serious
+     - the fixture has its own supply VDDM; the kit's driver cells have their own supply too
+     - power bench prints ``power_vddm_excluded_mw`` and ``power_drivers_excluded_mw`` (R4)
+   * - C1
+     - phase contributors add linearly
+     - finding
+     - budgets taken as linear
+     - static prints ``table_phase_rms_deg`` beside ``phase_rms_deg`` (R4)
+   * - C2
+     - capacitance-only extraction cannot see the source-rail drop
+     - finding
+     - the layout script computes the drop across the array from its own rails and straps
+     - ``make layout`` prints ``rail_drop_mv`` = 0.721 mV (limit 1 mV) in R4's layout step
+   * - C3
+     - the extraction code could drop failed states
+     - serious
+     - states tagged, 512 tags each once and finite; efficiency from node voltages; residuals wrapped
+     - ``tests/`` (pytest) in R4
+   * - C4
+     - efficiency budget against leakage
+     - finding
+     - off switches leak far under 0.1 % of full scale
+     - ``off_switch_leak_ua`` and ``efficiency_min`` at every corner (R4)
+   * - D1
+     - tx timing undefined
+     - serious
+     - data on the falling edge, one cycle of latency, sampling at k + t_d + 0.5 ns with t_d measured
+     - tx prints ``td_ns``, ``td_spread_ps`` and the sampling instants (R4)
+   * - D2
+     - a weight change dumps charge on VBN
+     - serious
+     - reset loads the weights; units switched at the gate with VBN driven by a follower; the benches
+       start in reset with a pre-roll. VBN settles within the 100 ns budget but dips on the way (listed
+       in ``signoff/pending``)
+     - decoder bench (reset); tx prints ``weight_settle_ns`` and ``vbn_dip_mv`` (R4)
+   * - D3
+     - sign bits where a weight is zero
+     - finding
+     - sign bits on the integer code in the generator and in the bench's independent truth table
+     - decoder bench covers codes 16, 48, 80 and 112 (R4)
+   * - E1
+     - the reference input cannot be fed by a real PMOS mirror: ``margin_iref_v`` −0.112 V at ss_cold
+       (D-run ``signoff sim signoff/rotator.toml ac --corner ss_cold`` before the fix)
+     - serious
+     - every bench feeds IREF through ``spice/iref_source.sp`` (kit PMOS, W/L 40/1); IREF enters an
+       NMOS diode and returns through an inner PMOS mirror into the loop's sense node
+     - ``margin_iref_v`` and ``dac_fs_ua`` at every corner (R4) and crossing (X1)
+   * - E2
+     - the bias loop's stability was not shown
+     - serious
+     - ``benches/loop.tcl`` breaks the loop at the reference's gate on the extracted core's VBN load;
+       row ``mirror_stability``
+     - loop bench at the four corners (R4) and the crossings (X1)
+   * - E3
+     - the "PRBS" data were periodic
+     - serious
+     - true PRBS7 and PRBS9 from ``benches/prbs.py``
+     - ``tests/test_prbs.py`` (periods 127 and 511, run-length counts); tx and power (R4)
+   * - E4
+     - the follower's body tied to its source with no isolated well
+     - serious
+     - the kit's ``isolbox`` in ``rot_buffer`` (and around the mirror's body-tied devices), its well
+       on the output
+     - ac bench ``bw_ghz`` at every corner (R4)
+   * - E5
+     - the DAC-node wire load a quarter of the drawn array's
+     - finding
+     - the core is drawn with the switch row on the centre line and extracted (C(NA) 142 fF); the
+       wire-load capacitors on NA and NB are gone
+     - ac bench on the extracted core (R4); ``signoff/core.toml`` (DRC, LVS, full-scale match)
+   * - E6
+     - the idle mixer side starves at fs (7.07 µA at fs_cold in the first crossing ac run)
+     - finding
+     - a replica of the idle follower and of the mixer device raises the tails where the idle side's
+       current would fall under one DAC unit
+     - ``mixer_pair_min_current_ua`` at fs and sf (X1)
+   * - E7
+     - the tails follow the output level (450 to 520 µA)
+     - finding
+     - tail of ten W/L 4/1 fingers on a matching diode
+     - ``tail_fs_ua`` and ``tail_idle_ua`` at every corner (R4) and crossing (X1)
+   * - E8
+     - every transition kicks the load node the wrong way first
+     - finding
+     - no circuit change: the kick is a figure, shown in the datasheet (third issue)
+     - tx prints ``excursion_mv``, ``excursion_pct`` and ``settle_1pct_ns`` (R4)

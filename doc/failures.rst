@@ -76,3 +76,58 @@ fix is still to come). Figures name the run that showed them.
     ss_hot), because the load puts a zero in the NA impedance; and two drains plus the follower input
     understate C(OIx) by about 20 fF (the on switch's cascode term). Fix: quote gm/C and the
     NA-to-load-node transfer, with the cascode term in the capacitance table.
+
+4. Second issue: corners, review repairs and the drawn core
+-----------------------------------------------------------
+
+16. **The reference input could not be fed by a PMOS mirror** (review E1). With IREF as the loop's
+    sense node it sat at VBN plus the follower's V_GS: with the kit's W/L 40/1 PMOS mirror fixture,
+    ``margin_iref_v`` read −0.112 V at ss_cold and the fixture delivered 44.9 µA (ac bench at
+    ss_cold, before the fix). A long-L, body-tied follower alone lowers the node by only about
+    0.1 V (scratch runs of the follower at 64 µA: V_GS 0.32 V at ss_cold with W/L 200/5 in an
+    isolated well, against 0.42 V for the first follower). Fix: IREF enters an NMOS diode the size
+    of the reference device (the input sits near VBN, 0.43 to 0.52 V), and a wide PMOS mirror
+    (W/L 80/2) returns the current into the sense node, where the low-V_GS follower leaves it
+    0.25 V of V_SD at ss_cold. ``margin_iref_v`` then reads 0.31 V at ss_cold, 0.44 V at tt and
+    0.58 V at ff_hot (ac bench at those corners). Cost: 50 µA more from VDDA, and the full scale now
+    follows the replica's state: 0.96 mA at ss_cold, 1.06 mA at tt, 1.14 mA at ff_hot.
+17. **The replica cascode still leaves saturation at ff_hot** (review A3). The sense node is
+    ground-referenced (VBN plus a V_GS) while NA follows VDD (0.41 V at ss_cold, 0.77 V at ff_hot);
+    no V_GS shift keeps a window that moves 0.36 V. State: the reference drain sits 0.02 V under NA
+    at ss_cold, 0.04 V at tt and 0.16 V at ff_hot (``xref_minus_na_v``), a scale error common to both
+    DACs; listed in ``signoff/pending``.
+18. **The follower's isolated well loads the output** (review E4). The kit's ``isolbox`` around Msf
+    (estimated 12.5 µm by 9 µm until drawn) with its n-well on OUT adds its deep n-well junction to
+    OUT; the bandwidth at the mixer gates fell from 3.10 to 2.32 GHz at tt with the drawn core
+    (ac bench at tt), still over the 1.5 GHz row; the 3 GHz stretch row stays missed.
+19. **The idle mixer side starved at fs_cold** (review E6: 7.07 µA against 10 µA in the crossing
+    run's first ac bench). Cause: the idle PMOS's V_SG is an NMOS V_GS. Fix: a replica of the
+    idle follower and of the mixer device in the mirror; where the replica's current falls under
+    one DAC unit it raises the tails' bias (at most by half the tail reference). fs_cold then reads
+    14.6 µA, ss_cold 19.7 µA (ac bench).
+20. **The tails followed the output level** (review E7: 450 to 520 µA against 300 µA). Fix: ten
+    fingers of the tail diode's W/L 4/1 µm; the tails read 312 µA at full scale and 330 µA idle at
+    tt (ac bench). A longer L barely lowers this kit's output conductance and a cascode lacks headroom
+    at ss_cold, so about 5 % of level dependence stays.
+21. **The loop bench read the schematic core.** Its deck included ``spice/rot_core.sp`` after the
+    netlist that already held the extracted ``rot_core``. Fix: the script includes the schematic level
+    only when the netlist holds no ``rot_core``.
+
+5. Drawn core (layout helper's notes)
+-------------------------------------
+
+22. **The generator's own vias on narrow devices.** Under W = 0.6 µm the kit's device generator places
+    vias that break the via and metal spacing rules. Fix: narrow devices are drawn without them and
+    get the script's own vias.
+23. **pSD enclosure at the PMOS gate ends.** With the lower gate contact left out, the generator's own
+    guard ring sits too close to the gate ends. Fix: the script draws its own n-well tap under each
+    PMOS, tied to the VDDD line.
+24. **Shorts and opens between the unit gates' routes.** The first drawing merged two group gate
+    lines and left one group's gate open (LVS). Fix: one track per group and colour in each gate
+    channel, and the upright rows' drain jogs 0.6 µm off their strip, clear of the flipped row's jog.
+25. **C(NA) of the first drawing was 231 fF**, against the 100 to 130 fF of the route estimate.
+    Fix: NA and NB run as metal5 trunks between the middle columns down to the switch row on the
+    centre line; the extracted C(NA) is 142 fF, C(NB) 141.6 fF.
+26. **A stale cell from an earlier run.** Magic read device cells left in the build folder by an
+    earlier drawing. Fix: ``make layout`` deletes the folder's cells, GDS and extraction files
+    before Magic runs.
