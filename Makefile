@@ -1,3 +1,6 @@
+#--------------------------------------------------------------------------------------------------
+# Makefile: netlists, decoder, layout, tests and runs
+#--------------------------------------------------------------------------------------------------
 # declination-rotator: 7-bit current-efficient baseband phase rotator, IHP SG13G2 (sg13_lv, 1.2 V)
 # Every target runs from the project's root; everything built lands in build/ (never committed).
 

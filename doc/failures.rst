@@ -98,8 +98,9 @@ fix is still to come). Figures name the run that showed them.
     DACs; listed in ``signoff/pending``.
 18. **The follower's isolated well loads the output** (review E4). The kit's ``isolbox`` around Msf
     (estimated 12.5 µm by 9 µm until drawn) with its n-well on OUT adds its deep n-well junction to
-    OUT; the bandwidth at the mixer gates fell from 3.10 to 2.32 GHz at tt with the drawn core
-    (ac bench at tt), still over the 1.5 GHz row; the 3 GHz stretch row stays missed.
+    OUT; the bandwidth at the mixer gates at tt read 3.10 GHz on the schematic core without the well
+    and 2.32 GHz with it on the extracted core (ac bench at tt), still over the 1.5 GHz row; the
+    3 GHz stretch row stays missed.
 19. **The idle mixer side starved at fs_cold** (review E6: 7.07 µA against 10 µA in the crossing
     run's first ac bench). Cause: the idle PMOS's V_SG is an NMOS V_GS. Fix: a replica of the
     idle follower and of the mixer device in the mirror; where the replica's current falls under
@@ -109,25 +110,34 @@ fix is still to come). Figures name the run that showed them.
     fingers of the tail diode's W/L 4/1 µm; the tails read 312 µA at full scale and 330 µA idle at
     tt (ac bench). A longer L barely lowers this kit's output conductance and a cascode lacks headroom
     at ss_cold, so about 5 % of level dependence stays.
-21. **The loop bench read the schematic core.** Its deck included ``spice/rot_core.sp`` after the
-    netlist that already held the extracted ``rot_core``. Fix: the script includes the schematic level
-    only when the netlist holds no ``rot_core``.
+21. **The loop bench defined the core twice.** Its deck included ``spice/rot_core.sp`` after the
+    netlist that already held the extracted ``rot_core``. ngspice kept the first definition (the
+    phase margin read 78.627° at tt either way), but which core ran rested on the order of the
+    includes. Fix: the script includes the schematic level only when the netlist holds no
+    ``rot_core``.
+22. **The weight-change settling slowed to the edge of its budget.** With the inner PMOS mirror the
+    sense node's resistance fell, and with it the loop gain (27 to 35 dB, against the review's
+    47 to 52 dB) and its unity gain (6.7 to 9.2 MHz, loop bench in R4). A full weight change of both DACs
+    now settles to 0.5 % in 77 to 99 ns (tx bench in R4; 47 to 64 ns in R1), inside the 100 ns
+    budget by 1 ns at ss_hot, while VBN's dip fell from 213–256 mV to 165–206 mV with the stronger
+    follower. State: the phase margin (78.6° or more) leaves room for a smaller loop capacitor;
+    listed in ``signoff/pending``.
 
 5. Drawn core (layout helper's notes)
 -------------------------------------
 
-22. **The generator's own vias on narrow devices.** Under W = 0.6 µm the kit's device generator places
+23. **The generator's own vias on narrow devices.** Under W = 0.6 µm the kit's device generator places
     vias that break the via and metal spacing rules. Fix: narrow devices are drawn without them and
     get the script's own vias.
-23. **pSD enclosure at the PMOS gate ends.** With the lower gate contact left out, the generator's own
+24. **pSD enclosure at the PMOS gate ends.** With the lower gate contact left out, the generator's own
     guard ring sits too close to the gate ends. Fix: the script draws its own n-well tap under each
     PMOS, tied to the VDDD line.
-24. **Shorts and opens between the unit gates' routes.** The first drawing merged two group gate
+25. **Shorts and opens between the unit gates' routes.** The first drawing merged two group gate
     lines and left one group's gate open (LVS). Fix: one track per group and colour in each gate
     channel, and the upright rows' drain jogs 0.6 µm off their strip, clear of the flipped row's jog.
-25. **C(NA) of the first drawing was 231 fF**, against the 100 to 130 fF of the route estimate.
+26. **C(NA) of the first drawing was 231 fF**, against the 100 to 130 fF of the route estimate.
     Fix: NA and NB run as metal5 trunks between the middle columns down to the switch row on the
     centre line; the extracted C(NA) is 142 fF, C(NB) 141.6 fF.
-26. **A stale cell from an earlier run.** Magic read device cells left in the build folder by an
+27. **A stale cell from an earlier run.** Magic read device cells left in the build folder by an
     earlier drawing. Fix: ``make layout`` deletes the folder's cells, GDS and extraction files
     before Magic runs.

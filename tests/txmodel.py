@@ -1,3 +1,6 @@
+#--------------------------------------------------------------------------------------------------
+# txmodel: synthetic transmit-bench waveforms for the tests
+#--------------------------------------------------------------------------------------------------
 """A small model of the transmit bench's waveforms, for the tx tests' synthetic runs.
 
 Every signal is piecewise linear and sampled at the union of all corners, so linear

@@ -9,12 +9,14 @@ efficiency stays between 71 % and 100 % (the conventional four-source rotator sw
 71 %). Technique: the low-power, element-scalable 60 GHz 4-element phased-array transceiver in 65 nm
 CMOS, Section III.A (phase-rotating quadrature mixer).
 
-State: first cut (first issue). Every block is transistors, at schematic level, working at the typical
-corner; corners, mismatch and the drawn core are the second issue; the real-number model, the decoder's
-OpenROAD flow and the datasheet the third. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+State: second issue. Every block is transistors; the core (the two DACs and the eight switches with their
+gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror, the
+loads and the buffers are simulated from their schematics. The four locked corners close with mismatch,
+and the crossings that they leave out are recorded in `doc/crossings.rst`. The real-number model, the
+decoder's OpenROAD flow and the datasheet are the third issue's. What is not met or not built yet is listed
+in `signoff/pending`, which CI prints.
 
-## Block diagram
+## 1. Block diagram
 
 ```
                     ┌──────────────────────────── rot_analog ─────────────────────────────┐
@@ -27,97 +29,141 @@ OpenROAD flow and the datasheet the third. What is not met or not built yet is l
   CLK, RST_N ──►    │         NA│               NB│        rot_core = 2 x rot_dac            │
      │ DA DB S ────►│    rot_dac A (63 x 16 µA)  rot_dac B (63 x 16 µA) ◄── DA[5:0], DB[5:0] │
                     │          └────── VBN ──────┘               + rot_switch               │
-                    │    rot_mirror ◄── IREF 50 µA (bench)   VBSF ──► buffer tails          │
+                    │    rot_mirror ◄── IREF 50 µA (PMOS mirror) VBSF ──► buffer tails        │
                     └───────────────────────────────────────────────────────────────────────┘
 ```
 
+The table gives each block, the view it is made from and what it is.
+
 | block | view | what it is |
 |---|---|---|
-| `rot_mirror` | `xschem/rot_mirror.sch` | IREF → replica of the on switch → reference (3.125 units); VBN driven by a long-L follower; VBSF for the buffer tails |
+| `rot_mirror` | `xschem/rot_mirror.sch` | IREF into an NMOS input diode (0.43 to 0.52 V), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
 | `rot_dac` (x2) | `xschem/rot_dac.sch` | 63 units W 3 µm L 2 µm, each its own instance, in binary groups switched at the gate (VBN or VSS); one dummy |
 | `rot_switch` | `xschem/rot_switch.sch` | 8 NMOS switches (the units' cascodes) with skewed two-inverter drivers, rise before fall |
 | `rot_load` | `xschem/rot_load.sch` | 4 rppd, 6 µm x 4.8 µm, 219 Ω |
-| `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 40 µm L 0.3 µm, body on source, 300 µA tail |
-| `rot_core`, `rot_analog`, `rotator` | `spice/` | the levels above the leaves; `spice/mixer_bb.sp` is the mixer's baseband pair (bench fixture) |
+| `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 28 µm L 0.3 µm, body on source in the kit's isolated well; tail of ten W/L 4/1 fingers, 300 µA |
+| `rot_core` | `layout/rot_core.tcl` (drawn), `spice/rot_core.sp` (its schematic) | the two DACs (128 sites in a common-centroid interleave with a dummy ring) and the switch row with its drivers on the array's centre line |
+| `rot_analog`, `rotator` | `spice/` | the levels above the leaves; bench fixtures: `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
 | `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK; reset loads the weights from PHASE |
 
-## Results
+## 2. Results
 
-Every figure is on the schematic (no layout yet). Runs:
-- **R1**: `bash .ci/run` on a clean clone of commit 4c166cd with an empty HOME (2026-12-19): the tests,
-  then `signoff run signoff/rotator.toml`, every corner, 20 mismatch samples where a row asks for them;
-  verdict `SIGNOFF OPEN` (all that failed is pending), 19.4 minutes on 8 cores. Each item is in
-  `build/signoff/rotator/report.json` and each run's log under `build/signoff/rotator/spec/`.
-  Repeated on commit 8a2e9ad (clean clone, the locked limits beside it: lock passed 2 of 2), with the
-  same figures in every row and bench print quoted here, in 23.0 minutes.
-- **R2**: `signoff sim signoff/rotator.toml power --corner tt` (2026-12-19).
-- **R3**: `signoff sim signoff/rotator.toml ac --corner tt` (2026-12-19).
-- **T1**: `make test` (2026-12-19).
+The core (`rot_core`) is simulated from its extraction (capacitance only: C(NA) 142 fF, C(NB) 141.6 fF);
+the mirror, the loads, the buffers and the decoder's cells from their schematics and netlists. The loop
+bench reads the extracted core from signoff's netlist like the plain decks. Runs:
 
-Specification rows (limits from the locked limits; phase, offset: worst of 20 mismatch samples a corner):
+- **R4**: `bash .ci/run` on a clean clone of commit 39ea5ef with an empty HOME and the shared documents
+  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (170 passed), then
+  `signoff run signoff/core.toml`, verdict `SIGNOFF PASS`, and `signoff run signoff/rotator.toml`, every
+  corner, 20 mismatch samples where a row asks for them, verdict `SIGNOFF OPEN` (all that failed is
+  pending); exit 0 in 94.5 minutes on 8 cores (see "CI time" below). Each item is in
+  `build/signoff/NAME/report.json`, each run's log under `build/signoff/NAME/spec/`.
+- **X1**: `make -j7 crossings` on the circuits of commit 39ea5ef (2026-12-20): the static, ac and loop
+  benches once at each of nine crossings, recorded in `doc/crossings.rst`. Every row is met there; the
+  3 GHz stretch row is missed at all nine, and the load drop at full scale reads 0.254 V at tt with
+  worst-case passives, over the architecture's 0.25 V (pending).
+- **R1**: the first issue's CI run (commit 8a2e9ad, schematic only), for comparison in the review table.
+
+The table gives the specification's rows at the four locked corners (limits from the locked limits;
+phase and offset over 20 mismatch samples a corner, the worst sample or the mean ± 3σ of the signed worst).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
 |---|---|---|---|---|---|---|---|---|
-| `phase_rms` | rms phase error, 128 codes, worst sample | ≤ 1.5° | 0.223° | 0.286° | 0.246° | 0.203° | R1 | met on the schematic; extraction waits for the drawn core |
-| `phase_rms_tt` (project row) | the same at tt, no mismatch | ≤ 1.5° | 0.179° | | | | R1 | met |
-| `amplitude_pp` | peak-to-peak over the codes | ≤ 0.8 dB | 0.214 dB | 0.225 dB | 0.220 dB | 0.207 dB | R1 | met |
-| `efficiency` | worst code | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | R1 | met |
-| `bandwidth` | -3 dB, NA/NB to the mixer gates | ≥ 1.5 GHz | (3.12 GHz) | 3.25 GHz | 2.76 GHz | | R1; tt: R3 | met on the schematic; extraction waits for the drawn core |
-| `evm` | 8 settings x 32 symbols, 1 GS/s PRBS | ≤ 6 % | 0.30 % | 0.17 % | 0.23 % | 0.38 % | R1 | met |
-| `offset` | mean ± 3σ of the signed worst | ±12 mV | −8.5/+8.3 mV | −9.0/+8.3 mV | −8.4/+8.2 mV | −8.3/+8.2 mV | R1 | met |
-| `power` | VDDA + VDDD + IREF, tt | ≤ 9 mW | 4.98 mW (VDDA 4.13, VDDD 0.79, IREF 0.06; VDDM 0.76 not counted) | | | | R1, R2 | met |
-| `decoder` | failures against the truth table | 0 | 0 (24689 checks) | | | | R1 | met |
+| `phase_rms` | rms phase error, 128 codes, worst sample | ≤ 1.5° | 0.231° | 0.290° | 0.244° | 0.206° | R4 | met, extracted core |
+| `phase_rms_tt` | the same at tt, no mismatch | ≤ 1.5° | 0.174° | | | | R4 | met, extracted core |
+| `amplitude_pp` | peak-to-peak over the codes | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.207 dB | R4 | met |
+| `efficiency` | worst code | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | R4 | met |
+| `bandwidth` | -3 dB, NA/NB to the mixer gates (slow corners) | ≥ 1.5 GHz | | 2.44 GHz | 2.06 GHz | | R4 | met, extracted core |
+| `evm` | 8 settings, 1 GS/s PRBS7/PRBS9 QPSK | ≤ 6 % | 0.31 % | 0.19 % | 0.25 % | 0.39 % | R4 | met |
+| `offset` | mean ± 3σ of the signed worst | ±12 mV | −8.60/+6.29 mV | −8.66/+6.32 mV | −8.56/+6.26 mV | −8.62/+6.34 mV | R4 | met |
+| `power` | VDDA + VDDD + IREF, tt | ≤ 9 mW | 4.59 mW (VDDA 3.68, VDDD 0.78, IREF 0.12; VDDM 0.85 and the drivers 0.16 not counted) | | | | R4 | met |
+| `mirror_stability` | phase margin of the bias loop, extracted core's VBN load | ≥ 45° | 78.6° | 87.5° | 81.8° | 79.7° | R4 | met |
+| `decoder` | failures against the truth table | 0 | 0 | | | | R4 | met |
 | `model_agreement`, `flow_setup`, `flow_hold`, `flow_drc` | | | | | | | | not built yet (third issue) |
-| stretch `phase_rms_stretch` | | ≤ 0.8° | 0.223° | 0.286° | 0.246° | 0.203° | R1 | met |
-| stretch `bandwidth_stretch` | | ≥ 3 GHz | | 3.25 GHz | 2.76 GHz | | R1 | missed at ss_hot |
+| stretch `phase_rms_stretch` | | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.206° | R4 | met |
+| stretch `bandwidth_stretch` | | ≥ 3 GHz | | 2.44 GHz | 2.06 GHz | | R4 | missed |
 
-Headroom (architecture section 4), at full scale (DAC at 63 LSB), static bench, no mismatch; margins are
-V_DS − V_DSAT − 0.1 V and must be ≥ 0:
+The drawn core's own configuration (`signoff/core.toml`, R4): DRC no violation (the kit's deck; density
+rules are run only on cells marked for them and antenna rules not at all), LVS 216 devices and 29 ports
+match, the full-scale match of the two DACs 0.495 % worst over 20 samples a corner (limit 1 %), and the
+planted layout fault (an open drain) caught by LVS. The planted circuit fault (the load resistors' length)
+is caught by `phase_rms_tt` (2.28° against 1.5°).
+
+The next table gives the headroom of architecture section 4 at full scale (DAC at 63 LSB), static bench
+without mismatch (R4); margins are V_DS − V_DSAT − 0.1 V and must be ≥ 0.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|
-| unit margin (DAC node) | 0.220 V | 0.077 V | 0.037 V | 0.364 V | R1 |
-| on-switch margin | 0.135 V | 0.198 V | 0.121 V | 0.071 V | R1 |
-| follower tail margin | 0.297 V | 0.120 V | 0.119 V | 0.471 V | R1 |
-| load drop at full scale (≤ 0.25 V) | 0.220 V | 0.238 V | 0.242 V | 0.203 V | R1 |
-| mixer pair, no-current side (≥ 10 µA) | 56 µA | 20 µA | 41 µA | 109 µA | R1 |
-| reference drain − NA at code 0 (review A3) | −32 mV | −16 mV | −17 mV | −107 mV | R1 |
-| off-switch leakage (≤ 1 µA) | 4e-11 µA | 7e-14 µA | 1e-8 µA | 3e-10 µA | R1 |
+| unit margin (DAC node) | 0.209 V | 0.083 V | 0.039 V | 0.339 V | R4 |
+| on-switch margin | 0.125 V | 0.205 V | 0.123 V | 0.052 V | R4 |
+| follower tail margin | 0.227 V | 0.089 V | 0.057 V | 0.367 V | R4 |
+| load drop at full scale (≤ 0.25 V) | 0.232 V | 0.230 V | 0.239 V | 0.228 V | R4 |
+| mixer pair, no-current side (≥ 10 µA) | 61 µA | 20 µA | 43 µA | 124 µA | R4 |
+| reference input: `margin_iref_v` (≥ 0) | 0.442 V | 0.311 V | 0.252 V | 0.578 V | R4 |
+| DAC full scale | 1.059 mA | 0.964 mA | 0.988 mA | 1.142 mA | R4 |
+| buffer tail, full-scale side / idle side | 312 / 330 µA | 260 / 281 µA | 270 / 287 µA | 359 / 373 µA | R4 |
+| reference drain − NA at code 0 (review A3) | −41 mV | −22 mV | −27 mV | −164 mV | R4 |
+| off-switch leakage (≤ 1 µA) | 5e-11 µA | 6e-14 µA | 9e-9 µA | 4e-10 µA | R4 |
 
-Timing and settling (tx bench, R1): the clock-to-switch delay t_d (mean of the switch gates' 50 %
-crossings, the co-simulated decoder standing in for the kit's flop with 150 ps) is 0.256 ns at tt,
-0.300 ns at ss_cold, 0.302 ns at ss_hot and 0.233 ns at ff_hot (budget 0.25 ns), with 14 to 22 ps of
-spread between the gates (budget 10 ps). A weight change of both DACs settles to 0.5 % in 47 ns (tt),
-52 ns (ss_cold), 64 ns (ss_hot), 53 ns (ff_hot), budget 100 ns, with a VBN dip of 213 to 256 mV. The table's own
-quantisation floor is 0.150° rms and 0.188 dB pp (static bench, R1). Tests: 164 passed (T1).
+The last table gives the timing and transition figures of the tx bench (R4). t_d is the clock-to-switch
+delay (mean of the switch gates' 50 % crossings, the co-simulated decoder standing in for the kit's flop
+with 150 ps); the excursion is the peak of a load node beyond its settled level at a transition.
 
-## Commands
+| figure | budget | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| t_d | ≤ 0.35 ns | 0.263 ns | 0.313 ns | 0.316 ns | 0.235 ns |
+| spread between the switch gates | ≤ 25 ps | 10.2 ps | 19.2 ps | 19.0 ps | 6.8 ps |
+| settling to 1 % after t_d | ≤ 0.5 ns | 0.307 ns | 0.339 ns | 0.372 ns | 0.291 ns |
+| excursion at a transition | shown | 67.5 mV (31 %) | 49.0 mV (23 %) | 48.8 mV (22 %) | 80.8 mV (38 %) |
+| weight change of both DACs: settling to 0.5 % | ≤ 100 ns | 76.7 ns | 90.4 ns | 99.1 ns | 84.4 ns |
+| the same: VBN dip | (pending) | 190 mV | 165 mV | 206 mV | 205 mV |
 
-The project needs `signoff`, its sign-off tool, on the PATH, with ngspice, xschem, Icarus Verilog,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+CI time. R4 took 94.5 minutes against the 30 minutes aimed at. The static bench's 80 mismatch runs took
+the cores for the first 21 minutes; each corner's tx bench then ran its nine transients (the weight-change
+run and the eight phase settings) one after another, about 7 minutes each with the co-simulated decoder,
+the kit's driver cells and the extracted core, 63 minutes in all; the faults and the core's configuration
+took the last 6 minutes. Starting the tx benches first and running a corner's settings side by side are
+the remedies to try next.
 
-Set up and run the main job, every bench at every corner and the sign-off:
+## 3. Commands
 
-    make all && signoff run signoff/rotator.toml
+The project needs `signoff`, its sign-off tool, on the PATH, with ngspice, xschem, Magic, Netgen, KLayout,
+Icarus Verilog, Yosys, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
-Run the tests (the project's own extraction code, `measure/`):
+Set up and run the main job, every bench at every corner and the sign-off of the rotator and of the
+drawn core:
+
+    make all layout && signoff run signoff/rotator.toml && signoff run signoff/core.toml
+
+Run the tests (the project's own extraction code, `measure/`, and the PRBS generator):
 
     make test
 
-While designing, one bench at one corner: `make sim BENCH=static CORNER=tt`. `.ci/run` installs what
-these use and runs both. Regenerate the committed generated files (decoder table, stimulus, decoder
-cells) with `make rtl synth`; the decoder bench alone is `make decoder`.
+`.ci/run` installs what these use and runs both, every configuration in `signoff/`. Other targets:
 
-## Layout of the repository
+- `make sim BENCH=static CORNER=tt`: one bench at one corner while designing.
+- `make layout`: the core drawn by `layout/rot_core.tcl` into `build/layout/rot_core.gds`; it prints the
+  computed source-rail drop. `make plots` remakes `doc/plots/rot_core_layout.png` from it.
+- `make crossings`: the static, ac and loop benches once at each corner that the locked set leaves out
+  (outside CI; `make -j8 crossings` took 10 minutes), then `doc/crossings.rst` from their logs.
+- `make rtl synth`: regenerate the committed generated files (decoder table, stimulus, PRBS data,
+  decoder cells); `make decoder` runs the decoder bench alone.
+
+## 4. Layout of the repository
 
 ```
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
-spice/      rot_core, rot_analog, rotator; the mixer fixture; the decoder as cells and as co-simulation
+layout/     rot_core.tcl (the drawn core, Magic Tcl) and the script of its picture
+spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
-benches/    static.sp, ac.sp, tx.py (one ngspice run a setting), power.sp, the decoder bench
-measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM
-tests/      tests of the extraction code (cases written here in tests/cases/)
-signoff/    rotator.limits.toml (locked copy), rotator.toml, pending
-docs/       failures.md (design failures, cause and fix), review.md (the review findings and their state)
+benches/    static.sp, ac.sp, loop.tcl, tx.py (one ngspice run a setting), power.sp, core.sp, the decoder bench,
+            prbs.py (the PRBS7 and PRBS9 data)
+measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions
+tests/      tests of the extraction code and of the PRBS generator; faults/ holds the planted faults' patches
+crossings/  the configuration of the crossed corners and the script of their table
+signoff/    rotator.limits.toml (locked copy), rotator.toml, core.toml, pending
+doc/        failures.rst (design failures, cause and fix), design_review.rst (the review's findings and
+            their runs), crossings.rst (generated), plots/
 ```
