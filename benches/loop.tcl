@@ -64,30 +64,35 @@ foreach f [list spice/rot_core.sp spice/rot_analog.sp spice/mixer_bb.sp spice/ir
     if {![file readable [file join $root $f]]} { fail "$f is missing (run me from the project's root)" }
 }
 
-# ---- the mirror as simulated, with the reference's gate on its own node ----
-set body {}
-set inside 0
-set found 0
-foreach line [joined_lines [slurp $netlist]] {
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {!$inside} {
-        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "rot_mirror"} {
-            set inside 1
-            incr found
-            lappend body ".subckt rot_mirror_loop [lrange $words 2 end]"
+# The one subcircuit NAME of a netlist's text, renamed NAME_loop, as a list of joined lines
+proc copy_subckt {text name where} {
+    set body {}
+    set inside 0
+    set found 0
+    foreach line [joined_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
+                set inside 1
+                incr found
+                lappend body ".subckt ${name}_loop [lrange $words 2 end]"
+            }
+        } elseif {$first eq ".ends"} {
+            lappend body ".ends ${name}_loop"
+            set inside 0
+        } else {
+            lappend body $line
         }
-        continue
     }
-    if {$first eq ".ends"} {
-        lappend body ".ends rot_mirror_loop"
-        set inside 0
-        continue
-    }
-    lappend body $line
+    if {$found != 1} { fail "$where holds [expr {$found ? $found : "no"}] subcircuit $name (want one)" }
+    if {$inside} { fail "$name in $where has no .ends" }
+    return $body
 }
-if {$found != 1} { fail "$netlist holds [expr {$found ? $found : "no"}] subcircuit rot_mirror (want one)" }
-if {$inside} { fail "rot_mirror in $netlist has no .ends" }
+
+# ---- the mirror as simulated, with the reference's gate on its own node ----
+set netlist_text [slurp $netlist]
+set body [copy_subckt $netlist_text rot_mirror $netlist]
 
 # the reference device: a MOS instance with drain XREF and gate VBN
 set refs {}
@@ -115,23 +120,10 @@ set body [linsert $body end-1 \
 
 # ---- rot_analog with that copy in place of its mirror ----
 set analog {}
-set inside 0
 set swapped 0
-foreach line [joined_lines [slurp [file join $root spice/rot_analog.sp]]] {
+foreach line [copy_subckt [slurp [file join $root spice/rot_analog.sp]] rot_analog spice/rot_analog.sp] {
     set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "rot_analog"} {
-        set inside 1
-        lappend analog ".subckt rot_analog_loop [lrange $words 2 end]"
-        continue
-    }
-    if {!$inside} continue
-    if {$first eq ".ends"} {
-        lappend analog ".ends rot_analog_loop"
-        set inside 0
-        break
-    }
-    if {[string tolower [lindex $words end]] eq "rot_mirror"} {
+    if {[string index [lindex $words 0] 0] ne "." && [string tolower [lindex $words end]] eq "rot_mirror"} {
         lset words end rot_mirror_loop
         set line [join $words " "]
         incr swapped
@@ -144,7 +136,7 @@ if {$swapped != 1} { fail "spice/rot_analog.sp instantiates rot_mirror $swapped 
 # The core as simulated: the netlist's own rot_core (drawn and extracted) when it holds one, else the
 # schematic level from spice/, as signoff does for a plain deck.
 set core_inc ".include $root/spice/rot_core.sp"
-if {[regexp -nocase -line {^\.subckt\s+rot_core\s} [slurp $netlist]]} {
+if {[regexp -nocase -line {^\.subckt\s+rot_core\s} $netlist_text]} {
     set core_inc "* rot_core: the extracted one in the netlist above"
 }
 file mkdir $dir
