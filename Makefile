@@ -81,7 +81,7 @@ build/crossings/%.log:
 
 # ---- layout ----
 # The drawn core: Magic runs layout/rot_core.tcl in build/layout, which writes rot_core.mag with its
-# device subcells and rot_core.gds, and prints the source-rail drop; then the picture for the docs.
+# device subcells and rot_core.gds, and prints the source-rail drop; then its picture in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:

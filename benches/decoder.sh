@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Decoder bench (specification, "decoder"): rot_decoder's RTL against the quadrant truth table of
+# Decoder bench (row decoder): rot_decoder's RTL against the quadrant truth table of
 # benches/decoder_tb.sv, and the static benches' stimulus (benches/stimulus/states.inc, swept by ngspice)
 # against the RTL's registered outputs and the same truth table.
 #

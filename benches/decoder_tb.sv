@@ -1,8 +1,9 @@
-// Decoder bench: rot_decoder against the quadrant truth table (specification, "decoder").
+// Decoder bench: rot_decoder against the quadrant truth table (row decoder).
 //
 //   bash benches/decoder.sh          (from the project's root; prints failures = N, checks = N)
 //
-// The truth table here is written from architecture section 1's table, not from the generator or the RTL:
+// The truth table here is written out by hand from the output equations, apart from the generator and
+// the RTL, so that a slip shared by those two cannot pass:
 //   k = (p + 16) mod 128, sc = (32 <= k < 96), ss = (k >= 64), c = cos(k * 2.8125 deg), s = sin(...),
 //   symbol (I, Q):  (+1,+1): I' = c, Q' = s   (-1,-1): I' = -c, Q' = -s
 //                   (+1,-1): I' = s, Q' = -c  (-1,+1): I' = -s, Q' = c
@@ -132,7 +133,7 @@ module decoder_tb;
     a_to_i = ia < 2;
     a_sign = ia % 2 ? 1 : -1;
     b_sign = ib % 2 ? 1 : -1;
-    // undo the symbol: section 1's signs of A and B are (sgn c, sgn s) times these
+    // undo the symbol: the signs of A and B are (sgn c, sgn s) times these
     case ({i, q})
       2'b11: sym = 0;
       2'b00: begin a_sign = -a_sign; b_sign = -b_sign; end

@@ -35,7 +35,7 @@ Figures:
                         magnitude, with its sign, in mV; at offset_worst_code
     table_phase_rms_deg, table_amp_pp_db, table_common_phase_deg
                         the same figures of the decoder's weight table itself (its quantisation
-                        floor): the ideal output of architecture section 1 with |c| -> wa/63,
+                        floor): the ideal output I'/√2 + j·Q'/√2 with |c| -> wa/63,
                         |s| -> wb/63, sgn(c) = -1 when sc, sgn(s) = -1 when ss.
 """
 
@@ -177,7 +177,7 @@ def read_table(path):
 def table_outputs(table):
     """Ideal output I'/√2 + j·Q'/√2 of every code and symbol from the weight table, (128, 4).
 
-    Architecture section 1, with c = cos(θ+45°) -> sgn(c)·wa/63 and s = sin(θ+45°) -> sgn(s)·wb/63:
+    With c = cos(θ+45°) -> sgn(c)·wa/63 and s = sin(θ+45°) -> sgn(s)·wb/63:
         (+1,+1): ( c,  s)   (-1,-1): (-c, -s)   (+1,-1): ( s, -c)   (-1,+1): (-s,  c)
     """
     v = np.empty((CODES, 4), dtype=complex)

@@ -11,7 +11,7 @@ Writes, each with a header saying it is generated:
                                   with the reset state (the table at the PHASE pins) as analog sources
 and prints the table's own floor, computed as the static bench computes the circuit's.
 
-Code and signs (architecture section 6): theta = p * 2.8125 deg, k = (p + 16) mod 128 (theta + 45 deg),
+Code and signs: theta = p * 2.8125 deg, k = (p + 16) mod 128 (theta + 45 deg),
 sc = (32 <= k < 96) (cos(theta + 45) < 0), ss = (k >= 64) (sin(theta + 45) < 0), both on the integer code.
 WA ~ 63 |cos(k * 2.8125 deg)|, WB ~ 63 |sin(k * 2.8125 deg)|, 6 bits; WA = 0 at k = 32, 96, WB = 0 at k = 0, 64.
 
@@ -26,7 +26,7 @@ Floors (phase rms / amplitude pp, static-bench measure): rounding 0.192 deg / 0.
 0.120 deg at 0.235 dB and 0.096 deg at 0.288 dB: no 6-bit table reaches 0.12 deg within 0.2 dB pp, and
 the one-LSB bound costs 0.015 deg there.
 
-Routes (architecture sections 1, 3 and 6), data bits 1 -> +1, 0 -> -1:
+Routes, data bits 1 -> +1, 0 -> -1:
     route = (I == Q): A to I and B to Q, else A to Q and B to I
     A positive = Q xor sc, B positive = I xor ss
     a positive I' (or Q') is current into OIM (OQM): a sink lowers its own node.
@@ -284,7 +284,8 @@ def write_cosim(path, rows, hdr):
            "* benches measure and print it (t_d).",
            "* Reset: d_cosim has no output at the DC operating point (its outputs start at 0), so while RST_N is",
            "* low the outputs come from analog sources instead: DA, DB = the table at the PHASE pins and S = S1 + S7,",
-           "* the RTL's reset state. An operating point taken in reset so holds the setting's weights (review D2).",
+           "* the RTL's reset state. An operating point taken in reset so holds the setting's weights: no weight change is",
+           "* left to settle when the transient starts.",
            "* The RTL is in the same state by then (its power-on pulse at 1 ps), so the switch-over at release is",
            "* seamless.",
            "* One analysis a run: Icarus cannot restart, so a second analysis in the same ngspice run (an `op`",

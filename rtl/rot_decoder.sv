@@ -1,8 +1,9 @@
-// rot_decoder: decoder of the 7-bit current-efficient baseband phase rotator (architecture section 6).
+// rot_decoder: decoder of the 7-bit current-efficient baseband phase rotator.
 //
 // PHASE[6:0] sets theta = PHASE * 2.8125 deg. The generated table (rot_table.svh, from rtl/gen_table.py)
 // gives the DAC weights DA ~ 63|cos(theta + 45)|, DB ~ 63|sin(theta + 45)|; the sign bits come from the
-// integer code k = (PHASE + 16) mod 128: sc = (32 <= k < 96), ss = (k >= 64) (review D3).
+// integer code k = (PHASE + 16) mod 128: sc = (32 <= k < 96), ss = (k >= 64), on the integer code, so codes
+// whose weight is exactly zero (16, 48, 80, 112) get a defined sign.
 // Per symbol (I_DATA, Q_DATA; 1 -> +1, 0 -> -1): route = (I == Q) sends DAC A to I and B to Q, else A to Q
 // and B to I; A positive = Q xor sc, B positive = I xor ss. A positive output is current into the
 // minus-side load (a sink lowers its own node), so:
@@ -13,7 +14,8 @@
 // flop output with no logic after it, so CLK-to-S is one clock-to-Q.
 //
 // Reset (RST_N low, asynchronous) keeps the weights: DA and DB then follow the table at the PHASE pins
-// combinationally, so a DC operating point in reset holds the setting (review D2); S is forced to the
+// combinationally, so a DC operating point in reset holds the setting and
+// no weight change is left to settle when a transient starts; S is forced to the
 // legal state S1 + S7 (A into OIM, B into OQM). Every flop has an asynchronous reset, so the state at DC
 // in reset is defined. After release, S follows the data from the first edge; DA and DB switch from the
 // pins' table to the registered weights at the second edge, when the registered weights (loaded at the

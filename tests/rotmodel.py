@@ -1,7 +1,7 @@
 """A small model of an ideal rotator, for the static tests' synthetic circuits.
 
-It is written from the architecture's switch map (section 3), independently of measure/static.py,
-which works from section 1's output table: a perfect circuit must then read exactly the weight
+It is written from the switch map (which switch takes which DAC to which load), independently of
+measure/static.py, which works from the output equations: a perfect circuit must then read exactly the weight
 table's own quantisation floor.
 
     k = (p + 16) mod 128; WA = 63·|cos(k·2.8125°)|, WB = 63·|sin(k·2.8125°)| (rounded, or exact)
@@ -44,7 +44,7 @@ def table_csv(path):
 
 
 def switches(i, q, sc, ss):
-    """One-hot S[7:0] of section 3 for symbol (i, q) and the sign bits."""
+    """One-hot S[7:0] of the switch map for symbol (i, q) and the sign bits."""
     s = [0] * 8
     a_pos = q * (-1 if sc else 1) > 0
     b_pos = i * (-1 if ss else 1) > 0
@@ -62,7 +62,8 @@ def states(exact=False, vdda=1.2, r_load=220.0, i_unit=16e-6, vgs=0.6, scale=Non
     """Vectors of the 512 states (code-major, SYMBOLS order) as a dict of numpy arrays.
 
     scale: {code: factor} on both DAC currents; bleed: a current into every load node;
-    reverse_map: positive outputs sink into the plus-side node (the reversed map of review A4).
+    reverse_map: positive outputs sink into the plus-side node (the reversed map: a 180-degree
+    rotation that a common-phase removal would hide).
     """
     rows = {n: [] for n in NAMES}
     for p in range(CODES):

@@ -62,7 +62,7 @@ def test_default_table_is_the_repository_one():
 
 def test_committed_table_reads_and_meets_its_budget():
     """The decoder's committed table parses, and its quantisation floor is inside the
-    architecture's budget (weight quantisation at most 0.2 deg rms)."""
+    budget for the weight quantisation (at most 0.2 deg rms)."""
     assert static.DEFAULT_TABLE.is_file(), "rtl/rot_table.csv is missing: run `make rtl`"
     table = static.read_table(static.DEFAULT_TABLE)
     vec = static.pairs(static.table_outputs(table))[0]

@@ -4,7 +4,7 @@
 """A small model of the transmit bench's waveforms, for the tx tests' synthetic runs.
 
 Every signal is piecewise linear and sampled at the union of all corners, so linear
-interpolation between the written points is exact. Timing as the specification's tx bench:
+interpolation between the written points is exact. Timing as the tx bench's:
 1 GHz clock (rising 50% at 0.5 ns + n ns), PRBS data launched on the falling edge, RST_N rising
 at `release`; at each rising edge after release the decoder registers the symbol on the data pins
 (before, it holds symbol (1,1)); the switch gates move at edge + td (rising and falling gates

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {rot_load: the four matched load resistors, VDDA to OIP, OIM, OQP, OQM.} -40 -260 0 0 0.35 0.35 {}
-T {Each rppd 6 um x 4.8 um: 260 ohm/sq x 0.8 sq + 2 x 35 ohm.um / 6 um of contact = 219 ohm (plan 220 ohm):} -40 -230 0 0 0.25 0.25 {}
+T {Each rppd 6 um x 4.8 um: 260 ohm/sq x 0.8 sq + 2 x 35 ohm.um / 6 um of contact = 219 ohm (target 220 ohm):} -40 -230 0 0 0.25 0.25 {}
 T {full-scale drop 1.01 mA x 219 ohm = 0.22 V (budget 0.25 V at wcs); wide and short for matching (29 um2) with the pole R_L.C(OIx) far above 4 GHz.} -40 -205 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -140 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 -110 0 0 {name=p2 lab=VSS}

@@ -1,7 +1,7 @@
 * Test input of measure/static.py: an ideal rotator of behavioural sources, swept by ngspice
 * through the 512 states in one DC sweep and written as the static bench writes it.
 * State n = 4p + m: code p; m = 0, 1, 2, 3 is symbol (1,1), (-1,-1), (1,-1), (-1,1).
-* Weights and sign bits as the decoder's table (architecture section 6); routing as section 3:
+* Weights and sign bits as the decoder's table; routing as the switch map:
 * A goes to I when I = Q, else to Q, positive as Q*sgn(c); B positive as I*sgn(s); a positive
 * output sinks its current into the minus-side load. Run: ngspice -b ngspice_static.cir
 .param rl=220 iu=16u vgs=0.6

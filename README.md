@@ -37,18 +37,19 @@ The table gives each block, the view it is made from and what it is.
 
 | block | view | what it is |
 |---|---|---|
-| `rot_mirror` | `xschem/rot_mirror.sch` | IREF into an NMOS input diode (0.43 to 0.52 V), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
+| `rot_mirror` | `xschem/rot_mirror.sch` | IREF into an NMOS input diode (0.43 to 0.52 V over the corners and crossings, R4 and X1), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
 | `rot_dac` (x2) | `xschem/rot_dac.sch` | 63 units W 3 µm L 2 µm, each its own instance, in binary groups switched at the gate (VBN or VSS); one dummy |
 | `rot_switch` | `xschem/rot_switch.sch` | 8 NMOS switches (the units' cascodes) with skewed two-inverter drivers, rise before fall |
 | `rot_load` | `xschem/rot_load.sch` | 4 rppd, 6 µm x 4.8 µm, 219 Ω |
-| `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 28 µm L 0.3 µm, body on source in the kit's isolated well; tail of ten W/L 4/1 fingers, 300 µA |
+| `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 28 µm L 0.3 µm, body on source in the kit's isolated well; tail of ten W/L 4/1 fingers sized for 300 µA |
 | `rot_core` | `layout/rot_core.tcl` (drawn), `spice/rot_core.sp` (its schematic) | the two DACs (128 sites in a common-centroid interleave with a dummy ring) and the switch row with its drivers on the array's centre line |
 | `rot_analog`, `rotator` | `spice/` | the levels above the leaves; bench fixtures: `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
 | `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK; reset loads the weights from PHASE |
 
 ## 2. Results
 
-The core (`rot_core`) is simulated from its extraction (capacitance only: C(NA) 142 fF, C(NB) 141.6 fF);
+The core (`rot_core`) is simulated from its extraction (capacitance only: 142.3 fF on NA and 141.6 fF on NB,
+the sum of the extracted capacitances on each node in R4's netlist);
 the mirror, the loads, the buffers and the decoder's cells from their schematics and netlists. The loop
 bench reads the extracted core from signoff's netlist like the plain decks. Runs:
 
@@ -147,7 +148,7 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 - `make layout`: the core drawn by `layout/rot_core.tcl` into `build/layout/rot_core.gds`; it prints the
   computed source-rail drop. `make plots` remakes `doc/plots/rot_core_layout.png` from it.
 - `make crossings`: the static, ac and loop benches once at each corner that the locked set leaves out
-  (outside CI; `make -j8 crossings` took 10 minutes), then `doc/crossings.rst` from their logs.
+  (outside CI; X1, with `make -j7 crossings`, took 10 minutes), then `doc/crossings.rst` from their logs.
 - `make rtl synth`: regenerate the committed generated files (decoder table, stimulus, PRBS data,
   decoder cells); `make decoder` runs the decoder bench alone.
 
