@@ -15,7 +15,7 @@ CONFIG    := signoff/rotator.toml
 BENCH     ?= static
 CORNER    ?= tt
 
-.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout plots clean
+.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout plots model yield clean
 
 # What the benches read and CI builds; the committed generated files are remade by `make rtl synth`.
 all: netlist cosim
@@ -92,10 +92,44 @@ layout:
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
 
-# the committed picture of the drawn core
+# the committed plots: the drawn core, and the datasheet's curves from a whole sign-off run (PLOT_RUN)
+PLOT_RUN ?= build/signoff/rotator/spec
+
 plots: layout
 	klayout -zz -r layout/rot_core_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
+	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----
+
+# ---- flow ----
+# The decoder through the kit's OpenROAD flow in build/flow (a fresh run each time): prints the worst
+# slack over the slow and fast corners and the KLayout DRC count of the final GDS.
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl build/flow
+# ---- end flow ----
+
+# ---- model ----
+# model: the model bench at one corner. yield: the model bench's block runs at the four corners, then
+# the model over 1000 fixed mismatch seeds on each corner's parameters (build/yield/yield.txt).
+YIELD_CORNERS := tt ss_cold ss_hot ff_hot
+YIELD_SEEDS   := 1000
+
+model: netlist cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model/$(CORNER)
+
+yield: netlist cosim layout
+	rm -rf build/yield
+	$(MAKE) --no-print-directory -j4 $(YIELD_CORNERS:%=build/yield/%/params.txt)
+	set -o pipefail; tclsh model/yield.tcl $(YIELD_SEEDS) build/yield/seeds \
+	  $(YIELD_CORNERS:%=build/yield/%/spec/model/%/params.txt) | tee build/yield/yield.txt
+
+build/yield/%/params.txt:
+	@mkdir -p build/yield
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out build/yield/$* > build/yield/$*.log 2>&1 \
+	  || { tail -5 build/yield/$*.log; exit 1; }
+	@test -s build/yield/$*/spec/model/$*/params.txt
+	@cp build/yield/$*/spec/model/$*/params.txt $@
+# ---- end model ----
 
 sim: netlist cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

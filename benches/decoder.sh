@@ -1,12 +1,9 @@
 #!/usr/bin/env bash
-# Decoder bench (row decoder): rot_decoder's RTL against the quadrant truth table of
-# benches/decoder_tb.sv, and the static benches' stimulus (benches/stimulus/states.inc, swept by ngspice)
-# against the RTL's registered outputs and the same truth table.
-#
-#   bash benches/decoder.sh           (from the project's root; `make decoder`)
-#
-# Prints `failures = N` and `checks = N`. Exits non-zero when anything cannot run or be read or when no
-# check ran; failed checks are the figure (the decoder row's limit is 0). Works in build/decoder/bench/.
+#--------------------------------------------------------------------------------------------------
+# decoder.sh: decoder truth-table, logic and reset benches
+#--------------------------------------------------------------------------------------------------
+# Failed checks are the figure `failures`, summed over the three benches; anything that cannot run,
+# be read or finish exits non-zero. Works in build/decoder/bench/.
 set -u -o pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -18,13 +15,16 @@ die() { echo "decoder: $*" >&2; exit 1; }
 command -v iverilog >/dev/null || die "iverilog not found"
 command -v vvp >/dev/null || die "vvp not found"
 command -v ngspice >/dev/null || die "ngspice not found"
-for f in rtl/rot_decoder.sv rtl/rot_table.svh rtl/rot_table.csv benches/stimulus/states.inc benches/decoder_tb.sv; do
-  [ -s "$ROOT/$f" ] || die "missing $f (make rtl writes the generated ones)"
+for f in rtl/rot_table.svh rtl/rot_table.csv benches/stimulus/states.inc; do
+  [ -s "$ROOT/$f" ] || die "missing $f (make rtl writes it)"
+done
+for f in rtl/rot_decoder.sv model/rot_model.sv benches/decoder_tb.sv benches/rot_logic_tb.sv benches/rot_reset_tb.sv; do
+  [ -s "$ROOT/$f" ] || die "missing $f"
 done
 mkdir -p "$WORK" || die "cannot make build/decoder/bench"
-rm -f "$WORK/states.txt" "$WORK/decoder_tb.vvp" "$WORK/decoder_tb.log"
+rm -f "$WORK"/states.txt "$WORK"/*.vvp "$WORK"/*_tb.log "$WORK"/*_tb.iverilog.log
 
-# 1. the stimulus include, swept over its 512 states
+# ---- the stimulus include, swept over its 512 states
 cat > "$WORK/states_sweep.cir" <<EOF
 * decoder bench: sweep of benches/stimulus/states.inc (written by benches/decoder.sh)
 .param vddd=$VDDD
@@ -46,20 +46,41 @@ EOF
 grep -q -i -E '^\s*error' "$WORK/states_sweep.log" && die "ngspice reported an error (build/decoder/bench/states_sweep.log)"
 [ -s "$WORK/states.txt" ] || die "ngspice wrote no build/decoder/bench/states.txt"
 
-# 2. the RTL bench
-iverilog -g2012 -Wall -Wno-timescale -I "$ROOT/rtl" -s decoder_tb -o "$WORK/decoder_tb.vvp" \
-  "$ROOT/rtl/rot_decoder.sv" "$ROOT/benches/decoder_tb.sv" > "$WORK/iverilog.log" 2>&1 \
-  || { cat "$WORK/iverilog.log" >&2; die "iverilog failed"; }
-(cd "$ROOT" && vvp -n "$WORK/decoder_tb.vvp" +csv=rtl/rot_table.csv +states="$WORK/states.txt" +vddd=$VDDD) \
-  > "$WORK/decoder_tb.log" 2>&1
-rc=$?
-grep '^FAIL' "$WORK/decoder_tb.log" | head -20
-line=$(grep '^DECODER_TB ' "$WORK/decoder_tb.log" | tail -1)
-[ "$rc" -eq 0 ] && [ -n "$line" ] || { tail -5 "$WORK/decoder_tb.log" >&2; die "the simulation did not finish (build/decoder/bench/decoder_tb.log)"; }
-failures=$(sed -n 's/.*failures=\([0-9][0-9]*\).*/\1/p' <<<"$line")
-checks=$(sed -n 's/.*checks=\([0-9][0-9]*\).*/\1/p' <<<"$line")
-[ -n "$failures" ] && [ -n "$checks" ] || die "result line not understood: $line"
-echo "failures = $failures"
-echo "checks = $checks"
-[ "$checks" -gt 0 ] || die "no check ran"
+# ---- one Icarus bench
+# simulate NAME TOP SOURCE... -- PLUSARG...: compiles and runs TOP from the project's root, and sets
+# NAME_failures and NAME_checks from its last line `TOP failures=N checks=N` (TOP in capitals).
+simulate() {
+  local name=$1 top=$2 sources=() line rc fails checks
+  shift 2
+  while [ $# -gt 0 ] && [ "$1" != "--" ]; do sources+=("$ROOT/$1"); shift; done
+  [ $# -gt 0 ] && shift
+  iverilog -g2012 -Wall -Wno-timescale -I "$ROOT/rtl" -s "$top" -o "$WORK/$top.vvp" "${sources[@]}" \
+    > "$WORK/$top.iverilog.log" 2>&1 || { cat "$WORK/$top.iverilog.log" >&2; die "iverilog failed on $top"; }
+  (cd "$ROOT" && vvp -n "$WORK/$top.vvp" "$@") > "$WORK/$top.log" 2>&1
+  rc=$?
+  grep '^FAIL' "$WORK/$top.log" | head -20 | sed "s/^/$top: /"
+  line=$(grep "^${top^^} .*failures=" "$WORK/$top.log" | tail -1)
+  [ "$rc" -eq 0 ] && [ -n "$line" ] || { tail -5 "$WORK/$top.log" >&2; die "$top did not finish (build/decoder/bench/$top.log)"; }
+  fails=$(sed -n 's/.*failures=\([0-9][0-9]*\).*/\1/p' <<<"$line")
+  checks=$(sed -n 's/.*checks=\([0-9][0-9]*\).*/\1/p' <<<"$line")
+  [ -n "$fails" ] && [ -n "$checks" ] || die "$top: result line not understood: $line"
+  [ "$checks" -gt 0 ] || die "$top ran no check"
+  printf -v "${name}_failures" '%s' "$fails"
+  printf -v "${name}_checks" '%s' "$checks"
+}
+
+# ---- truth table, logic through the model, reset
+simulate table decoder_tb rtl/rot_decoder.sv benches/decoder_tb.sv \
+  -- +csv=rtl/rot_table.csv +states="$WORK/states.txt" +vddd=$VDDD
+simulate logic rot_logic_tb rtl/rot_decoder.sv model/rot_model.sv benches/rot_logic_tb.sv
+simulate reset rot_reset_tb rtl/rot_decoder.sv benches/rot_reset_tb.sv
+
+echo "table_failures = $table_failures"
+echo "table_checks = $table_checks"
+echo "logic_failures = $logic_failures"
+echo "logic_checks = $logic_checks"
+echo "reset_failures = $reset_failures"
+echo "reset_checks = $reset_checks"
+echo "failures = $((table_failures + logic_failures + reset_failures))"
+echo "checks = $((table_checks + logic_checks + reset_checks))"
 exit 0                                     # failures are a figure, judged by the decoder row

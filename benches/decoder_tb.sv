@@ -1,30 +1,14 @@
-// Decoder bench: rot_decoder against the quadrant truth table (row decoder).
-//
-//   bash benches/decoder.sh          (from the project's root; prints failures = N, checks = N)
-//
-// The truth table here is written out by hand from the output equations, apart from the generator and
-// the RTL, so that a slip shared by those two cannot pass:
-//   k = (p + 16) mod 128, sc = (32 <= k < 96), ss = (k >= 64), c = cos(k * 2.8125 deg), s = sin(...),
-//   symbol (I, Q):  (+1,+1): I' = c, Q' = s   (-1,-1): I' = -c, Q' = -s
-//                   (+1,-1): I' = s, Q' = -c  (-1,+1): I' = -s, Q' = c
-//   DAC A carries |c|, DAC B |s|; a positive I' (Q') is current into OIM (OQM), a negative one into OIP (OQP);
-//   S0..S3 = A to OIP, OIM, OQP, OQM, S4..S7 = B to OIP, OIM, OQP, OQM.
-// Weights: |DA - 63|c|| <= 1 and |DB - 63|s|| <= 1 ($cos, $sin here), DA = 0 at k = 32, 96, DB = 0 at
-// k = 0, 64; and DA, DB equal rtl/rot_table.csv (the measure code's copy of the table).
-//
-// Parts: (1) reset with no clock: DA, DB follow PHASE, S legal, data ignored; (2) clock running in reset;
-// (3) release and latency: S from the first edge; the weights follow the PHASE pins until the second edge,
-// then are registered (one cycle after PHASE); (4) every code with every
-// symbol, S checked just before and just after its edge (one cycle of latency); (5) a PRBS run with PHASE
-// changes; (6) reset asserted mid-run; (7) the static benches' stimulus (benches/stimulus/states.inc,
-// swept by ngspice into +states=FILE) against the RTL's registered outputs and the truth table.
+//--------------------------------------------------------------------------------------------------
+// decoder_tb.sv: rot_decoder against the quadrant truth table
+//--------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module decoder_tb;
 
-  localparam real PI = 3.14159265358979323846;
+  localparam real PI   = 3.14159265358979323846;
   localparam real STEP = 2.8125;
-  localparam int  T = 1000;                         // clock period, ps (1 GHz)
+  localparam int  T    = 1000;                      // clock period, ps (1 GHz)
+  localparam logic [7:0] S_RESET = 8'b1000_0010;    // S1 + S7
 
   logic       CLK = 1'b0, RST_N = 1'b1, I_DATA = 1'b0, Q_DATA = 1'b0;   // RST_N falls at 1 ps
   logic [6:0] PHASE = 7'd0;
@@ -39,7 +23,11 @@ module decoder_tb;
   logic [7:0] got_s[512];
   bit         got[512];
 
-  // ---------------------------------------------------------------- truth table
+  // ---- truth table ----
+  // Written out by hand from the output equations, apart from the generator and the RTL, so that a
+  // slip shared by those two cannot pass:
+  // c = cos(k * 2.8125 deg) and s = sin(k * 2.8125 deg); DAC A carries |c| and DAC B |s|. A positive
+  // I' (Q') is current into OIM (OQM); S0..S3 take A to OIP, OIM, OQP, OQM and S4..S7 take B likewise.
 
   function automatic int kidx(input int p);
     return (p + 16) % 128;
@@ -76,7 +64,7 @@ module decoder_tb;
     return s;
   endfunction
 
-  // ---------------------------------------------------------------- checks
+  // ---- checks ----
 
   task automatic fail(input string what);
     failures++;
@@ -101,7 +89,7 @@ module decoder_tb;
     return na == 1 && nb == 1 && ia != ib;
   endfunction
 
-  // weights against 63|cos|, 63|sin|, the exact zeros and the csv
+  // weights within one LSB of 63|cos|, 63|sin|, the exact zeros, and equal to rtl/rot_table.csv
   task automatic check_weights(input int p, input logic [5:0] da, input logic [5:0] db, input string where);
     int  k = kidx(p);
     real ca = 63.0 * $cos(k * STEP * PI / 180.0);
@@ -146,7 +134,7 @@ module decoder_tb;
                     a_sign < 0, b_sign < 0, sc_of(p), ss_of(p)));
   endtask
 
-  // ---------------------------------------------------------------- files
+  // ---- files ----
 
   task automatic read_csv(input string path);
     int fd, n = 0, p, k, wa, wb, sc, ss, r;
@@ -220,18 +208,88 @@ module decoder_tb;
     if (rows != 512) $fatal(1, "decoder_tb: %s has %0d states, 512 expected", path, rows);
   endtask
 
-  // ---------------------------------------------------------------- clock helpers
+  // ---- clock ----
 
   task automatic tick();                            // one full period: rising edge at +T/2
     #(T / 2) CLK = 1'b1;
     #(T / 2) CLK = 1'b0;
   endtask
 
-  // ---------------------------------------------------------------- run
+  // ---- take edges ----
+  // Counting edges from the release, the code at the pins is taken at edges 1, 5, 9, ... and a code
+  // taken at edge A shows after edge A + 4, its weights and its sign bits together; until edge 5 S
+  // holds the reset state and the weights follow the pins. The data sampled at an edge shows after
+  // that edge.
+  int edges, taken, shown_code;
 
-  logic [7:0] s_prev, s_exp;
+  function automatic void count_edge(input int p);
+    edges++;
+    if (edges % 4 == 1) begin
+      if (edges > 1) shown_code = taken;
+      taken = p;
+    end
+  endfunction
+
+  // ---- one period ----
+  // Inputs change at the falling edge. Just before the rising edge, with the next inputs at the pins,
+  // registered outputs must still be those after the edge before; after it, the code the take edges
+  // call for, so that during a code change the old code's complete state stays until the new one shows.
+  logic [7:0] s_prev;
   logic [5:0] da_prev, db_prev;
-  int p_prev, pp;
+
+  task automatic period(input int p, input bit i, input bit q, input string where);
+    PHASE = p[6:0]; I_DATA = i; Q_DATA = q;
+    #(T / 2 - 1);
+    if (edges < 5) begin
+      check_weights(p, DA, DB, $sformatf("%s, before edge %0d (weights follow the pins)", where, edges + 1));
+      check(S === S_RESET, $sformatf("%s, before edge %0d: S=%b, reset state", where, edges + 1, S));
+    end else begin
+      check(S === s_prev && DA === da_prev && DB === db_prev,
+            $sformatf("%s: p=%0d (I,Q)=(%0d,%0d): outputs moved before edge %0d", where, p, i, q, edges + 1));
+    end
+    #1 CLK = 1'b1;
+    count_edge(p);
+    #20;
+    if (edges < 5) begin
+      check_weights(p, DA, DB, $sformatf("%s, edge %0d (weights follow the pins)", where, edges));
+      check(S === S_RESET, $sformatf("%s, edge %0d: S=%b, reset state", where, edges, S));
+    end else begin
+      check_s(shown_code, i, q, S, $sformatf("%s, edge %0d", where, edges));
+      check_weights(shown_code, DA, DB, $sformatf("%s, edge %0d", where, edges));
+    end
+    s_prev = S; da_prev = DA; db_prev = DB;
+    #(T / 2 - 20) CLK = 1'b0;
+  endtask
+
+  // ---- release ----
+  // From a release between edges: nine periods with a new code and new data each. The codes of edges
+  // 1 and 5 show after edges 5 and 9; no other code may. The data at edge 4 are not (1, 1), for which
+  // the switches of the reset sign bits equal the reset state.
+  int rel_code[9] = '{48, 80, 112, 20, 60, 7, 99, 33, 101};
+  bit rel_i[9]    = '{1, 0, 0, 0, 1, 0, 1, 1, 0};
+  bit rel_q[9]    = '{0, 1, 0, 1, 1, 0, 0, 1, 1};
+
+  task automatic release_run(input string where);
+    for (int n = 0; n < 9; n++) begin
+      period(rel_code[n], rel_i[n], rel_q[n], where);
+      if (n == 3) begin
+        check(S === S_RESET, $sformatf("%s, edge 4: S=%b, reset state", where, S));
+        check_weights(20, DA, DB, $sformatf("%s, edge 4 (weights follow the pins)", where));
+      end
+      if (n >= 4 && n <= 7) begin
+        check_s(48, rel_i[n], rel_q[n], S, $sformatf("%s, edge %0d, code of edge 1", where, n + 1));
+        check_weights(48, DA, DB, $sformatf("%s, edge %0d, code of edge 1", where, n + 1));
+      end
+      if (n == 8) begin
+        check_s(60, rel_i[n], rel_q[n], S, $sformatf("%s, edge 9, code of edge 5", where));
+        check_weights(60, DA, DB, $sformatf("%s, edge 9, code of edge 5", where));
+      end
+    end
+  endtask
+
+  // ---- run ----
+
+  int pp, mm, st, covered;
   bit ii, qq;
   logic [14:0] prbs = 15'h5a5b;                     // PRBS15, fixed seed
   string csv_path, states_path;
@@ -250,8 +308,7 @@ module decoder_tb;
       #10;
       check_weights(p, DA, DB, "reset, no clock");
       check(legal(S), $sformatf("reset, no clock: p=%0d S=%b not legal", p, S));
-      check(p == 0 || S === s_prev, $sformatf("reset, no clock: S moved to %b", S));
-      s_prev = S;
+      check(S === S_RESET, $sformatf("reset, no clock: S=%b, reset state", S));
     end
 
     // (2) clock running in reset: still the pins' weights, S fixed
@@ -259,94 +316,66 @@ module decoder_tb;
       PHASE = 7'(n * 37); I_DATA = n[0]; Q_DATA = n[1];
       tick();
       check_weights(n * 37 % 128, DA, DB, "reset, clocked");
-      check(S === s_prev, $sformatf("reset, clocked: S moved to %b", S));
+      check(S === S_RESET, $sformatf("reset, clocked: S=%b, reset state", S));
     end
 
-    // (3) release between edges; S from the first edge, DA, DB steady through the change of source
+    // (3) release a quarter period into a low phase held a whole period: nothing moves until an edge
     PHASE = 7'd48; I_DATA = 1'b1; Q_DATA = 1'b0;
     #(T / 4) RST_N = 1'b1;
     #1;
     check_weights(48, DA, DB, "after release, before an edge");
-    check(S === s_prev, "after release, before an edge: S moved");
-    #(T / 4 - 1) CLK = 1'b1;                        // edge 1
-    #20;
-    check_s(48, 1, 0, S, "edge 1 after release");
-    check_weights(48, DA, DB, "edge 1 after release");
-    #(T / 2 - 20) CLK = 1'b0;
-    PHASE = 7'd80; I_DATA = 1'b0; Q_DATA = 1'b1;
-    #(T / 2 - 1);
-    check_weights(80, DA, DB, "PHASE changed, before edge 2 (weights follow the pins until edge 2)");
-    check_s(48, 1, 0, S, "data changed, before edge 2");
-    #1 CLK = 1'b1;                                  // edge 2: the new PHASE and data take effect
-    #20;
-    check_weights(80, DA, DB, "edge 2 after release");
-    check_s(80, 0, 1, S, "edge 2 after release");
-    #(T / 2 - 20) CLK = 1'b0;
-    PHASE = 7'd112;
-    #(T / 2 - 1);
-    check_weights(80, DA, DB, "PHASE changed, registered, before edge");
-    #1 CLK = 1'b1;
-    #20;
-    check_weights(112, DA, DB, "registered PHASE after edge");
-    #(T / 2 - 20) CLK = 1'b0;
+    check(S === S_RESET, $sformatf("after release, before an edge: S=%b, reset state", S));
+    #(T / 4 - 1);
+    edges = 0;
+    release_run("release");
 
-    // (4) every code with every symbol; data and PHASE launched at the falling edge
-    s_prev = S; da_prev = DA; db_prev = DB;
-    for (int p = 0; p < 128; p++) begin
-      for (int m = 0; m < 4; m++) begin
-        ii = m[1]; qq = m[0];
-        PHASE = p[6:0]; I_DATA = ii; Q_DATA = qq;
-        #(T / 2 - 1);
-        check(S === s_prev && DA === da_prev && DB === db_prev,
-              $sformatf("sweep p=%0d m=%0d: outputs moved before the edge (latency)", p, m));
-        #1 CLK = 1'b1;
-        #20;
-        check_s(p, ii, qq, S, "sweep");
-        check_weights(p, DA, DB, "sweep");
-        got_s[4 * p + 2 * ii + qq] = S;
-        got_da[4 * p + 2 * ii + qq] = DA;
-        got_db[4 * p + 2 * ii + qq] = DB;
-        got[4 * p + 2 * ii + qq] = 1;
-        s_prev = S; da_prev = DA; db_prev = DB;
-        #(T / 2 - 20) CLK = 1'b0;
+    // (4) every code with every symbol: each code held five periods, so that it arrives at each of the
+    // four offsets from a take edge; the symbol steps every period, so the four or eight periods a
+    // code shows hold every symbol. The last code is held on until it has shown.
+    covered = 0;
+    for (int p = 0; p < 128; p++)
+      for (int j = 0; j < (p < 127 ? 5 : 13); j++) begin
+        mm = edges % 4;
+        ii = mm[1]; qq = mm[0];
+        period(p, ii, qq, "sweep");
+        st = 4 * shown_code + 2 * ii + qq;
+        if (!got[st]) begin
+          got_s[st] = S; got_da[st] = DA; got_db[st] = DB; got[st] = 1;
+          covered++;
+        end
       end
-    end
-    // the four codes where a weight is exactly zero were covered with every symbol
-    for (int n = 0; n < 4; n++)
-      for (int m = 0; m < 4; m++)
-        check(got[4 * (16 + 32 * n) + m], $sformatf("code %0d symbol %0d not covered", 16 + 32 * n, m));
+    check(covered == 512, $sformatf("sweep: %0d of the 512 states shown", covered));
 
-    // (5) PRBS data with a PHASE change every 5 symbols; one cycle of latency on everything
+    // (5) PRBS data with a PHASE change every fifth and every seventh symbol, so that some codes last a
+    // single period and are never taken
     pp = 5;
     for (int n = 0; n < 2000; n++) begin
       prbs = {prbs[13:0], prbs[14] ^ prbs[13]};
       ii = prbs[0]; qq = prbs[7];
-      if (n % 5 == 0) pp = (pp * 29 + 11) % 128;
-      PHASE = pp[6:0]; I_DATA = ii; Q_DATA = qq;
-      #(T / 2) CLK = 1'b1;
-      #20;
-      check_s(pp, ii, qq, S, "prbs");
-      check_weights(pp, DA, DB, "prbs");
-      #(T / 2 - 20) CLK = 1'b0;
+      if (n % 5 == 0 || n % 7 == 0) pp = (pp * 29 + 11) % 128;
+      period(pp, ii, qq, "prbs");
     end
 
-    // (6) reset asserted mid-period: S to the reset state at once, weights from the pins at once
+    // (6) reset asserted mid-period where the free-running count is not 0: S to the reset state at
+    // once, weights from the pins at once; then the release sequence again
+    check(edges % 4 != 0, $sformatf("reset mid-run at edge %0d, where the count is 0", edges));
     PHASE = 7'd100;
     #(T / 4) RST_N = 1'b0;
     #1;
-    check(S === 8'b1000_0010, $sformatf("reset mid-run: S=%b, reset state 10000010", S));
+    check(S === S_RESET, $sformatf("reset mid-run: S=%b, reset state", S));
     check_weights(100, DA, DB, "reset mid-run");
     PHASE = 7'd3;
     #1;
     check_weights(3, DA, DB, "reset mid-run, PHASE moved");
     #(T / 4 - 2);
     tick();
-    check(legal(S) && S === 8'b1000_0010, "reset mid-run, clocked: S left the reset state");
+    check(S === S_RESET, $sformatf("reset mid-run, clocked: S=%b, reset state", S));
+    check_weights(3, DA, DB, "reset mid-run, clocked");
     RST_N = 1'b1;
-    tick();
-    check_s(3, I_DATA, Q_DATA, S, "second release");
+    edges = 0;
+    release_run("second release");
 
-    // (7) the static benches' stimulus, as swept by ngspice
+    // (7) the static benches' stimulus, as swept by ngspice into +states=FILE
     if (!$value$plusargs("states=%s", states_path)) $fatal(1, "decoder_tb: give +states=FILE");
     if (!$value$plusargs("vddd=%f", vddd)) vddd = 1.2;
     check_stimulus(states_path, vddd);

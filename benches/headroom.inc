@@ -1,11 +1,14 @@
 *--------------------------------------------------------------------------------------------------
-* headroom: stack margins at full scale and code 0
+* headroom.inc: stack margins at full scale and code 0
 *--------------------------------------------------------------------------------------------------
-* Included ahead of the deck's own .control section, so it runs first and leaves vstate at code 0.
-* Core margins come from the replicas of headroom_probe.sp, which a drawn core's renumbering leaves alone.
+* Include it ahead of the deck's own .control section: it runs first and leaves vstate at code 0.
+* Core margins come from the replicas of headroom_probe.sp, because a drawn core's extraction
+* renumbers its devices. A margin is V_DS - V_DSAT - 0.1 V.
 .control
 set num_threads=1
-* full scale: A at 63 LSB into OIM is state 451 (code 112, symbol (1,1)), B into OQM is state 67
+
+* ---- full scale, DAC A ----
+* A at 63 LSB into OIM: state 451, code 112, symbol (1,1)
 alter vstate dc = 451
 op
 let m_unit_a = v(na) - @n.xprba.xmu.nsg13_lv_nmos[vdss] - 0.1
@@ -30,11 +33,16 @@ let itail_fs = 1e6 * @n.xdut.xbim.xmt.nsg13_lv_nmos[ids]
 let itail_idle = 1e6 * @n.xdut.xbip.xmt.nsg13_lv_nmos[ids]
 echo "tail_fs_ua = $&itail_fs"
 echo "tail_idle_ua = $&itail_idle"
+
+* ---- full scale, DAC B ----
+* B at 63 LSB into OQM: state 67
 alter vstate dc = 67
 op
 let m_unit_b = v(nb) - @n.xprbb.xmu.nsg13_lv_nmos[vdss] - 0.1
 echo "margin_unit_b_fs_v = $&m_unit_b"
-* reference drain against NA at code 0, both DACs at 45 LSB
+
+* ---- code 0 ----
+* reference drain against NA, both DACs at 45 LSB
 alter vstate dc = 3
 op
 let xref_minus_na = v(xdut.xmir.xref) - v(na)

@@ -1,9 +1,9 @@
 *--------------------------------------------------------------------------------------------------
-* headroom_probe: replicas that read the core's saturation margins
+* headroom_probe.sp: replicas that read the core's saturation margins
 *--------------------------------------------------------------------------------------------------
 * A drawn core's devices are renumbered in its extracted netlist, so its unit and switch cannot be
-* probed by name. These replicas, each the same device at the same terminal voltages (copied by unity
-* VCVS, outside the IP and off its signal path), give the same V_DSAT and off-state current.
+* probed by name. Each replica is the same device at the same terminal voltages, copied by unity
+* VCVS outside the IP and off its signal path, so it has the same V_DSAT and off-state current.
 .subckt headroom_probe VBN NA OIM OIP VDDD
 * unit: gate on VBN (its pass device carries no DC), drain at the DAC node
 eug  ug  0  VBN  0  1

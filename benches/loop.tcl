@@ -1,45 +1,9 @@
 #--------------------------------------------------------------------------------------------------
-# loop: loop gain of the bias mirror, broken at the reference's gate
+# loop.tcl: the bias mirror's loop gain and phase margin
 #--------------------------------------------------------------------------------------------------
-# A command bench, run by signoff once per corner from the project's root:
-#
-#   tclsh benches/loop.tcl
-#
-# It reads rot_mirror out of $SIGNOFF_NETLIST as simulated at this corner, writes a renamed copy with
-# the reference device's gate (the device whose drain is XREF and whose gate is VBN) on a node of its
-# own, and builds an .ac deck of the whole rot_analog around it: IREF fed by the PMOS mirror fixture,
-# the core at code 0 (state 3 of the decoder's table) so the switched units load VBN. A 1 GH inductor
-# closes the break at DC; a 1 F capacitor injects the test signal at the gate. The loop gain is
-# T = -v(VBN)/v(gate), both on the gate's side of the inductor.
-#
-# Prints phase_margin_deg (180 + phase of T where |T| falls through 1; the least if it does so more
-# than once), unity_gain_mhz and loop_gain_dc_db (at 10 Hz). Exits non-zero, with the reason, when
-# ngspice fails, the cell or the device is not found, or |T| never falls through 1.
-
-proc fail {msg} {
-    puts stderr "error: loop: $msg"
-    exit 2
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set (run me through signoff, or set it by hand)"
-    }
-    return $::env($name)
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} fh]} { fail "cannot read $path" }
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc spill {path text} {
-    if {[catch {open $path w} fh]} { fail "cannot write $path" }
-    puts -nonewline $fh $text
-    close $fh
-}
+# ---- helpers ----
+set bench loop
+source [file join [file dirname [info script]] bench.tcl]
 
 # SPICE lines with their continuations joined
 proc joined_lines {text} {
@@ -54,10 +18,11 @@ proc joined_lines {text} {
     return $out
 }
 
-set root [pwd]
-set header [need SIGNOFF_HEADER]
+# ---- inputs ----
+set root    [pwd]
+set header  [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
-set dir [need SIGNOFF_DIR]
+set dir     [need SIGNOFF_DIR]
 foreach name {SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP} { need $name }
 foreach f [list spice/rot_core.sp spice/rot_analog.sp spice/mixer_bb.sp spice/iref_source.sp \
            benches/stimulus/states.inc] {
@@ -91,6 +56,7 @@ proc copy_subckt {text name where} {
 }
 
 # ---- the mirror as simulated, with the reference's gate on its own node ----
+# rot_mirror comes from the netlist as simulated at this corner.
 set netlist_text [slurp $netlist]
 set body [copy_subckt $netlist_text rot_mirror $netlist]
 
@@ -111,7 +77,8 @@ set words [regexp -all -inline {\S+} [lindex $body $i]]
 set refname [lindex $words 0]
 lset words 2 LOOPG
 lset body $i [join $words " "]
-# the break, inside the copy: the inductor closes the loop at DC, the capacitor injects at the gate
+# the break, inside the copy: the 1 GH inductor closes the loop at DC, and the 1 F capacitor
+# injects at the gate, so T = -v(VBN)/v(gate) with both nodes on the gate's side of the inductor
 set body [linsert $body end-1 \
     "* loop break (bench only): VBN -> 1 GH -> LOOPG, the reference's gate; 1 F from the ac source" \
     "lbreak VBN LOOPG 1G" \
@@ -134,7 +101,8 @@ if {$swapped != 1} { fail "spice/rot_analog.sp instantiates rot_mirror $swapped 
 
 # ---- the deck ----
 # The core as simulated: the netlist's own rot_core (drawn and extracted) when it holds one, else the
-# schematic level from spice/, as signoff does for a plain deck.
+# schematic level from spice/, as signoff does for a plain deck. The core sits at code 0, so its
+# switched units load VBN.
 set core_inc ".include $root/spice/rot_core.sp"
 if {[regexp -nocase -line {^\.subckt\s+rot_core\s} $netlist_text]} {
     set core_inc "* rot_core: the extracted one in the netlist above"
@@ -210,7 +178,7 @@ set n [llength $freq]
 if {$n < 40} { fail "loop_gain.txt holds $n points" }
 if {[lindex $mag 0] <= 0} { fail "the loop gain is below 1 at [lindex $freq 0] Hz ([lindex $mag 0] dB)" }
 
-# unity crossings from above, interpolated in log frequency
+# unity crossings from above, interpolated in log frequency; the least margin of several counts
 set pm {}
 for {set k 1} {$k < $n} {incr k} {
     set m0 [lindex $mag [expr {$k - 1}]]; set m1 [lindex $mag $k]

@@ -1,12 +1,6 @@
 *--------------------------------------------------------------------------------------------------
-* power: supply power of the whole rotator at 1 GS/s
+* power.sp: supply power of the whole rotator at 1 GS/s
 *--------------------------------------------------------------------------------------------------
-* The decoder is the kit's standard cells at transistor level; phase code 0 (both DACs at 45 LSB, the
-* largest DAC current); PRBS I and Q data launched on the falling clock edge. Clock, reset, phase and
-* data reach the decoder through the kit's buffer cells on their own driver supply, which is printed
-* and not counted, like the mixer fixture's VDDM.
-* Start: the operating point in reset, a 20 ns pre-roll in reset, release on a falling edge, 8 symbols
-* discarded and 64 averaged.
 .include $ROOT/spice/rot_core.sp
 .include $ROOT/spice/rot_analog.sp
 .include $ROOT/spice/rotator.sp
@@ -16,16 +10,22 @@
 .include $ROOT/benches/stimulus/prbs.inc
 .include $ROOT/benches/headroom_probe.sp
 
+* ---- supplies and reference ----
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vddm vddm 0 {vdd}
 * the reference current's source, a PMOS mirror on its own pin at vdd
 virs virs 0 {vdd}
 xirf virs 0 iref iref_source
-* drivers
+
+* ---- drivers ----
+* The kit's buffer cells drive the decoder's inputs from their own supply, which is printed and not
+* counted, like the mixer fixture's VDDM. PRBS data are launched on the falling clock edge.
 vdrv vdrv 0 {vddd}
 vclk clk_src 0 pulse(0 {vddd} 0.5n 30p 30p 0.47n 1n)
+* operating point and a 20 ns pre-roll in reset, release on a falling edge
 vrst rst_src 0 pwl(0 0 20n 0 20.03n {vddd})
+* phase code 0: both DACs at 45 LSB, the largest DAC current
 vph phase_src 0 0
 xdclk clk clk_src vdrv 0 sg13g2_buf_4
 xdrst rst_n rst_src vdrv 0 sg13g2_buf_1
@@ -39,18 +39,22 @@ xdph4 phase4 phase_src vdrv 0 sg13g2_buf_1
 xdph5 phase5 phase_src vdrv 0 sg13g2_buf_1
 xdph6 phase6 phase_src vdrv 0 sg13g2_buf_1
 
+* ---- rotator and mixer load ----
 xdut vdda vddd 0 iref clk rst_n phase0 phase1 phase2 phase3 phase4 phase5 phase6 i_data q_data
 + bbip bbim bbqp bbqm na nb rotator
 xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
-* margin probes
+
+* ---- margin probes ----
 xprba xdut.xana.vbn na xdut.xana.oim xdut.xana.oip vddd headroom_probe
 
 .control
 set num_threads=1
 save all @n.xprba.xmu.nsg13_lv_nmos[vdss] @n.xprba.xms.nsg13_lv_nmos[vdss] @n.xdut.xana.xbim.xmt.nsg13_lv_nmos[vdss] @n.xmixi.xmp.nsg13_lv_pmos[ids] @n.xmixi.xmm.nsg13_lv_pmos[ids]
 tran 1p 93n 0 10p
-* margins at the operating point in reset: code 0, A into OIM and B into OQM
+
+* ---- margins at the operating point ----
+* in reset, code 0: A into OIM and B into OQM
 let m_unit = v(na)[0] - @n.xprba.xmu.nsg13_lv_nmos[vdss][0] - 0.1
 let m_switch = v(xdut.xana.oim)[0] - v(na)[0] - @n.xprba.xms.nsg13_lv_nmos[vdss][0] - 0.1
 let m_tail = v(bbim)[0] - @n.xdut.xana.xbim.xmt.nsg13_lv_nmos[vdss][0] - 0.1
@@ -61,6 +65,8 @@ echo "margin_switch_code0_v = $&m_switch"
 echo "margin_sf_tail_code0_v = $&m_tail"
 echo "mixer_pair_min_current_code0_ua = $&imix"
 echo "xref_minus_na_v = $&xref_na"
+
+* ---- power over 64 symbols ----
 * release at 20 ns; the rising edges after it are at 20.5 ns + k ns; symbols 8..71 span 28.5 ns to 92.5 ns
 let pw_vdda = -1e3 * v(vdda) * i(vdda)
 let pw_vddd = -1e3 * v(vddd) * i(vddd)

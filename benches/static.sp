@@ -1,7 +1,6 @@
 *--------------------------------------------------------------------------------------------------
-* static: DC transfer over all 512 states
+* static.sp: DC transfer over all 512 states
 *--------------------------------------------------------------------------------------------------
-* One DC sweep of the node `state` over the decoder's committed table; measure.static reads static.raw.
 .include $ROOT/spice/rot_core.sp
 .include $ROOT/spice/rot_analog.sp
 .include $ROOT/spice/mixer_bb.sp
@@ -10,25 +9,29 @@
 .include $ROOT/benches/headroom_probe.sp
 .include $ROOT/benches/headroom.inc
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* ---- supplies and reference ----
+vdda  vdda  0 {vdd}
+vddd  vddd  0 {vddd}
 * the mixer fixture's own supply, held at the corner's vdd
-vddm vddm 0 {vdd}
+vddm  vddm  0 {vdd}
 * the reference current's source, a PMOS mirror on its own pin at vdd
-virs virs 0 {vdd}
-xirf virs 0 iref iref_source
+virs  virs  0 {vdd}
+xirf  virs  0 iref iref_source
 vstate state 0 0
 
+* ---- rotator and mixer load ----
 xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb rot_analog
 xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
-* margin probes
+
+* ---- margin probes ----
 xprba xdut.vbn na xdut.oim xdut.oip vddd headroom_probe
 xprbb xdut.vbn nb xdut.oqm xdut.oqp vddd headroom_probe
 
 .control
 set num_threads=1
+
 * ---- the sweep ----
 alter vstate dc = 0
 dc vstate 0 511 1

@@ -1,11 +1,6 @@
 #--------------------------------------------------------------------------------------------------
 # table.tcl: the crossings record from the runs' logs
 #--------------------------------------------------------------------------------------------------
-# usage: tclsh crossings/table.tcl RUNDIR > doc/crossings.rst
-# Each RUNDIR/BENCH_CORNER.log holds what `signoff sim` printed (the verdicts and the figures' names);
-# the figures' values come from the bench's logs in RUNDIR/BENCH_CORNER. A run that printed no figure
-# line stands in the table as failed, with its exit status.
-
 set corners {fs_cold fs_hot sf_cold sf_hot ff_low_hot ff_low_cold ss_high_cold tt_wcs tt_bcs}
 set benches {static ac loop}
 
@@ -15,7 +10,7 @@ if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
 }
 set dir [lindex $argv 0]
 
-# ---- read ----------------------------------------------------------------------------------------
+# ---- read ----
 set missing 0
 foreach bench $benches {
     set names($bench) {}
@@ -29,6 +24,7 @@ foreach bench $benches {
         set f [open $log]
         set text [read $f]
         close $f
+        # a run that printed no figure line stands as failed, with its exit status
         set state($bench,$corner) "failed"
         regexp -line {^exit=(\d+)$} $text -> status
         if {[info exists status] && $status ne "0"} {
@@ -78,7 +74,7 @@ foreach bench $benches {
 }
 if {$missing} { exit 2 }
 
-# ---- write ---------------------------------------------------------------------------------------
+# ---- write ----
 proc csvrow {cells} {
     set out {}
     foreach c $cells { lappend out "\"[string map {\" \"\"} $c]\"" }

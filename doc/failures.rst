@@ -141,3 +141,42 @@ fix is still to come). Figures name the run that showed them.
 27. **A stale cell from an earlier run.** Magic read device cells left in the build folder by an
     earlier drawing. Fix: ``make layout`` deletes the folder's cells, GDS and extraction files
     before Magic runs.
+
+6. Third issue: the model, the decoder's flow and the last budgets
+------------------------------------------------------------------
+
+28. **The decoder's outputs stayed unknown with RST_N low from time 0.** The new reset test
+    (a decoder whose reset is held from the start, its clock idle) read 546 failures (decoder bench,
+    ``bash benches/decoder.sh``). Cause: an asynchronous reset acts on an edge, and a signal that
+    starts low makes none; the co-simulation wrapper's 1 ps pulse was ANDed with RST_N and made no
+    edge either. Fix: in simulation only, the flops' reset is held high for the first delta so that
+    it falls then; under synthesis it is RST_N alone. The wrapper's pulse went.
+29. **The decoder missed setup at the kit's slow library** (1.08 V, 125 °C): −0.314 ns through
+    PHASE, the table and the weight registers (the flow bench's first run). At that library a
+    flop's clock-to-Q and setup leave about 0.4 ns of a 1 ns symbol, two or three gates, and the
+    table takes six. A three-stage pipeline with the table folded to 33 entries still read −0.63 ns
+    register to register (``tclsh flow/flow.tcl``, one run a try, seven tries in all). Fix: the code
+    is sampled once in four edges and its decoded weights and sign bits are taken two cycles later,
+    a two-cycle path by construction that the constraints name; the enables were split over a flop
+    and its complement (synthesis merges equal copies), the switches' reset is released by a flop
+    so that their inputs carry no enable, and DA and DB, which the DACs follow over tens of ns, are
+    given two cycles. Cost: a new code shows five to eight edges after it reaches the pins.
+30. **The weight-change settling stood 1 ns inside its budget** (99.1 ns at ss_hot in R4). Fix: the
+    loop capacitor Mct from W/L 40/10 to 4/10 (about 3 pF to 0.6 pF at the sense node); the loop's
+    unity gain rose from 6.7–9.2 MHz to 10.0–14.4 MHz and its phase margin fell from 78.6–87.5° to
+    70.0–90.3° (loop bench at the four corners), 69.5° or more at the crossings (X2). The tx bench
+    at tt then reads 50.7 ns of settling, with a deeper VBN dip (252 mV against 190 mV).
+31. **The load drop at full scale was 0.254 V at tt with worst-case passives** (X1), over the 0.25 V
+    budget. Fix: the loads 4.6 µm long in place of 4.8 µm (211 Ω in place of 219 Ω); the crossing
+    reads 0.244 V (X2), with every other row and margin still met there.
+32. **A third attempt at the replica cascode at ff_hot** (note 17). A follower of W/L 80/2 in place
+    of 200/5, whose higher V_GS lifts the sense node, moved the reference drain from 0.164 V to
+    0.155 V under NA at ff_hot (ac bench at ff_hot, the two followers on the same netlists). With the
+    analysis of note 17 (the sense node is held under VDD by the PMOS mirror at ss_cold, while NA
+    moves 0.36 V with the supply), the row stays unmet with its best figure, −0.155 V.
+33. **The kit's DRC deck fails a bare block on density.** Nine global density rules (metal 1 to 5,
+    the top metals and the fill layers) fail on the routed decoder without fill. Density is a chip's
+    rule after fill, so the flow bench runs the deck without them and says so; every other rule of
+    the deck is run.
+34. **Icarus 13 reads ``$isunknown`` of a concatenation wrongly** (1 for a known value). The logic
+    and reset benches test one vector of all the outputs instead.

@@ -1,7 +1,7 @@
-#---------------------------------------------------------------------------------------------------
+#--------------------------------------------------------------------------------------------------
 # rot_core.tcl: the two DAC unit arrays and the switch row
-#---------------------------------------------------------------------------------------------------
-# Run from build/layout (see the Makefile's layout target). Every coordinate is in um.
+#--------------------------------------------------------------------------------------------------
+# Magic runs it in build/layout. Every coordinate is in um.
 # Metal1 and metal2 stay inside a device and its jogs; metal3 carries horizontal lines; metal4 the
 # VSS rails over the unit rows and the side verticals; metal5 the NA/NB trunks and the VSS spines.
 

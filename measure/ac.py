@@ -1,20 +1,6 @@
-"""AC bench: -3 dB bandwidths of the current injected at the DAC nodes, to the mixer gates.
-
-    python3 -m measure.ac ac_a.raw ac_b.raw
-
-ac_a.raw: 1 A ac into DAC node NA; complex vectors vi (= v(bbip) - v(bbim)) and vload_i
-          (= v(oip) - v(oim)); scale frequency.
-ac_b.raw: the same at NB; vq and vload_q.
-The lowest frequency must be 1 MHz (within 1%); each response is referred to its own value there.
-A -3 dB frequency is the first point where the response falls from above to below -3 dB,
-interpolated linearly in dB against log frequency. Every one of the four must be found: a response
-that never falls 3 dB gives no bandwidth and the script fails; none stands in for another.
-
-Figures: bw_ghz (the lower of bw_a_ghz and bw_b_ghz, the mixer gates), bw_a_ghz, bw_b_ghz,
-bw_load_ghz (the lower of the two load-node ones), gain_a_ohm, gain_b_ohm (|transimpedance| at
-1 MHz), points_a, points_b.
-"""
-
+#--------------------------------------------------------------------------------------------------
+# ac.py: -3 dB bandwidths from the DAC nodes
+#--------------------------------------------------------------------------------------------------
 import argparse
 import math
 import sys
@@ -24,7 +10,7 @@ import numpy as np
 from .common import MeasureError, run
 from .raw import read_raw
 
-F_REF = 1e6
+F_REF   = 1e6
 DROP_DB = -3.0
 
 
@@ -48,7 +34,8 @@ def load(path, gate, load_node):
 
 
 def f3db(f, h, what):
-    """First frequency where |h| falls through -3 dB of |h(f[0])|; fails if it never does."""
+    """First frequency where |h| falls through -3 dB of |h(f[0])|, interpolated in dB against log
+    frequency; fails if it never does."""
     mag = np.abs(h)
     if not mag[0] > 0:
         raise MeasureError(f"{what}: zero response at {f[0]:.6g} Hz")
@@ -64,7 +51,8 @@ def f3db(f, h, what):
 
 
 def measure(argv):
-    ap = argparse.ArgumentParser(prog="measure.ac", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="measure.ac",
+                                 description="-3 dB bandwidths from the DAC nodes to the mixer gates")
     ap.add_argument("raw_a", help="injection at NA: vi, vload_i")
     ap.add_argument("raw_b", help="injection at NB: vq, vload_q")
     args = ap.parse_args(argv)
@@ -81,7 +69,7 @@ def measure(argv):
         ("bw_load_ghz", min(bl_a, bl_b) / 1e9),
         ("bw_load_a_ghz", bl_a / 1e9),
         ("bw_load_b_ghz", bl_b / 1e9),
-        ("gain_a_ohm", float(abs(vi[0]))),
+        ("gain_a_ohm", float(abs(vi[0]))),         # |transimpedance| at 1 MHz
         ("gain_b_ohm", float(abs(vq[0]))),
         ("points_a", na),
         ("points_b", nb),

@@ -1,5 +1,6 @@
-"""What every measure shares: its error, the worst-value search, angle wrapping, printing."""
-
+#--------------------------------------------------------------------------------------------------
+# common.py: errors, worst-value search, angle wrapping and printing
+#--------------------------------------------------------------------------------------------------
 import math
 import sys
 
@@ -22,12 +23,10 @@ def finite(values, what):
 
 
 def worst(values, mode="max", what="values"):
-    """Worst value and its index.
+    """Worst value and its index; mode "absmax" returns the largest magnitude with its sign.
 
-    mode "max": the largest; "min": the least; "absmax": the one of largest magnitude, returned
-    with its sign. Every value is checked finite first, so NaN is refused wherever it sits (the
-    built-in min()/max() with NaN depend on order). Comparisons are strict, so a tie keeps the
-    first index and the answer does not depend on the order of unequal values.
+    Every value is checked finite first, because the built-in min() and max() give an answer that
+    depends on where a NaN sits. Comparisons are strict, so a tie keeps the first index.
     """
     xs = finite(values, what)
     if mode == "max":
@@ -69,10 +68,9 @@ def format_figures(figures):
 
 
 def run(prog, body, argv):
-    """Run body(argv) -> list of (name, value); print it, or one error line on stderr.
+    """Print body(argv)'s figures and return 0, or print one error line on stderr and return 2.
 
-    Returns the exit status: 0 with figures, 2 when the input cannot be measured. Nothing is
-    printed on stdout unless every figure was found.
+    Nothing goes to stdout unless every figure was found.
     """
     try:
         text = format_figures(body(argv))

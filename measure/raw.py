@@ -1,41 +1,15 @@
-"""Reader of ngspice raw files, binary and ASCII, real and complex, one plot a file.
-
-ngspice 45 writes (`write FILE vec...`, `set filetype=ascii|binary`):
-
-    Title: ...
-    Date: ...
-    Command: ...            (zero or more)
-    Plotname: ...
-    Flags: real | complex
-    No. Variables: N
-    No. Points: M
-    Variables:
-    <tab>0<tab>name<tab>type [param=...]
-    ...
-    Values:                 ASCII: per point its index, then N numbers ("re,im" when complex)
-    Binary:                 binary: M x N little-endian doubles (pairs when complex), point-major
-
-The reader is strict, because a short or damaged file must never read as a good one: a missing
-header field, data shorter than the header says, anything after the last point, a number that is
-not finite, a garbled token or a repeated vector name each fail with a RawError. ngspice rewrites
-"No. Points" of a run that stops early, so a short file can be well formed: the caller checks the
-content (tags) and the expected counts.
-
-Names are looked up in lower case with a `v(...)` wrapper removed: ngspice writes a node, and a
-`let` vector copied from a node voltage (it keeps the type "voltage"), as `v(name)`, and a `let`
-vector of an expression ("notype") as plain `name`. Two variables that fall on one name this way
-are duplicates and fail.
-"""
-
+#--------------------------------------------------------------------------------------------------
+# raw.py: strict reader of ngspice raw files
+#--------------------------------------------------------------------------------------------------
 import re
 
 import numpy as np
 
 from .common import MeasureError
 
-REQUIRED = ("Title", "Date", "Plotname", "Flags", "No. Variables", "No. Points")
+REQUIRED   = ("Title", "Date", "Plotname", "Flags", "No. Variables", "No. Points")
 REPEATABLE = ("Command", "Option")
-KNOWN = REQUIRED + REPEATABLE
+KNOWN      = REQUIRED + REPEATABLE
 # A number as ngspice prints it in an ASCII raw file: %e format, so the exponent is always there.
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)[eE][+-]?\d+$")
 NONFINITE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
@@ -46,7 +20,11 @@ class RawError(MeasureError):
 
 
 def key(name):
-    """The lookup name of a raw-file variable: lower case, `v(x)` read as `x`."""
+    """The lookup name of a raw-file variable: lower case, `v(x)` read as `x`.
+
+    ngspice writes a node, and a `let` copy of a node voltage (it keeps the type voltage), as
+    `v(name)`, and a `let` of an expression as plain `name`; two variables on one key fail.
+    """
     n = name.strip().lower()
     m = re.fullmatch(r"v\(([^(),]+)\)", n)
     return m.group(1) if m else n
@@ -86,7 +64,12 @@ def _fail(path, msg):
 
 
 def read_raw(path):
-    """Read one ngspice raw file, or raise RawError saying what is wrong with it."""
+    """Read one ngspice raw file (one plot), or raise RawError saying what is wrong with it.
+
+    Anything short, extra, garbled, repeated or not finite fails, so a damaged file never reads as
+    a good one. ngspice rewrites "No. Points" of a run that stops early, so a short file can still
+    be well formed: the caller checks the tags and the counts.
+    """
     with open(path, "rb") as f:
         blob = f.read()
     if not blob:
@@ -173,6 +156,7 @@ def _count(path, header, k, minimum):
 
 
 def _binary(path, body, nvars, npoints, cplx):
+    """Points x variables little-endian doubles, point-major; complex as (re, im) pairs."""
     width = 16 if cplx else 8
     need = npoints * nvars * width
     if len(body) < need:
@@ -194,6 +178,7 @@ def _number(path, tok, point, var):
 
 
 def _ascii(path, body, nvars, npoints, cplx):
+    """Per point its index, then one number a variable; complex as "re,im"."""
     try:
         text = body.decode("ascii")
     except UnicodeDecodeError:

@@ -1,44 +1,6 @@
-"""Static bench: phase, amplitude, efficiency and offset of the 512-state DC sweep.
-
-    python3 -m measure.static static.raw [--table rtl/rot_table.csv]
-
-The raw file holds one DC sweep, every point one state, all vectors real:
-    tag_code            phase code p = 0..127 (in volts)
-    tag_i, tag_q        the QPSK symbol, +1 or -1
-    bbip bbim bbqp bbqm the mixer-pair gate voltages
-    oip oim oqp oqm     the load-node voltages
-    vdda                the load supply
-It must hold exactly the 512 states, each (p, i, q) once, every tag within 1e-6 of its integer.
-
-For code p and symbol s = (I, Q): v(s) = vI + j·vQ, vI = bbip - bbim, vQ = bbqp - bbqm;
-ideal(s) = (I + jQ)·exp(jθ), θ = p·360°/128. For each code and each opposite pair
-(pair 0: (1,1)/(-1,-1), pair 1: (1,-1)/(-1,1); s is the first of the pair):
-    vector = (v(s) - v(-s))/2          offset = (v(s) + v(-s))/2
-    error  = arg(vector) - arg(ideal(s))
-The common phase is the circular mean of the 256 errors, arg(Σ exp(j·error)); each residual
-error - common is wrapped to (-180°, 180°], so residuals that straddle ±180° (a common phase near
-180°, as a reversed output map gives) still read small. When the errors have no common direction
-(|mean of exp(j·error)| < 1e-3, as a mirrored output — one channel inverted, or I and Q swapped —
-gives, its errors running as -2θ round the circle) there is no common phase to remove: it fails.
-
-Figures:
-    phase_rms_deg       rms of the 256 residuals
-    phase_worst_deg     the residual of largest magnitude, with its sign, at
-                        phase_worst_code, phase_worst_pair
-    common_phase_deg    the removed common phase (near 0 when the output polarity is right)
-    amp_pp_db           max - min of 20·log10|vector|
-    amp_worst_code/pair the state furthest in dB from the mean of the 256
-    efficiency_min      least over the 256 of |vector of the load nodes| / sum of the four load
-                        drops (VDDA - V(node)), half the difference and half the sum of the pair
-    efficiency_worst_code/pair
-    offset_mv           of the 512 offset components (real and imaginary), the one of largest
-                        magnitude, with its sign, in mV; at offset_worst_code
-    table_phase_rms_deg, table_amp_pp_db, table_common_phase_deg
-                        the same figures of the decoder's weight table itself (its quantisation
-                        floor): the ideal output I'/√2 + j·Q'/√2 with |c| -> wa/63,
-                        |s| -> wb/63, sgn(c) = -1 when sc, sgn(s) = -1 when ss.
-"""
-
+#--------------------------------------------------------------------------------------------------
+# static.py: phase, amplitude, efficiency and offset of the sweep
+#--------------------------------------------------------------------------------------------------
 import argparse
 import csv
 import math
@@ -50,15 +12,15 @@ import numpy as np
 from .common import MeasureError, run, worst, wrap_deg
 from .raw import read_raw
 
-CODES = 128
-STATES = 4 * CODES
-FULL = 63                                   # weight of a full DAC, LSB
-SYMBOLS = ((1, 1), (-1, -1), (1, -1), (-1, 1))  # column order of every (128, 4) array
-PAIRS = ((0, 1), (2, 3))                    # (s, -s) column pairs: pair 0 and pair 1
-TAG_TOL = 1e-6
-MIN_RESULTANT = 1e-3   # |mean of exp(j·error)| below this: errors spread round the circle
-VECTORS = ("tag_code", "tag_i", "tag_q", "bbip", "bbim", "bbqp", "bbqm",
-           "oip", "oim", "oqp", "oqm", "vdda")
+CODES         = 128
+STATES        = 4 * CODES
+FULL          = 63                                      # weight of a full DAC, LSB
+SYMBOLS       = ((1, 1), (-1, -1), (1, -1), (-1, 1))    # column order of every (128, 4) array
+PAIRS         = ((0, 1), (2, 3))                        # (s, -s) columns of pair 0 and pair 1
+TAG_TOL       = 1e-6
+MIN_RESULTANT = 1e-3                                    # least |mean of exp(j·error)|
+VECTORS       = ("tag_code", "tag_i", "tag_q", "bbip", "bbim", "bbqp", "bbqm",
+                 "oip", "oim", "oqp", "oqm", "vdda")
 DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "rot_table.csv"
 
 
@@ -67,7 +29,7 @@ def theta_deg(p):
 
 
 def ideal_pairs():
-    """ideal(s) for every code and pair, shape (128, 2)."""
+    """ideal(s) = (I + jQ)·exp(jθ) for every code and pair, s the first of the pair, (128, 2)."""
     rot = np.exp(1j * np.radians(theta_deg(np.arange(CODES))))
     return np.stack([(SYMBOLS[a][0] + 1j * SYMBOLS[a][1]) * rot for a, _ in PAIRS], axis=1)
 
@@ -80,13 +42,21 @@ def pairs(v):
 
 
 def phase_and_amplitude(vec, what):
-    """Phase residuals (common phase removed and wrapped) and levels in dB of the 256 vectors."""
+    """Phase residuals and levels in dB of the 256 vectors.
+
+    The error arg(vector) - arg(ideal) has the circular mean of all 256 errors removed as the common
+    phase, and each residual is wrapped to (-180, 180], so residuals that straddle 180 degrees (a
+    reversed output map) still read small.
+    """
     mag = np.abs(vec)
     if not np.all(mag > 0):
         c, pr = np.argwhere(~(mag > 0))[0]
         raise MeasureError(f"{what}: output vector is zero at code {c}, pair {pr}")
     err = wrap_deg(np.degrees(np.angle(vec / ideal_pairs())))
     mean = np.mean(np.exp(1j * np.radians(err)))
+
+    # Refuse a mirrored output (one channel inverted, or I and Q swapped): its errors run round the
+    # circle as -2θ, so there is no common phase to remove.
     if abs(mean) < MIN_RESULTANT:
         raise MeasureError(f"{what}: the phase errors have no common direction (mean resultant "
                            f"length {abs(mean):.2g}): the output is mirrored or scrambled, "
@@ -102,8 +72,10 @@ def flat(a):
 
 
 def load_states(raw):
-    """Vectors of the 512 states as (128, 4) arrays in SYMBOLS order; fails unless every state
-    is there exactly once."""
+    """Vectors of the 512 states as (128, 4) arrays in SYMBOLS order.
+
+    Every tag must lie within 1e-6 of its integer and every state (code, i, q) appear once.
+    """
     if raw.complex:
         raise MeasureError(f"{raw.path}: complex data; the static sweep is real")
     if raw.npoints != STATES:
@@ -131,7 +103,7 @@ def load_states(raw):
             raise MeasureError(f"{raw.path}: state (code {c}, i {i[n]}, q {q[n]}) appears twice, "
                                f"at points {where[c, m]} and {n}")
         where[c, m] = n
-    # 512 points, none repeated, so every state is there; checked again all the same
+    # 512 points, none repeated, so none can be missing; checked all the same
     if (where < 0).any():
         c, m = np.argwhere(where < 0)[0]
         raise MeasureError(f"{raw.path}: state (code {c}, symbol {SYMBOLS[m]}) is missing")
@@ -192,7 +164,11 @@ def table_outputs(table):
 
 
 def output_vectors(raw):
-    """(vector, offset, efficiency) of every code and pair, (128, 2) each."""
+    """(vector, offset, efficiency) of every code and pair, (128, 2) each.
+
+    The efficiency is |vector of the load nodes| over the sum of the four load drops
+    (VDDA - V(node)), both taken over the pair like the vector and the offset.
+    """
     st = load_states(raw)
     v = (st["bbip"] - st["bbim"]) + 1j * (st["bbqp"] - st["bbqm"])
     w = (st["oip"] - st["oim"]) + 1j * (st["oqp"] - st["oqm"])
@@ -227,16 +203,16 @@ def analyse(raw, table):
         ("phase_worst_deg", ph_worst),
         ("phase_worst_code", ph_n // 2),
         ("phase_worst_pair", ph_n % 2),
-        ("common_phase_deg", pa["common"]),
+        ("common_phase_deg", pa["common"]),                 # near 0 when the polarity is right
         ("amp_pp_db", float(np.max(db) - np.min(db))),
-        ("amp_worst_code", amp_n // 2),
+        ("amp_worst_code", amp_n // 2),                     # furthest in dB from the mean
         ("amp_worst_pair", amp_n % 2),
         ("efficiency_min", eff_min),
         ("efficiency_worst_code", eff_n // 2),
         ("efficiency_worst_pair", eff_n % 2),
-        ("offset_mv", 1e3 * off_worst),
+        ("offset_mv", 1e3 * off_worst),                     # largest component, with its sign
         ("offset_worst_code", off_n // 4),
-        ("table_phase_rms_deg", math.sqrt(np.mean(tab["residual"] ** 2))),
+        ("table_phase_rms_deg", math.sqrt(np.mean(tab["residual"] ** 2))),   # the table's quantisation floor
         ("table_amp_pp_db", float(np.max(tab["db"]) - np.min(tab["db"]))),
         ("table_common_phase_deg", tab["common"]),
     ]
@@ -246,7 +222,8 @@ def analyse(raw, table):
 
 
 def measure(argv):
-    ap = argparse.ArgumentParser(prog="measure.static", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="measure.static",
+                                 description="phase, amplitude, efficiency and offset of the 512-state sweep")
     ap.add_argument("raw", help="the static bench's raw file")
     ap.add_argument("--table", default=str(DEFAULT_TABLE),
                     help="the decoder's weight table (default: rtl/rot_table.csv of this repository)")

@@ -1,35 +1,6 @@
 #--------------------------------------------------------------------------------------------------
-# tx: EVM, delay and transitions of the transmit runs
+# tx.py: EVM, delay and transitions of the transmit runs
 #--------------------------------------------------------------------------------------------------
-"""Transmit bench: EVM of the whole circuit over the eight phase settings.
-
-    python3 -m measure.tx tx_p0.raw tx_p16.raw ... tx_p112.raw
-
-Each raw file is one transient run of one setting, all vectors real: time; clk, rst_n, i_data,
-q_data (digital levels 0 / vddd); vi, vq (differential mixer-gate voltages); g0..g7 (the switch
-gate voltages); tag_code (constant, the setting's phase code); vddd (constant supply level).
-There must be eight, codes 0, 16, ..., 112, each once.
-
-Timing, all thresholds at vddd/2:
-  release    the first rise of rst_n (it must start low, and stay high after);
-  edge k     the k-th rising clk edge after release, k = 0, 1, ...; at least 40 must follow;
-  symbol k   I = +1 if i_data > vddd/2 at edge k else -1, likewise Q; ideal = (I + jQ)·exp(jθ_p);
-  t_d        the mean, over every switch-gate crossing after release in all runs, of (crossing
-             time - the latest rising clk edge before it); its spread (max - min) is printed for
-             rising and falling gates apart;
-  sample k   vi + j·vq at edge k + t_d + 0.5 ns (interpolated), for k = 8..39 (8 discarded).
-One complex gain g is fitted over all samples of all settings (least squares, no offset removed):
-    evm_pct = 100 · rms|measured - g·ideal| / rms|g·ideal|
-evm_p{code}_pct is the same over one setting's samples with the common g.
-
-Transitions, for each sampled symbol k whose ideal differs from symbol k - 1, over the period from
-edge k to edge k + 1 (the output holds the old level until edge k + t_d and the new one from then):
-  excursion  how far vi or vq goes outside the span between its level at edge k and at edge k + 1
-             (a wrong-way kick or an overshoot); the worst in mV and in % of the new vector's size;
-  settle     the time from edge k + t_d until |vi + j·vq - level at edge k + 1| last exceeds 1 % of
-             that level's size (interpolated between points); the worst.
-"""
-
 import argparse
 import math
 import sys
@@ -39,14 +10,14 @@ import numpy as np
 from .common import MeasureError, run
 from .raw import read_raw
 
-SETTINGS = tuple(range(0, 128, 16))
-DISCARD = 8
-SAMPLED = 32
-EDGES = DISCARD + SAMPLED
-SETTLE = 0.5e-9                 # sample at edge + t_d + half a 1 GHz period
-BAND = 0.01                     # settling band, share of the settled vector's size
-GATES = tuple(f"g{n}" for n in range(8))
-VECTORS = ("clk", "rst_n", "i_data", "q_data", "vi", "vq") + GATES + ("tag_code", "vddd")
+SETTINGS    = tuple(range(0, 128, 16))
+DISCARD     = 8
+SAMPLED     = 32
+EDGES       = DISCARD + SAMPLED
+SETTLE      = 0.5e-9            # sample at edge + t_d + half a 1 GHz period
+BAND        = 0.01              # settling band, share of the settled vector's size
+GATES       = tuple(f"g{n}" for n in range(8))
+VECTORS     = ("clk", "rst_n", "i_data", "q_data", "vi", "vq") + GATES + ("tag_code", "vddd")
 DATA_MARGIN = 0.2               # data within 20% of vddd of the threshold at an edge is refused
 
 
@@ -69,7 +40,12 @@ def constant(raw, name):
 
 
 class Setting:
-    """One run: its code, edges, symbols and gate delays."""
+    """One run: its code, edges, symbols and gate delays, every threshold at vddd/2.
+
+    Edge k is the k-th rising clk edge after the release (the first rise of rst_n), and symbol k
+    the data sampled there. A gate delay is a switch-gate crossing after the release less the
+    latest rising clk edge before it.
+    """
 
     def __init__(self, path):
         raw = read_raw(path)
@@ -129,7 +105,8 @@ class Setting:
                 out.extend(times - self.all_edges[n])
 
     def sample(self, td):
-        """Measured and ideal symbols k = 8..39 and the instant of the first."""
+        """Measured and ideal symbols k = 8..39, measured at edge k + t_d + 0.5 ns, and the
+        instant of the first."""
         k = np.arange(DISCARD, EDGES)
         at = self.edges[k] + td + SETTLE
         if at[-1] > self.t[-1]:
@@ -141,8 +118,14 @@ class Setting:
         return meas, ideal, at[0]
 
     def transitions(self, td):
-        """Worst excursion (V), its share of the settled size, and worst settling time, over the
-        sampled symbols that change, and how many there are."""
+        """Worst excursion (V), its share of the settled size, worst settling time, and the count
+        of sampled symbols that change.
+
+        Each change is watched from edge k to edge k + 1. The excursion is how far vi or vq goes
+        outside the span between its levels at those two edges (a wrong-way kick or an overshoot).
+        The settling time runs from edge k + t_d until the output last leaves a band of 1 % of the
+        new vector's size.
+        """
         t, vi, vq = self.t, self.v["vi"], self.v["vq"]
         period = float(np.mean(np.diff(self.edges)))
         worst_v, worst_share, worst_settle, count = 0.0, 0.0, 0.0, 0
@@ -183,8 +166,9 @@ def evm(meas, ideal, g):
 
 
 def measure(argv):
-    ap = argparse.ArgumentParser(prog="measure.tx", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="measure.tx", description="EVM of the eight transmit settings")
     ap.add_argument("raw", nargs="+", help="one raw file per phase setting")
+    ap.add_argument("--samples", help="also write every sample and its ideal, scaled by the fitted gain, here")
     args = ap.parse_args(argv)
     runs = [Setting(p) for p in args.raw]
     codes = sorted(r.code for r in runs)
@@ -202,9 +186,19 @@ def measure(argv):
     samples = {r.code: r.sample(td) for r in runs}
     meas = np.concatenate([samples[c][0] for c in SETTINGS])
     ideal = np.concatenate([samples[c][1] for c in SETTINGS])
+    # one complex gain over every setting, least squares, no offset removed
     g = np.vdot(ideal, meas) / np.vdot(ideal, ideal)
     if not abs(g) > 0:
         raise MeasureError("the fitted gain is zero: no output")
+
+    if args.samples:
+        # one line a sample, for the datasheet's constellation
+        lines = ["# code vi_v vq_v ideal_vi_v ideal_vq_v"]
+        for c in SETTINGS:
+            for m, i in zip(samples[c][0], samples[c][1]):
+                lines.append(f"{c} {m.real:.6f} {m.imag:.6f} {(g * i).real:.6f} {(g * i).imag:.6f}")
+        with open(args.samples, "w") as f:
+            f.write("\n".join(lines) + "\n")
 
     figures = [
         ("evm_pct", evm(meas, ideal, g)),

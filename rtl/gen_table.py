@@ -1,56 +1,28 @@
 #!/usr/bin/env python3
-"""Weight table of the rotator's decoder: the one source of the DAC weights and routes.
-
-    python3 rtl/gen_table.py            (from the project's root; `make rtl`)
-
-Writes, each with a header saying it is generated:
-    rtl/rot_table.svh             the table as a SystemVerilog function, for rtl/rot_decoder.sv
-    rtl/rot_table.csv             p,k,wa,wb,sc,ss (128 rows), read by measure/ for the quantisation floor
-    benches/stimulus/states.inc   the static and ac benches' stimulus: B-sources of node `state`
-    spice/rot_decoder_cosim.inc   the co-simulated decoder for the transient benches (d_cosim + bridges),
-                                  with the reset state (the table at the PHASE pins) as analog sources
-and prints the table's own floor, computed as the static bench computes the circuit's.
-
-Code and signs: theta = p * 2.8125 deg, k = (p + 16) mod 128 (theta + 45 deg),
-sc = (32 <= k < 96) (cos(theta + 45) < 0), ss = (k >= 64) (sin(theta + 45) < 0), both on the integer code.
-WA ~ 63 |cos(k * 2.8125 deg)|, WB ~ 63 |sin(k * 2.8125 deg)|, 6 bits; WA = 0 at k = 32, 96, WB = 0 at k = 0, 64.
-
-Rule for the integer pairs (least phase error in an amplitude window):
-    for a radius R, each code takes, among the pairs (a, b) with |a - 63|cos|| <= 1 and |b - 63|sin|| <= 1
-    (so the table stays within one LSB of the rounded one) and |20 log10(|a + jb| / R)| <= WINDOW_DB / 2,
-    the pair of least phase error (ties: least amplitude error, then the smaller a); the exact zeros are
-    forced. R is scanned from R_HI down to R_LO in R_STEP and the R of least phase rms is kept (ties: the
-    larger R). The amplitude pp is then at most WINDOW_DB by construction.
-Floors (phase rms / amplitude pp, static-bench measure): rounding 0.192 deg / 0.139 dB; this rule
-0.150 deg / 0.188 dB. The same search over all pairs (no one-LSB bound) gives 0.135 deg at 0.186 dB,
-0.120 deg at 0.235 dB and 0.096 deg at 0.288 dB: no 6-bit table reaches 0.12 deg within 0.2 dB pp, and
-the one-LSB bound costs 0.015 deg there.
-
-Routes, data bits 1 -> +1, 0 -> -1:
-    route = (I == Q): A to I and B to Q, else A to Q and B to I
-    A positive = Q xor sc, B positive = I xor ss
-    a positive I' (or Q') is current into OIM (OQM): a sink lowers its own node.
-    S0..S3: A to OIP, OIM, OQP, OQM;  S4..S7: B to OIP, OIM, OQP, OQM.
-Stimulus: state = 4 p + 2 i + q, swept 0..511 by `.dc Vstate 0 511 1`.
-"""
-
+#--------------------------------------------------------------------------------------------------
+# gen_table.py: the decoder's weight table and its stimulus
+#--------------------------------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
 
-CODES = 128
-STEP_DEG = 360.0 / CODES
-FULL = 63              # radius of the rounded table, LSB
-LSB_TOL = 1.0          # |weight - 63 |cos|| bound, LSB (the decoder bench checks the same bound)
+CODES     = 128
+STEP_DEG  = 360.0 / CODES
+FULL      = 63         # radius of the rounded table, LSB
+LSB_TOL   = 1.0        # |weight - 63 |cos|| bound, LSB (the decoder bench checks the same bound)
 WINDOW_DB = 0.2        # amplitude window width, dB: the table's amplitude pp is at most this
 R_HI, R_LO, R_STEP = 63.0, 61.0, 0.005
-EPS = 1e-9             # float comparisons in tie-breaks
+EPS       = 1e-9       # float comparisons in tie-breaks
 
-ROOT = Path(__file__).resolve().parent.parent
+# Floors, phase rms and amplitude pp: rounding 0.192 deg and 0.139 dB, this rule 0.150 deg and
+# 0.188 dB. Without the one-LSB bound the same search gives 0.135 deg at 0.186 dB, and no 6-bit
+# table reaches 0.12 deg within 0.2 dB.
+
+ROOT      = Path(__file__).resolve().parent.parent
 GENERATOR = "rtl/gen_table.py"
 
 
-# ---------------------------------------------------------------- code, signs, routes
+# ---- code, signs and routes ----
 
 def k_of(p):
     return (p + 16) % CODES
@@ -62,7 +34,11 @@ def signs(k):
 
 
 def switches(sc, ss, i, q):
-    """One-hot S[7:0] as a list S[0..7] for data bits i, q (1 -> +1)."""
+    """One-hot S[7:0] as a list S[0..7] for data bits i, q (1 -> +1).
+
+    S0..S3 take A to OIP, OIM, OQP, OQM and S4..S7 take B likewise. A positive output is current
+    into the minus-side load, because a sink lowers its own node.
+    """
     route = int(i == q)                  # A to I, B to Q
     apos = q ^ sc                        # DAC A positive
     bpos = i ^ ss                        # DAC B positive
@@ -84,7 +60,7 @@ def output(wa, wb, s):
     return complex(into[1] - into[0], into[3] - into[2])
 
 
-# ---------------------------------------------------------------- the table
+# ---- the table ----
 
 def candidates(k):
     """Integer pairs allowed at index k: within LSB_TOL of 63|cos|, 63|sin|, with the exact zeros."""
@@ -117,7 +93,11 @@ def wrap(d):
 
 
 def pick(cands, radius):
-    """Each code's pair for one radius, or None where a code has no pair in the window."""
+    """Each code's pair for one radius, or None where a code has no pair in the window.
+
+    Within the window of WINDOW_DB about the radius, the pair of least phase error wins; ties go to
+    the least amplitude error, then the smaller a.
+    """
     ref = 20 * math.log10(radius)
     table = []
     for lst in cands:
@@ -136,7 +116,7 @@ def pick(cands, radius):
 
 
 def build():
-    """The table by index k: list of (wa, wb), and the radius chosen."""
+    """The table by index k: list of (wa, wb), and the radius of least phase rms (ties: the larger)."""
     cands = [candidates(k) for k in range(CODES)]
     best = None
     n = int(round((R_HI - R_LO) / R_STEP))
@@ -181,18 +161,21 @@ def floor_of(rows):
     return math.sqrt(sum(r * r for r in res) / len(res)), max(levels) - min(levels), common
 
 
-# ---------------------------------------------------------------- writers
+# ---- writers ----
 
-def header(comment, radius, rms, pp):
-    lines = [
-        f"generated by {GENERATOR}, do not edit (rerun: make rtl)",
-        "7-bit phase rotator decoder table: theta = p * 2.8125 deg, k = (p + 16) mod 128,",
-        "sc = (32 <= k < 96), ss = (k >= 64); wa ~ 63|cos(k * 2.8125 deg)|, wb ~ 63|sin(k * 2.8125 deg)|",
+def header(comment, name, what, radius, rms, pp):
+    """The generated file's banner and the table's definition, as comment lines."""
+    ruler = comment + "-" * 98
+    notes = [
+        "do not edit (rerun: make rtl)",
+        "theta = p * 2.8125 deg, k = (p + 16) mod 128, sc = (32 <= k < 96), ss = (k >= 64)",
+        "wa ~ 63|cos(k * 2.8125 deg)|, wb ~ 63|sin(k * 2.8125 deg)|",
         f"rule: least phase error within +-{LSB_TOL:g} LSB of 63|cos|, 63|sin| and a {WINDOW_DB:g} dB "
         f"amplitude window about R = {radius:.3f} LSB",
         f"table floor: phase rms {rms:.4f} deg, amplitude pp {pp:.4f} dB (static-bench measure)",
     ]
-    return "".join(f"{comment} {ln}\n" for ln in lines)
+    lines = [ruler, f"{comment} {name}: {what}, generated by {GENERATOR}", ruler]
+    return "\n".join(lines + [f"{comment} {n}" for n in notes]) + "\n"
 
 
 def write_csv(path, rows, hdr):
@@ -201,8 +184,7 @@ def write_csv(path, rows, hdr):
 
 
 def write_svh(path, rows, hdr):
-    out = [hdr, "// rot_table(p) = {wa[5:0], wb[5:0]} at phase code p; the sign bits are computed from p in\n",
-           "// rot_decoder.sv on the integer code.\n",
+    out = [hdr, "// {wa[5:0], wb[5:0]} at phase code p; rot_decoder.sv takes the sign bits from p\n",
            "function automatic logic [11:0] rot_table(input logic [6:0] p);\n",
            "  case (p)\n"]
     for p, k, wa, wb, _, _ in rows:
@@ -245,15 +227,13 @@ def write_states(path, rows, hdr):
         tags["tag_i"].append(2 * i - 1)
         tags["tag_q"].append(2 * q - 1)
     out = [hdr.rstrip("\n"),
-           "* Stimulus of the static and ac benches: the decoder's registered outputs for every state.",
-           "* The deck drives node `state` (a V source swept by `.dc Vstate 0 511 1`) and defines .param vddd.",
-           "* state = 4 p + 2 i + q; i, q data bits (1 -> +1, 0 -> -1). Every node below is referred to node 0:",
-           "*   da0..da5, db0..db5   DAC A and B weight bits (LSB = 0), 0 or vddd",
-           "*   s0..s7               one-hot switch controls (S0..S3: A to OIP OIM OQP OQM; S4..S7: B to ...)",
-           "*   tag_code = p (V), tag_i, tag_q = +1 or -1 (V)",
-           "* Each value is flat within +-0.25 of its integer state."]
+           "* The deck sweeps node `state` = 4 p + 2 i + q over 0..511 (data bits 1 -> +1, 0 -> -1)",
+           "* and defines .param vddd. Each value is flat within +-0.25 of its integer state.",
+           "",
+           "* ---- weight bits and switch controls, 0 or vddd ----"]
     for node, vals in sig.items():
         out += pwl_lines(node, node, vals, "{vddd}*")
+    out += ["", "* ---- tags: code p, symbol +1 or -1 ----"]
     for node, vals in tags.items():
         out += pwl_lines(node, node, vals, "")
     path.write_text("\n".join(out) + "\n")
@@ -268,44 +248,38 @@ def write_cosim(path, rows, hdr):
            [f"S{b}" for b in range(7, -1, -1)]
     code = " + ".join(f"(V(PHASE{b}) > {{vddd/2}} ? {1 << b} : 0)" for b in range(7))
     out = [hdr.rstrip("\n"),
-           "* rot_decoder co-simulated in ngspice: the RTL (rtl/rot_decoder_cosim.sv around rtl/rot_decoder.sv,",
-           "* compiled by `make cosim` to build/cosim/rot_decoder.vvp) in an XSPICE d_cosim with Icarus.",
-           "*",
-           "* The deck defines the d_cosim model, because only the deck's text gets $ROOT; these two lines:",
-           "*   .include $ROOT/spice/rot_decoder_cosim.inc",
+           "* The deck defines .param vddd and the d_cosim model, because only the deck's text gets $ROOT:",
            '*   .model rot_decoder_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/rot_decoder.vvp"] delay=D)',
-           "* and .param vddd. Instance: X... VDDD VSS CLK RST_N PHASE0..PHASE6 I_DATA Q_DATA DA0..DA5 DB0..DB5 S0..S7",
-           "* rot_decoder_cosim. VSS must be node 0: the bridges are referred to node 0; VDDD draws nothing.",
-           "*",
-           "* Timing: inputs cross at vddd/2 (adc_bridge, 1 ps); the RTL's outputs leave d_cosim D after its input",
-           "* event (the deck's delay=D stands for the flops' CLK-to-Q; the tx bench gives the kit flop's) and the",
-           "* dac_bridges ramp 0 <-> vddd in 30 ps, so CLK (50%) to S (50%) is about D + 16 ps plus the analog time",
-           "* step at the clock edge (the adc sees the crossing at the first time point past it). The transient",
-           "* benches measure and print it (t_d).",
-           "* Reset: d_cosim has no output at the DC operating point (its outputs start at 0), so while RST_N is",
-           "* low the outputs come from analog sources instead: DA, DB = the table at the PHASE pins and S = S1 + S7,",
-           "* the RTL's reset state. An operating point taken in reset so holds the setting's weights: no weight change is",
-           "* left to settle when the transient starts.",
-           "* The RTL is in the same state by then (its power-on pulse at 1 ps), so the switch-over at release is",
-           "* seamless.",
-           "* One analysis a run: Icarus cannot restart, so a second analysis in the same ngspice run (an `op`",
-           "* before `tran`, `reset`, `alter`) finds \"This VVP simulation has already run\" and the outputs stay 0.",
-           "* Take the operating point as the transient's own initial solution.",
+           "* VSS must be node 0, because the bridges are referred to node 0; VDDD draws nothing.",
+           "* Run one analysis only: Icarus cannot restart, so a second analysis in the same ngspice run (an",
+           "* `op` before `tran`, `reset`, `alter`) finds \"This VVP simulation has already run\" and the",
+           "* outputs stay 0. Take the operating point as the transient's own initial solution.",
            "",
            ".subckt rot_decoder_cosim " + " ".join(pins),
-           "* analog to digital: threshold vddd/2, 1 ps",
+           "",
+           "* ---- inputs, threshold vddd/2, 1 ps ----",
            f"Aadc [{' '.join(ins)}] [{' '.join('d_' + n.lower() for n in ins)}] rdc_adc",
            ".model rdc_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)",
-           "* the RTL; model rot_decoder_vvp is the deck's (see above)",
+           "",
+           "* ---- the RTL ----",
+           "* rtl/rot_decoder_cosim.sv around rtl/rot_decoder.sv, compiled by `make cosim` for Icarus.",
+           "* delay=D stands for the flops' clock-to-Q (the tx bench gives the kit flop's). CLK to S, both at",
+           "* 50 %, is then about D + 16 ps plus the time step at the clock edge, because the adc sees the",
+           "* crossing at the first time point past it; the transient benches measure it as t_d.",
            f"Adut [{' '.join('d_' + n.lower() for n in ins)}] [{' '.join('d_' + n.lower() for n in outs)}]"
            " rot_decoder_vvp",
-           "* digital to analog: 0 or vddd, 30 ps edges",
+           "",
+           "* ---- outputs, 0 or vddd, 30 ps edges ----",
            f"Adac [{' '.join('d_' + n.lower() for n in outs)}] [{' '.join('x_' + n.lower() for n in outs)}] rdc_dac",
            ".model rdc_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15",
            "+ t_rise=30p t_fall=30p)",
-           "* the phase code at the pins, for the reset state",
-           f"Bcode code 0 V = {code}",
-           "* outputs: the RTL's while RST_N is high, the reset state while it is low"]
+           "",
+           "* ---- reset state ----",
+           "* d_cosim has no output at the operating point (its outputs start at 0), so while RST_N is low",
+           "* the pins come from sources instead: DA and DB the table at the PHASE pins, S = S1 + S7 as in",
+           "* the RTL's reset. An operating point taken in reset so holds the setting's weights, and the",
+           "* RTL, reset by its power-on pulse at 1 ps, takes over at release without a step.",
+           f"Bcode code 0 V = {code}"]
     for b in range(6):
         for w, col in (("DA", 2), ("DB", 3)):
             vals = [(r[col] >> b) & 1 for r in rows]
@@ -330,10 +304,14 @@ def main():
     rms_r, pp_r, _ = floor_of(by_code(rnd))
 
     (ROOT / "benches" / "stimulus").mkdir(parents=True, exist_ok=True)
-    write_svh(ROOT / "rtl" / "rot_table.svh", rows, header("//", radius, rms, pp))
-    write_csv(ROOT / "rtl" / "rot_table.csv", rows, header("#", radius, rms, pp))
-    write_states(ROOT / "benches" / "stimulus" / "states.inc", rows, header("*", radius, rms, pp))
-    write_cosim(ROOT / "spice" / "rot_decoder_cosim.inc", rows, header("*", radius, rms, pp))
+    write_svh(ROOT / "rtl" / "rot_table.svh", rows,
+              header("//", "rot_table.svh", "decoder weight table", radius, rms, pp))
+    write_csv(ROOT / "rtl" / "rot_table.csv", rows,
+              header("#", "rot_table.csv", "decoder weight table", radius, rms, pp))
+    write_states(ROOT / "benches" / "stimulus" / "states.inc", rows,
+                 header("*", "states.inc", "swept decoder states", radius, rms, pp))
+    write_cosim(ROOT / "spice" / "rot_decoder_cosim.inc", rows,
+                header("*", "rot_decoder_cosim.inc", "co-simulated decoder RTL", radius, rms, pp))
 
     print(f"rule: least phase error, +-{LSB_TOL:g} LSB, {WINDOW_DB:g} dB window, R = {radius:.3f} LSB")
     print(f"table_phase_rms_deg = {rms:.4f}")

@@ -1,25 +1,6 @@
-// rot_decoder: decoder of the 7-bit current-efficient baseband phase rotator.
-//
-// PHASE[6:0] sets theta = PHASE * 2.8125 deg. The generated table (rot_table.svh, from rtl/gen_table.py)
-// gives the DAC weights DA ~ 63|cos(theta + 45)|, DB ~ 63|sin(theta + 45)|; the sign bits come from the
-// integer code k = (PHASE + 16) mod 128: sc = (32 <= k < 96), ss = (k >= 64), on the integer code, so codes
-// whose weight is exactly zero (16, 48, 80, 112) get a defined sign.
-// Per symbol (I_DATA, Q_DATA; 1 -> +1, 0 -> -1): route = (I == Q) sends DAC A to I and B to Q, else A to Q
-// and B to I; A positive = Q xor sc, B positive = I xor ss. A positive output is current into the
-// minus-side load (a sink lowers its own node), so:
-//   S0..S3 = A to OIP, OIM, OQP, OQM;  S4..S7 = B to OIP, OIM, OQP, OQM.
-//
-// Timing: PHASE (as its decoded weights and sign bits) and the data are registered at CLK; S[7:0] and the
-// weights change one cycle after the edge that sampled them (one cycle of latency). Each S output is a
-// flop output with no logic after it, so CLK-to-S is one clock-to-Q.
-//
-// Reset (RST_N low, asynchronous) keeps the weights: DA and DB then follow the table at the PHASE pins
-// combinationally, so a DC operating point in reset holds the setting and
-// no weight change is left to settle when a transient starts; S is forced to the
-// legal state S1 + S7 (A into OIM, B into OQM). Every flop has an asynchronous reset, so the state at DC
-// in reset is defined. After release, S follows the data from the first edge; DA and DB switch from the
-// pins' table to the registered weights at the second edge, when the registered weights (loaded at the
-// first) already hold the same value for a steady PHASE.
+//--------------------------------------------------------------------------------------------------
+// rot_decoder.sv: phase code and symbol to DAC weights and switches
+//--------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module rot_decoder (
@@ -35,25 +16,81 @@ module rot_decoder (
 
 `include "rot_table.svh"
 
+  // S0..S3 route DAC A and S4..S7 DAC B to OIP, OIM, OQP, OQM. A positive output is current into the
+  // minus-side load, because a sink lowers its own node.
   localparam logic [7:0] S_RESET = 8'b1000_0010;   // S1 (A positive to I), S7 (B positive to Q)
 
-  // ---- decode at the pins: weights and sign bits of the integer code
-  // quad = k[6:5] of k = (PHASE + 16) mod 128, the quadrant of theta + 45 deg: adding 16 carries into
-  // bit 5 exactly when PHASE[4] is set
-  logic [1:0]  quad;
-  logic [11:0] w_pins;
-  logic        sc, ss;
-  assign quad   = PHASE[6:5] + {1'b0, PHASE[4]};    // mod 4 by width
-  assign sc     = quad[1] ^ quad[0];                // 32 <= k < 96
-  assign ss     = quad[1];                          // k >= 64
-  assign w_pins = rot_table(PHASE);
+  // ---- reset as the flops see it
+  // An RST_N held low from time 0 gives a simulator no edge, and with CLK idle the flops would stay
+  // unknown; in simulation only, their reset is held high for the first delta so that it falls then.
+  logic rst_n_flops;
+`ifdef SYNTHESIS
+  assign rst_n_flops = RST_N;
+`else
+  logic power_on = 1'b1;
+  initial #0 power_on = 1'b0;
+  assign rst_n_flops = RST_N | power_on;
+`endif
 
-  // ---- next switch state from the data and the sign bits that go with the weights loaded at the same edge
+  // ---- sign bits and weights of a code
+  // The signs come from k = (p + 16) mod 128, not from the weights, so that the codes whose weight is
+  // exactly zero (16, 48, 80, 112) still get a defined sign.
+  function automatic logic [13:0] decode(input logic [6:0] p);       // {sc, ss, wa, wb}
+    logic [6:0] k;
+    k = p + 7'd16;
+    decode = {k[6] ^ k[5], k[6], rot_table(p)};                      // sc: 32 <= k < 96, ss: k >= 64
+  endfunction
+
+  // ---- the code, taken up once in four edges
+  // The table and the sign bits take about 1 ns at the slow library, more than a symbol. The code is
+  // sampled into phase_s when count is 0; decoded_q follows it at every edge but is taken only when
+  // count is 3, two cycles after the code moved (the flow's constraints name that path); the outputs
+  // and the switches' sign bits change together from the next edge. A new code shows after the fifth
+  // to the eighth edge from its arrival at the pins; the data keep one cycle of latency.
+  logic [1:0]  count;
+  logic        take, show, show_n;                  // count is 0, 3, 3 at this edge: decoded a cycle early
+  logic [6:0]  phase_s;
+  logic [13:0] decoded_q, shown_q;                  // {sc, ss, wa, wb}
+  logic [11:0] w_out;
+  logic        shown_ok, out_ok;
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) {count, take, show, show_n} <= 5'b00_1_0_1;
+    else              {count, take, show, show_n} <= {count + 2'd1, count == 2'd3, count == 2'd2,
+                                                      count != 2'd2};
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) phase_s <= 7'd0;
+    else if (take)    phase_s <= PHASE;
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) decoded_q <= 14'd0;
+    else              decoded_q <= decode(phase_s);
+
+  // show and its complement show_n load seven flops each: at the slow library one flop cannot drive
+  // all fourteen enables within a cycle, and synthesis would merge two equal copies
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) {shown_q[13], shown_q[11:6]} <= 7'd0;
+    else if (show)    {shown_q[13], shown_q[11:6]} <= {decoded_q[13], decoded_q[11:6]};
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) {shown_q[12], shown_q[5:0]} <= 7'd0;
+    else if (!show_n) {shown_q[12], shown_q[5:0]} <= {decoded_q[12], decoded_q[5:0]};
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) w_out <= 12'd0;
+    else              w_out <= shown_q[11:0];
+
+  always_ff @(posedge CLK or negedge rst_n_flops)
+    if (!rst_n_flops) {shown_ok, out_ok} <= 2'b00;
+    else              {shown_ok, out_ok} <= {shown_ok | show, shown_ok};
+
+  // ---- switches from the data and the sign bits that go with the weights shown
   logic       route, apos, bpos;
   logic [7:0] s_next;
   assign route = ~(I_DATA ^ Q_DATA);
-  assign apos  = Q_DATA ^ sc;
-  assign bpos  = I_DATA ^ ss;
+  assign apos  = Q_DATA ^ shown_q[13];
+  assign bpos  = I_DATA ^ shown_q[12];
   always_comb begin
     s_next = 8'b0;
     if (route) begin
@@ -65,27 +102,21 @@ module rot_decoder (
     end
   end
 
-  // ---- registers
-  logic [7:0]  s_q;
-  logic [11:0] w_q;
-  logic [1:0]  vld;                                 // edges since release: 0, 1, 2+
+  // In reset and until the first code is shown, S holds S1 + S7 and DA, DB follow the table at the
+  // PHASE pins, so an operating point taken in reset already holds the setting. The S flops' reset is
+  // released by shown_ok, a flop, so that release is timed like data and their inputs need no enable.
+  logic       s_rst_n;
+  logic [7:0] s_q;
+  assign s_rst_n = rst_n_flops & shown_ok;
+  always_ff @(posedge CLK or negedge s_rst_n)
+    if (!s_rst_n) s_q <= S_RESET;
+    else          s_q <= s_next;
 
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) s_q <= S_RESET;
-    else        s_q <= s_next;
-
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) vld <= 2'b00;
-    else        vld <= {vld[0], 1'b1};
-
-  // cleared in reset so that every flop is defined at DC; DA and DB do not show it (they show w_pins
-  // until vld[1]), so reset does not clear the weights at the outputs
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) w_q <= 12'd0;
-    else        w_q <= w_pins;
-
+  // ---- outputs
+  logic [11:0] w_pins;
+  assign w_pins = rot_table(PHASE);
   assign S  = s_q;
-  assign DA = vld[1] ? w_q[11:6] : w_pins[11:6];
-  assign DB = vld[1] ? w_q[5:0]  : w_pins[5:0];
+  assign DA = out_ok ? w_out[11:6] : w_pins[11:6];
+  assign DB = out_ok ? w_out[5:0]  : w_pins[5:0];
 
 endmodule

@@ -1,7 +1,6 @@
-// rot_decoder_cosim: rot_decoder as ngspice co-simulates it (d_cosim with Icarus, spice/rot_decoder_cosim.inc).
-// Same ports, in the same order, as rot_decoder. A simulation-only power-on reset pulse (1 ps wide, at 1 ps)
-// gives the simulator the reset edge that an RST_N held low from t = 0 never makes, so the model is in its
-// reset state however the deck starts; RST_N low then holds it there. Not for synthesis.
+//--------------------------------------------------------------------------------------------------
+// rot_decoder_cosim.sv: rot_decoder as ngspice co-simulates it
+//--------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module rot_decoder_cosim (
@@ -15,12 +14,6 @@ module rot_decoder_cosim (
   output logic [7:0] S
 );
 
-  logic por_n = 1'b1;
-  initial begin
-    #0.001 por_n = 1'b0;
-    #0.001 por_n = 1'b1;
-  end
-
-  rot_decoder u_dec (.CLK, .RST_N(RST_N & por_n), .PHASE, .I_DATA, .Q_DATA, .DA, .DB, .S);
+  rot_decoder u_dec (.CLK, .RST_N, .PHASE, .I_DATA, .Q_DATA, .DA, .DB, .S);
 
 endmodule

@@ -1,9 +1,9 @@
 *--------------------------------------------------------------------------------------------------
-* mixer_bb: bench fixture, the mixer's baseband PMOS input pair
+* mixer_bb.sp: bench fixture, the mixer's baseband PMOS input pair
 *--------------------------------------------------------------------------------------------------
-* One channel of the upconversion mixer's input, the load of the rotator's buffers: a pseudo-
-* differential PMOS pair (the input of a folded mixer) on its own supply VDDM, which the benches hold
-* at the corner's vdd and leave out of the power figure. It is never made smaller than this.
+* A pseudo-differential PMOS pair, one channel of a folded mixer's input and the buffers' load. Its
+* own supply VDDM is held at the corner's vdd and left out of the power figure. It is never made
+* smaller than this.
 .subckt mixer_bb VDDM VSS INP INM
 * source degeneration, rppd 100 ohm a side
 xrsp  VDDM SP   VSS  rppd  w=10e-6 l=3.58e-6 b=0 m=1

@@ -1,5 +1,5 @@
 *--------------------------------------------------------------------------------------------------
-* rot_core: two 6-bit DACs and eight distribution switches
+* rot_core.sp: two 6-bit DACs and eight distribution switches
 *--------------------------------------------------------------------------------------------------
 * The block that is drawn. NA and NB, the DAC nodes, are its test ports: the ac bench injects there.
 .subckt rot_core VDDD VSS VBN DA0 DA1 DA2 DA3 DA4 DA5 DB0 DB1 DB2 DB3 DB4 DB5

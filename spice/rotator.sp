@@ -1,5 +1,5 @@
 *--------------------------------------------------------------------------------------------------
-* rotator: the whole IP, analog half and decoder cells
+* rotator.sp: the whole IP, analog half and decoder cells
 *--------------------------------------------------------------------------------------------------
 * The decoder as the kit's standard cells from synthesis; the tx bench co-simulates its RTL instead.
 .subckt rotator VDDA VDDD VSS IREF CLK RST_N PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6

@@ -1,13 +1,16 @@
-"""Shared test set-up: the repository root on sys.path, the case files, a figure parser."""
-
+#--------------------------------------------------------------------------------------------------
+# conftest.py: shared set-up, case files and figure checks
+#--------------------------------------------------------------------------------------------------
 import json
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+
+# the tests import measure/ from the repository root
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 

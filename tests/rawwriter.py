@@ -1,8 +1,7 @@
-"""A small writer of ngspice-style raw files, binary or ASCII, for the tests' own inputs.
-
-It writes the layout that ngspice 45 writes (see measure/raw.py), so that test cases defined as
-text in tests/cases/ become raw files in pytest's tmp_path; they are never committed.
-"""
+#--------------------------------------------------------------------------------------------------
+# rawwriter.py: ngspice-style raw files for the tests' own cases
+#--------------------------------------------------------------------------------------------------
+# Written in pytest's tmp_path from the cases in tests/cases/, never committed.
 
 import struct
 

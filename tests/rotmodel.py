@@ -1,27 +1,19 @@
-"""A small model of an ideal rotator, for the static tests' synthetic circuits.
-
-It is written from the switch map (which switch takes which DAC to which load), independently of
-measure/static.py, which works from the output equations: a perfect circuit must then read exactly the weight
-table's own quantisation floor.
-
-    k = (p + 16) mod 128; WA = 63·|cos(k·2.8125°)|, WB = 63·|sin(k·2.8125°)| (rounded, or exact)
-    sc = (32 <= k < 96), ss = (k >= 64)
-    A goes to I when I == Q, else to Q; A positive = Q·sgn(c) > 0; B positive = I·sgn(s) > 0
-    S0..S3 route A to OIP, OIM, OQP, OQM; S4..S7 route B likewise; a positive output sinks its
-    current into the minus-side node (S1 for A positive to I)
-    V(node) = VDDA - R_L·I(node); V(BBxx) = V(Oxx) - V_GS(SF)
-"""
+#--------------------------------------------------------------------------------------------------
+# rotmodel.py: ideal rotator for the static tests
+#--------------------------------------------------------------------------------------------------
+# Written from the switch map, apart from measure/static.py, which works from the output equations,
+# so a perfect circuit must read exactly the weight table's own quantisation floor.
 
 import math
 
 import numpy as np
 
-CODES = 128
+CODES   = 128
 SYMBOLS = ((1, 1), (-1, -1), (1, -1), (-1, 1))
-NODES = ("oip", "oim", "oqp", "oqm")
-BB = {"oip": "bbip", "oim": "bbim", "oqp": "bbqp", "oqm": "bbqm"}
-NAMES = ("tag_code", "tag_i", "tag_q", "bbip", "bbim", "bbqp", "bbqm",
-         "oip", "oim", "oqp", "oqm", "vdda")
+NODES   = ("oip", "oim", "oqp", "oqm")
+BB      = {"oip": "bbip", "oim": "bbim", "oqp": "bbqp", "oqm": "bbqm"}
+NAMES   = ("tag_code", "tag_i", "tag_q", "bbip", "bbim", "bbqp", "bbqm",
+           "oip", "oim", "oqp", "oqm", "vdda")
 
 
 def weights(p, exact=False):
@@ -44,7 +36,11 @@ def table_csv(path):
 
 
 def switches(i, q, sc, ss):
-    """One-hot S[7:0] of the switch map for symbol (i, q) and the sign bits."""
+    """One-hot S[7:0] of the switch map for symbol (i, q) and the sign bits.
+
+    S0..S3 route A to OIP, OIM, OQP, OQM and S4..S7 route B likewise; a positive output sinks its
+    current into the minus-side node.
+    """
     s = [0] * 8
     a_pos = q * (-1 if sc else 1) > 0
     b_pos = i * (-1 if ss else 1) > 0
@@ -59,7 +55,8 @@ def switches(i, q, sc, ss):
 
 def states(exact=False, vdda=1.2, r_load=220.0, i_unit=16e-6, vgs=0.6, scale=None,
            bleed=0.0, reverse_map=False):
-    """Vectors of the 512 states (code-major, SYMBOLS order) as a dict of numpy arrays.
+    """Vectors of the 512 states (code-major, SYMBOLS order) as a dict of numpy arrays, with
+    V(node) = VDDA - R_L·I(node) and a follower V_GS below each load node.
 
     scale: {code: factor} on both DAC currents; bleed: a current into every load node;
     reverse_map: positive outputs sink into the plus-side node (the reversed map: a 180-degree

@@ -1,5 +1,6 @@
-"""measure.ac against the cases of tests/cases/ac.json (synthetic pole responses)."""
-
+#--------------------------------------------------------------------------------------------------
+# test_ac.py: bandwidths of synthetic pole responses
+#--------------------------------------------------------------------------------------------------
 import json
 
 import numpy as np

@@ -1,5 +1,6 @@
-"""The three commands as the benches call them: `python3 -m measure.NAME ...` from the root."""
-
+#--------------------------------------------------------------------------------------------------
+# test_cli.py: the measure commands as the benches call them
+#--------------------------------------------------------------------------------------------------
 import subprocess
 import sys
 

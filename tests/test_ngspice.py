@@ -1,5 +1,6 @@
-"""The reader and the measures against files that ngspice 45 itself writes (decks in tests/cases/)."""
-
+#--------------------------------------------------------------------------------------------------
+# test_ngspice.py: reader and measures on files ngspice writes
+#--------------------------------------------------------------------------------------------------
 import math
 import shutil
 import subprocess

@@ -1,7 +1,6 @@
 #--------------------------------------------------------------------------------------------------
-# test_prbs: the transmit data are true PRBS7 and PRBS9
+# test_prbs.py: the transmit data are true PRBS7 and PRBS9
 #--------------------------------------------------------------------------------------------------
-
 import pytest
 
 from benches import prbs

@@ -1,5 +1,6 @@
-"""measure.raw against the cases of tests/cases/raw.json (files written by tests/rawwriter.py)."""
-
+#--------------------------------------------------------------------------------------------------
+# test_raw.py: raw-file reader on good and damaged files
+#--------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 

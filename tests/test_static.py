@@ -1,5 +1,6 @@
-"""measure.static against the cases of tests/cases/static.json (synthetic ideal rotators)."""
-
+#--------------------------------------------------------------------------------------------------
+# test_static.py: static figures of synthetic ideal rotators
+#--------------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,8 +1,6 @@
 #--------------------------------------------------------------------------------------------------
-# test_tx: EVM and transition figures on synthetic runs
+# test_tx.py: EVM and transition figures on synthetic runs
 #--------------------------------------------------------------------------------------------------
-"""measure.tx against the cases of tests/cases/tx.json (synthetic runs from tests/txmodel.py)."""
-
 import numpy as np
 import pytest
 

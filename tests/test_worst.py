@@ -1,5 +1,6 @@
-"""The worst-code search: right whichever order unequal values come in; NaN refused anywhere."""
-
+#--------------------------------------------------------------------------------------------------
+# test_worst.py: worst-value search in any order, NaN refused
+#--------------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,15 +1,8 @@
 #--------------------------------------------------------------------------------------------------
-# txmodel: synthetic transmit-bench waveforms for the tests
+# txmodel.py: synthetic transmit-bench waveforms for the tests
 #--------------------------------------------------------------------------------------------------
-"""A small model of the transmit bench's waveforms, for the tx tests' synthetic runs.
-
-Every signal is piecewise linear and sampled at the union of all corners, so linear
-interpolation between the written points is exact. Timing as the tx bench's:
-1 GHz clock (rising 50% at 0.5 ns + n ns), PRBS data launched on the falling edge, RST_N rising
-at `release`; at each rising edge after release the decoder registers the symbol on the data pins
-(before, it holds symbol (1,1)); the switch gates move at edge + td (rising and falling gates
-apart), and the outputs vi + j·vq ramp to amplitude·gain·(I + jQ)·exp(jθ_p) from edge + t_out.
-"""
+# Every signal is piecewise linear and sampled at the union of all corners, so linear interpolation
+# between the written points is exact.
 
 import math
 
@@ -17,10 +10,10 @@ import numpy as np
 
 import rotmodel
 
-PERIOD = 1e-9
+PERIOD     = 1e-9
 FIRST_EDGE = 0.5e-9
-EDGE_RAMP = 20e-12
-OUT_RAMP = 50e-12
+EDGE_RAMP  = 20e-12
+OUT_RAMP   = 50e-12
 
 
 def prbs7(seed, n):
@@ -55,7 +48,12 @@ def run(code, edges=40, release=3.3e-9, vddd=1.2, amplitude=0.2, gain=1.0, rotat
         td_rise=150e-12, td_fall=200e-12, t_out=200e-12, latency=0, gate_extra=None,
         end_after=0.9e-9, seeds=(0x5A, 0x33), data_shift=0.0, rst_start_high=False,
         rst_fall=None, static_gates=False, kick=0.0):
-    """The vectors of one setting's run, as an ordered dict name -> array (time first)."""
+    """The vectors of one setting's run, as an ordered dict name -> array (time first).
+
+    Timed as the tx bench: at each rising edge after the release the decoder registers the symbol
+    on the data pins (before, it holds (1,1)); the switch gates move at edge + td, and the outputs
+    vi + j·vq ramp to amplitude·gain·(I + jQ)·exp(jθ) from edge + t_out.
+    """
     n_before = int(math.floor((release - FIRST_EDGE) / PERIOD)) + 1   # edges before release
     n_total = n_before + edges
     edge = [FIRST_EDGE + n * PERIOD for n in range(n_total)]

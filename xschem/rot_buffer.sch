@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-rot_buffer: source follower driving one mixer-pair gate
+rot_buffer.sch: source follower driving one mixer-pair gate
 --------------------------------------------------------} -40 -330 0 0 0.35 0.35 {}
 T {Body on source in an isolated p-well: no body effect, gain flat over the level.} -40 -240 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -140 0 0 {name=p1 lab=VDDA}

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {rot_dac: 6-bit binary unit-array current DAC, 63 units of 16 uA (full scale 1.01 mA) sinking from OUT (the DAC node NA or NB).} -40 -560 0 0 0.35 0.35 {}
+T {--------------------------------------------------------
+rot_dac.sch: 6-bit binary unit-array current DAC
+--------------------------------------------------------} -40 -650 0 0 0.35 0.35 {}
+T {63 units of 16 uA (full scale 1.01 mA) sink from OUT, the DAC node NA or NB.} -40 -560 0 0 0.25 0.25 {}
 T {Uncascoded: the on distribution switch above OUT is the units' cascode. Every unit is its own instance (its own mismatch draw); group k has 2^k units sharing gate G<k>.} -40 -530 0 0 0.25 0.25 {}
 T {A group is on when its gate is passed VBN (Mn<k>, gate D<k>) and off when pulled to VSS (Md<k>, gate the local inverse DN<k>).} -40 -505 0 0 0.25 0.25 {}
 T {Unit W 3 um L 2 um: 1.2 % sigma of current at 16 uA (full scale 0.15 %); V_DSAT 0.19 to 0.28 V, so NA at full scale keeps V_DS - V_DSAT >= 0.137 V over the corners; 63 drains ~0.2 pF on OUT.} -40 -480 0 0 0.25 0.25 {}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-rot_mirror: bias for the DAC units (VBN) and the follower tails (VBSF) from IREF = 50 uA
+rot_mirror.sch: bias of the DAC units and follower tails
 --------------------------------------------------------} -40 -600 0 0 0.35 0.35 {}
-T {IREF in: an NMOS diode, so the input sits one V_GS (about VBN) above VSS and a PMOS mirror can feed it.
+T {IREF in, 50 uA: an NMOS diode, so the input sits one V_GS (about VBN) above VSS and a PMOS mirror can feed it.
 Its copy comes back through the PMOS mirror Mpd/Mps into SNS, the loop's sense node.} -40 -510 0 0 0.25 0.25 {}
 T {Loop: SNS -> follower Mf -> VBN -> Mref, whose drain XREF sits under a replica of the on-switch (Mcas, gate at VDDA),
 so the reference drain follows the DAC node NA. Mct makes SNS the loop's dominant pole.} -40 -470 0 0 0.25 0.25 {}
@@ -41,12 +41,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {follower bias: 4 units as a diode, 64 uA} 60 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mct l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mct l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l18 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 20 130 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {MOS capacitor, ~3 pF at SNS: the loop's dominant pole} 60 70 0 0 0.2 0.2 {}
+T {MOS capacitor, ~0.6 pF at SNS: with the PMOS and follower capacitance the loop's dominant pole, small enough for VBN to recover from a full weight change well inside 100 ns} 60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=Mb1 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l21 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 480 -300 0 0 {name=l22 sig_type=std_logic lab=VBN}

@@ -4,10 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {rot_switch: the eight distribution switches and their make-before-break gate drivers.} -300 -420 0 0 0.35 0.35 {}
+T {--------------------------------------------------------
+rot_switch.sch: eight distribution switches and their gate drivers
+--------------------------------------------------------} -300 -480 0 0 0.35 0.35 {}
 T {S0..S3 route DAC A (NA) to OIP, OIM, OQP, OQM; S4..S7 route DAC B (NB) to OIP, OIM, OQP, OQM. One of S0..S3 and one of S4..S7 is high (decoder's registered outputs, 0/VDDD).} -300 -390 0 0 0.25 0.25 {}
 T {The on-switch is the DAC units' cascode: NA = VDDD - V_GS(switch). Its gate is at VDDD when on, VSS when off; bulk on VSS.} -300 -365 0 0 0.25 0.25 {}
-T {Driver = two inverters skewed opposite ways (strong pull-down, then strong pull-up), so a gate rises ~50 ps after S and falls ~80 ps after that (tt): on a route change the new switch is on before the old one is off, and NA stays up.} -300 -340 0 0 0.25 0.25 {}
+T {Make-before-break driver: two inverters skewed opposite ways (strong pull-down, then strong pull-up), so a gate rises ~50 ps after S and falls ~80 ps after that (tt): on a route change the new switch is on before the old one is off, and NA stays up.} -300 -340 0 0 0.25 0.25 {}
 T {All eight columns are identical copies (matched delays, skew set by layout only). Reasons for every size are beside column 0.} -300 -315 0 0 0.25 0.25 {}
 T {C(NA), ss_hot, 45 LSB (0.72 mA): unit drains 200 fF + on-switch C_gs 33 fF + 4 source junctions 41 fF + 3 off-switch gate overlaps 51 fF = 325 fF (+ wire); gm + gmb = 8.2 mS -> 4.0 GHz (budget 4 GHz).} -300 -290 0 0 0.25 0.25 {}
 T {C(OIx), ss_hot: 2 switch drains (junction + gate overlap) 2 x 26 fF + SF input 20 fF = 72 fF (+ wire); R_L 242 ohm -> 9.1 GHz (budget 4 GHz). The on-switch adds C(NA).gds/gm ~ 20 fF below the NA pole.} -300 -265 0 0 0.25 0.25 {}

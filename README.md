@@ -9,18 +9,18 @@ efficiency stays between 71 % and 100 % (the conventional four-source rotator sw
 71 %). Technique: the low-power, element-scalable 60 GHz 4-element phased-array transceiver in 65 nm
 CMOS, Section III.A (phase-rotating quadrature mixer).
 
-State: second issue. Every block is transistors; the core (the two DACs and the eight switches with their
+State: third issue. Every block is transistors; the core (the two DACs and the eight switches with their
 gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror, the
-loads and the buffers are simulated from their schematics. The four locked corners close with mismatch,
-and the crossings that they leave out are recorded in `doc/crossings.rst`. The real-number model, the
-decoder's OpenROAD flow and the datasheet are the third issue's. What is not met or not built yet is listed
-in `signoff/pending`, which CI prints.
+loads and the buffers are simulated from their schematics. A real-number model of the analog half takes
+its parameters from block runs at each corner and is held to the transistors; the decoder goes through the
+kit's OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives every row at every corner. What is not met
+is listed in `signoff/pending`, which CI prints.
 
 ## 1. Block diagram
 
 ```
                     ┌──────────────────────────── rot_analog ─────────────────────────────┐
-                    │  VDDA ── rot_load (4 x rppd 219 Ω)                                    │
+                    │  VDDA ── rot_load (4 x rppd 211 Ω)                                    │
                     │           │OIP  │OIM  │OQP  │OQM ──► 4 x rot_buffer (NMOS SF) ────────┼──► BBIP BBIM BBQP BBQM
                     │   ┌───────┴─────┴─────┴─────┴──────┐                                  │    ──► mixer BB pair
   rot_decoder       │   │ rot_switch: 8 switches 44/0.13 │ ◄── S[7:0]                       │        (bench fixture,
@@ -40,11 +40,11 @@ The table gives each block, the view it is made from and what it is.
 | `rot_mirror` | `xschem/rot_mirror.sch` | IREF into an NMOS input diode (0.43 to 0.52 V over the corners and crossings, R4 and X1), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
 | `rot_dac` (x2) | `xschem/rot_dac.sch` | 63 units W 3 µm L 2 µm, each its own instance, in binary groups switched at the gate (VBN or VSS); one dummy |
 | `rot_switch` | `xschem/rot_switch.sch` | 8 NMOS switches (the units' cascodes) with skewed two-inverter drivers, rise before fall |
-| `rot_load` | `xschem/rot_load.sch` | 4 rppd, 6 µm x 4.8 µm, 219 Ω |
+| `rot_load` | `xschem/rot_load.sch` | 4 rppd, 6 µm x 4.6 µm, 211 Ω |
 | `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 28 µm L 0.3 µm, body on source in the kit's isolated well; tail of ten W/L 4/1 fingers sized for 300 µA |
 | `rot_core` | `layout/rot_core.tcl` (drawn), `spice/rot_core.sp` (its schematic) | the two DACs (128 sites in a common-centroid interleave with a dummy ring) and the switch row with its drivers on the array's centre line |
 | `rot_analog`, `rotator` | `spice/` | the levels above the leaves; bench fixtures: `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
-| `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK; reset loads the weights from PHASE |
+| `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK (one cycle of data latency); a new code taken once in four edges and shown four edges later; in reset the weights follow the PHASE pins |
 
 ## 2. Results
 
@@ -146,9 +146,14 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 
 - `make sim BENCH=static CORNER=tt`: one bench at one corner while designing.
 - `make layout`: the core drawn by `layout/rot_core.tcl` into `build/layout/rot_core.gds`; it prints the
-  computed source-rail drop. `make plots` remakes `doc/plots/rot_core_layout.png` from it.
+  computed source-rail drop.
+- `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
+- `make yield`: the model bench's block runs at the four corners, then the model over 1,000 fixed
+  mismatch seeds on each corner's parameters (outside CI; its result is in the datasheet).
+- `make flow`: the decoder through the kit's OpenROAD flow into `build/flow`, with its slack and DRC.
 - `make crossings`: the static, ac and loop benches once at each corner that the locked set leaves out
-  (outside CI; X1, with `make -j7 crossings`, took 10 minutes), then `doc/crossings.rst` from their logs.
+  (outside CI), then `doc/crossings.rst` from their logs.
+- `make plots`: the layout picture and the datasheet's plots in `doc/plots/`, from a whole sign-off run.
 - `make rtl synth`: regenerate the committed generated files (decoder table, stimulus, PRBS data,
   decoder cells); `make decoder` runs the decoder bench alone.
 
@@ -159,12 +164,17 @@ xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` throug
 layout/     rot_core.tcl (the drawn core, Magic Tcl) and the script of its picture
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
-benches/    static.sp, ac.sp, loop.tcl, tx.py (one ngspice run a setting), power.sp, core.sp, the decoder bench,
+benches/    static.sp, ac.sp, loop.tcl, tx.sp with its driver tx.tcl (one ngspice run a setting, three at once),
+            power.sp, core.sp, the decoder benches (truth table, the decoder driving the model, reset),
             prbs.py (the PRBS7 and PRBS9 data)
-measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions
+model/      rot_model.sv (the real-number model), its bench model.tcl with the block runs blocks.sp, the
+            model's testbench and the yield sweep yield.tcl
+flow/       the decoder's OpenROAD configuration, constraints and flow.tcl, which prints slack and DRC
+measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
+            settling, model agreement and yield
 tests/      tests of the extraction code and of the PRBS generator; faults/ holds the planted faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, core.toml, pending
-doc/        failures.rst (design failures, cause and fix), design_review.rst (the review's findings and
-            their runs), crossings.rst (generated), plots/
+doc/        datasheet.rst with plots/ and the script of its plots, failures.rst (design failures, cause
+            and fix), design_review.rst (the review's findings and their runs), crossings.rst (generated)
 ```
