@@ -121,7 +121,7 @@ yield: netlist cosim layout
 	rm -rf build/yield
 	$(MAKE) --no-print-directory -j4 $(YIELD_CORNERS:%=build/yield/%/params.txt)
 	set -o pipefail; tclsh model/yield.tcl $(YIELD_SEEDS) build/yield/seeds \
-	  $(YIELD_CORNERS:%=build/yield/%/spec/model/%/params.txt) | tee build/yield/yield.txt
+	  $(YIELD_CORNERS:%=build/yield/%/params.txt) | tee build/yield/yield.txt
 
 build/yield/%/params.txt:
 	@mkdir -p build/yield

@@ -27,28 +27,28 @@ The table gives the main figures at the typical corner.
      - 2.8125° (128 codes)
      - by construction
    * - rms phase error, 128 codes, extracted core, no mismatch
-     - RESULT
+     - 0.173°
      - R5
    * - amplitude variation over the codes
-     - RESULT
+     - 0.213 dB peak to peak
      - R5
    * - worst-code current efficiency
-     - RESULT
+     - 0.7071
      - R5
    * - bandwidth, DAC node to the mixer gates (ss_hot, extracted)
-     - RESULT
+     - 2.08 GHz
      - R5
    * - EVM at 1 GS/s QPSK, eight settings
-     - RESULT
+     - @EVM_TT@ %
      - R5
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
-     - RESULT
+     - @POWER@ mW
      - R5
    * - full-scale DAC current
-     - RESULT
+     - 1.059 mA (63 units of 16.8 µA)
      - R5
    * - drawn core (two DACs and the switch row)
-     - RESULT
+     - 12,452 µm²
      - R5
 
 2. Pins
@@ -105,10 +105,17 @@ polarities (A positive when Q differs from the cos sign bit, B positive when I d
 sign bit). The one-hot switch controls, the weights and the signs are registered, so all of them move
 on one edge and the output of period k belongs to the symbol sampled at edge k: one cycle of latency.
 
-The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
-and the switch driver. The table gives the timing at the four corners, from the tx bench.
+A new phase code is taken less often. The decoder samples PHASE on every fourth edge and shows the
+code's weights and sign bits together four edges later, so a code shows after the fifth to the eighth
+edge from its arrival at the pins. The slow path through the table then has two cycles by
+construction; section 8 gives its timing.
 
-TIMING TABLE
+The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
+and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with the
+kit's flop delay; the routed decoder's own clock tree adds about 0.23 ns at the typical library (flow
+run). The table gives the timing at the four corners from the tx bench.
+
+@TIMING@
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
@@ -117,9 +124,9 @@ from their registers from the second.
 
 A change of the phase code moves the DAC weights. The units' gates are switched between VBN and ground,
 so a full change of both DACs dumps charge on VBN; the bias loop restores it. The table gives that
-recovery at the four corners.
+recovery at the four corners, from code 16 (A at 0, B at 63) to code 112 (A at 63, B at 0).
 
-WEIGHT CHANGE TABLE
+@SETTLE@
 
 4. Results at the four corners
 ------------------------------
@@ -131,7 +138,28 @@ core (the two DACs, the switches and their drivers) is simulated from its extrac
 synthesised cells (power bench) or its RTL in co-simulation (tx bench). The table gives every row of
 the specification at every corner where it applies, with its margin to the limit and its source.
 
-ROWS TABLE
+.. csv-table::
+   :header: row, limit, tt, ss_cold, ss_hot, ff_hot, least margin, source
+
+   "phase_rms (worst of 20 samples)", "≤ 1.5°", "0.231°", "0.290°", "0.244°", "0.207°", "1.21°", "extracted core, mismatch"
+   "phase_rms_tt (no mismatch)", "≤ 1.5°", "0.173°", "", "", "", "1.33°", "extracted core"
+   "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.218 dB", "0.206 dB", "0.58 dB", "extracted core"
+   "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.027", "extracted core"
+   "bandwidth", "≥ 1.5 GHz", "", "2.47 GHz", "2.08 GHz", "", "0.58 GHz", "extracted core"
+   "evm", "≤ 6 %", "@EVM_TT@ %", "@EVM_SSC@ %", "@EVM_SSH@ %", "@EVM_FF@ %", "@EVM_M@ %", "extracted core, decoder RTL"
+   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−8.58 / +6.27 mV", "−8.64 / +6.31 mV", "−8.54 / +6.25 mV", "−8.60 / +6.33 mV", "3.36 mV", "schematic (mirror, loads, followers) with the extracted core"
+   "power", "≤ 9 mW", "@POWER@ mW", "", "", "", "@POWER_M@ mW", "extracted core, decoder cells"
+   "mirror_stability (phase margin)", "≥ 45°", "70.0°", "90.3°", "77.1°", "70.7°", "25.0°", "schematic mirror on the extracted core's load"
+   "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.045°", "0.080°", "0.42°", "model against the extracted core"
+   "decoder (failures)", "0", "0 of 39,665", "", "", "", "", "RTL"
+   "flow_setup (worst slack)", "≥ 0 ns", "@SETUP@ ns", "", "", "", "@SETUP@ ns", "routed decoder, slow and fast libraries"
+   "flow_hold (worst slack)", "≥ 0 ns", "@HOLD@ ns", "", "", "", "@HOLD@ ns", "routed decoder, slow and fast libraries"
+   "flow_drc (violations)", "0", "@DRC@", "", "", "", "", "routed decoder's GDS"
+   "phase_rms_stretch (printed only)", "≤ 0.8°", "0.231°", "0.290°", "0.244°", "0.207°", "0.51°", "extracted core, mismatch"
+   "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.47 GHz", "2.08 GHz", "", "missed by 0.92 GHz", "extracted core"
+
+The rows that gate nothing are printed at the end. Offset is held to |mean| + 3σ of the signed worst
+component, so its margin is 12 mV less the larger side.
 
 5. Headroom
 -----------
@@ -140,7 +168,24 @@ The stack is closed at 1.08 V by letting the distribution switches act as the un
 table gives the margins at full scale (DAC at 63 LSB), each V_DS − V_DSAT − 0.1 V, from the static
 bench without mismatch.
 
-HEADROOM TABLE
+.. csv-table::
+   :header: figure, requirement, tt, ss_cold, ss_hot, ff_hot
+
+   "unit margin (DAC node)", "≥ 0", "0.210 V", "0.083 V", "0.040 V", "0.340 V"
+   "on-switch margin", "≥ 0", "0.134 V", "0.213 V", "0.132 V", "0.061 V"
+   "follower tail margin", "≥ 0", "0.236 V", "0.098 V", "0.066 V", "0.376 V"
+   "load drop at full scale", "≤ 0.25 V", "0.223 V", "0.221 V", "0.230 V", "0.219 V"
+   "mixer pair, no-current side", "≥ 10 µA", "61.1 µA", "19.7 µA", "43.0 µA", "124.2 µA"
+   "reference input, VDDA − V(IREF) − 0.3 V", "≥ 0", "0.442 V", "0.311 V", "0.252 V", "0.578 V"
+   "DAC full scale", "", "1.059 mA", "0.965 mA", "0.988 mA", "1.143 mA"
+   "follower tails, full-scale / idle side", "≤ 0.5 mA", "313 / 330 µA", "261 / 281 µA", "271 / 287 µA", "360 / 373 µA"
+   "reference drain − NA at code 0", "near 0", "−42 mV", "−22 mV", "−28 mV", "−164 mV"
+   "off-switch leakage", "≤ 1 µA", "5e-11 µA", "6e-14 µA", "9e-9 µA", "4e-10 µA"
+
+At ff_hot the mirror's replica cascode leaves saturation and the reference drain sits 0.164 V under
+the DAC node. Both DACs then carry about 8 % more than at tt, a scale error common to A and B that
+moves no row; three attempts did not close it, and it stands as out of reach with its best figure,
+−0.155 V.
 
 6. The model and its agreement
 ------------------------------
@@ -160,7 +205,30 @@ mixer pair, and a fixed-seed run of 64 units and 8 followers with the kit's mism
 decoder's RTL into the model over all 512 states, runs the static sweep on transistors, and compares
 the two code by code. The table gives the parameters and the agreement at the four corners.
 
-MODEL TABLE
+.. csv-table::
+   :header: parameter, tt, ss_cold, ss_hot, ff_hot
+
+   "unit current I_u", "16.81 µA", "15.31 µA", "15.69 µA", "18.14 µA"
+   "unit slope λ", "0.205 /V", "0.300 /V", "0.230 /V", "0.149 /V"
+   "group 0 error e_0 (largest)", "+0.26 %", "0.00 %", "+0.86 %", "+7.6 %"
+   "switch V_T,sw", "0.427 V", "0.507 V", "0.430 V", "0.351 V"
+   "switch β_sw", "20.1 mA/V²", "23.8 mA/V²", "17.9 mA/V²", "18.2 mA/V²"
+   "load R_L", "210.6 Ω", "229.1 Ω", "232.3 Ω", "192.1 Ω"
+   "follower level at VDDA − 0.11 V", "0.651 V", "0.468 V", "0.516 V", "0.830 V"
+   "follower gain", "0.936", "0.938", "0.929", "0.932"
+   "follower curvature", "−0.0076 /V", "−0.0001 /V", "−0.0025 /V", "−0.0165 /V"
+   "unit σ (64 units, fixed seed)", "1.27 %", "1.60 %", "1.07 %", "1.05 %"
+   "follower level σ (8 followers)", "0.96 mV", "1.00 mV", "0.96 mV", "0.96 mV"
+   "model phase error, rms", "0.194°", "0.257°", "0.234°", "0.209°"
+   "extracted core phase error, rms", "0.173°", "0.228°", "0.197°", "0.153°"
+   "model_error_deg (rms of the difference)", "0.028°", "0.033°", "0.045°", "0.080°"
+   "worst single difference", "−0.040°", "+0.047°", "+0.068°", "+0.172°"
+
+The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
+rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
+schematic, moves the MSB group's error to +11 % against −11 % for the others and the model's phase
+error to 1.68° rms, so the model bench's agreement row fails (the patched copy's model bench at tt,
+and the fault check of R5).
 
 7. Yield
 --------
@@ -170,7 +238,17 @@ fixed seeds on each corner's parameters, each seed a fresh draw of all 126 units
 followers. The table gives the share of seeds that meet both the phase and the amplitude rows, and the
 worst seed.
 
-YIELD TABLE
+.. csv-table::
+   :header: corner, unit σ, seeds, share meeting both rows, phase rms mean / worst (seed), amplitude pp mean / worst (seed)
+
+   "tt", "1.27 %", "1000", "100 %", "0.203° / 0.258° (920)", "0.229 dB / 0.269 dB (347)"
+   "ss_cold", "1.60 %", "1000", "100 %", "0.267° / 0.337° (920)", "0.243 dB / 0.292 dB (347)"
+   "ss_hot", "1.07 %", "1000", "100 %", "0.239° / 0.280° (920)", "0.232 dB / 0.265 dB (347)"
+   "ff_hot", "1.05 %", "1000", "100 %", "0.215° / 0.258° (920)", "0.209 dB / 0.242 dB (347)"
+
+No seed failed either row (limits 1.5° and 0.8 dB). The same seeds are drawn at every corner and scaled by
+that corner's σ, so the worst seeds coincide. The yield counts unit and follower mismatch only; load
+and switch mismatch, which the static bench's 20 samples include, are not in the model.
 
 8. Decoder and its flow
 -----------------------
@@ -183,7 +261,20 @@ reset test in Icarus that fails on any unknown output. ``flow/`` takes it throug
 OpenROAD flow at a 1.000 ns clock with the slow and fast libraries and a 5 % derate. The table gives the
 results.
 
-FLOW TABLE
+.. csv-table::
+   :header: figure, value, run
+
+   "worst setup slack, slow and fast libraries, 5 % derate", "@SETUP@ ns", "R5"
+   "worst hold slack", "@HOLD@ ns", "R5"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "@DRC@", "R5"
+   "routing violations, antenna nets", "@ROUTE@, @ANT@", "R5"
+   "standard cells (fill excluded), area", "@CELLS@, @AREA@ µm²", "R5"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R5"
+
+The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
+0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
+block without fill and belong to the chip, so they are not run on the decoder; every other rule of the
+deck is.
 
 9. Layout of the core
 ---------------------
@@ -193,7 +284,15 @@ common-centroid interleave inside a dummy ring, with the switch row and its driv
 centre line so that NA and NB stay short. The source rails are star-connected and wide enough for a
 computed drop of 0.721 mV across the array.
 
-LAYOUT TABLE
+.. csv-table::
+   :header: figure, value, run
+
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R5"
+   "DRC (the kit's deck)", "no violation", "R5"
+   "LVS", "match, 216 devices and 29 ports", "R5"
+   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R5"
+   "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R5"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -234,7 +333,17 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-RUNS LIST
+- **R5**: ``bash .ci/run`` on a clean clone of commit aa78fec with an empty HOME and the shared
+  documents beside it: ``make all layout``, ``make test`` (188 passed), ``signoff run
+  signoff/core.toml`` (SIGNOFF PASS) and ``signoff run signoff/rotator.toml`` (every bench at every
+  corner, 20 mismatch samples where a row asks for them, and the planted faults), @R5_VERDICT@.
+- **Y1**: ``make yield`` on the same circuits: the model bench at the four corners, then 1,000 seeds
+  a corner.
+- **X2**: ``make -j4 crossings`` on the same analog circuits, recorded in the crossings table
+  (Crossed corners, section 1): every row is met at the nine crossings, and the 3 GHz stretch row is
+  missed at all of them.
+- **R4**: the second issue's CI run, for the extracted capacitances of the drawn core, which has not
+  changed since.
 
 12. Plots
 ---------
