@@ -28,28 +28,28 @@ The table gives the main figures at the typical corner.
      - by construction
    * - rms phase error, 128 codes, extracted core, no mismatch
      - 0.173°
-     - R5
+     - R6
    * - amplitude variation over the codes
      - 0.213 dB peak to peak
-     - R5
+     - R6
    * - worst-code current efficiency
      - 0.7071
-     - R5
+     - R6
    * - bandwidth, DAC node to the mixer gates (ss_hot, extracted)
      - 2.08 GHz
-     - R5
+     - R6
    * - EVM at 1 GS/s QPSK, eight settings
      - @EVM_TT@ %
-     - R5
+     - R6
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
      - @POWER@ mW
-     - R5
+     - R6
    * - full-scale DAC current
      - 1.059 mA (63 units of 16.8 µA)
-     - R5
+     - R6
    * - drawn core (two DACs and the switch row)
      - 12,452 µm²
-     - R5
+     - R6
 
 2. Pins
 -------
@@ -97,13 +97,13 @@ The table gives the pins of the top level, ``rotator`` (the analog half ``rot_an
 3. Operation and timing
 -----------------------
 
-In normal operation the decoder samples PHASE, I_DATA and Q_DATA at each rising edge of CLK. From the
+In normal operation the decoder samples I_DATA and Q_DATA at each rising edge of CLK. From the phase
 code it takes the DAC weights WA ≈ 63·|cos(θ + 45°)| and WB ≈ 63·|sin(θ + 45°)| from a 128-entry table,
 and the sign bits from k = (PHASE + 16) mod 128, so that the four codes whose weight is exactly zero
 still have a defined sign. From the symbol it takes the route (DAC A to I when I = Q, else to Q) and the
 polarities (A positive when Q differs from the cos sign bit, B positive when I differs from the sin
-sign bit). The one-hot switch controls, the weights and the signs are registered, so all of them move
-on one edge and the output of period k belongs to the symbol sampled at edge k: one cycle of latency.
+sign bit). The eight one-hot switch controls are registered, so all of them move on one edge and the
+output of period k belongs to the symbol sampled at edge k: one cycle of latency.
 
 A new phase code is taken less often. The decoder samples PHASE on every fourth edge and shows the
 code's weights and sign bits together four edges later, so a code shows after the fifth to the eighth
@@ -119,8 +119,9 @@ run). The table gives the timing at the four corners from the tx bench.
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
-its phase setting. After release the switches follow the data from the first edge and the weights come
-from their registers from the second.
+its phase setting. After release the switches hold that state through the fourth edge and follow the
+data from the fifth; from the fifth edge the weights come from their registers, those of the code
+sampled at the first.
 
 A change of the phase code moves the DAC weights. The units' gates are switched between VBN and ground,
 so a full change of both DACs dumps charge on VBN; the bias loop restores it. The table gives that
@@ -228,7 +229,7 @@ The group errors fall as 1/2^g, the mark of a fixed error current in each group'
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +11 % against −11 % for the others and the model's phase
 error to 1.68° rms, so the model bench's agreement row fails (the patched copy's model bench at tt,
-and the fault check of R5).
+and the fault check of R6).
 
 7. Yield
 --------
@@ -264,12 +265,12 @@ results.
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "@SETUP@ ns", "R5"
-   "worst hold slack", "@HOLD@ ns", "R5"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "@DRC@", "R5"
-   "routing violations, antenna nets", "@ROUTE@, @ANT@", "R5"
-   "standard cells (fill excluded), area", "@CELLS@, @AREA@ µm²", "R5"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R5"
+   "worst setup slack, slow and fast libraries, 5 % derate", "@SETUP@ ns", "R6"
+   "worst hold slack", "@HOLD@ ns", "R6"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "@DRC@", "R6"
+   "routing violations, antenna nets", "@ROUTE@, @ANT@", "R6"
+   "standard cells (fill excluded), area", "@CELLS@, @AREA@ µm²", "R6"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R6"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -287,12 +288,12 @@ computed drop of 0.721 mV across the array.
 .. csv-table::
    :header: figure, value, run
 
-   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R5"
-   "DRC (the kit's deck)", "no violation", "R5"
-   "LVS", "match, 216 devices and 29 ports", "R5"
-   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R5"
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R6"
+   "DRC (the kit's deck)", "no violation", "R6"
+   "LVS", "match, 216 devices and 29 ports", "R6"
+   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R6"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
-   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R5"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R6"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -333,10 +334,12 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R5**: ``bash .ci/run`` on a clean clone of commit aa78fec with an empty HOME and the shared
+- **R6**: ``bash .ci/run`` on a clean clone of commit dddc5cf with an empty HOME and the shared
   documents beside it: ``make all layout``, ``make test`` (188 passed), ``signoff run
   signoff/core.toml`` (SIGNOFF PASS) and ``signoff run signoff/rotator.toml`` (every bench at every
-  corner, 20 mismatch samples where a row asks for them, and the planted faults), @R5_VERDICT@.
+  corner, 20 mismatch samples where a row asks for them, and the planted faults), @R6_VERDICT@.
+- **R5**: the same on commit aa78fec, stopped after its tx benches failed at release (the
+  co-simulated decoder's outputs); its static, ac, model, loop and decoder figures equal R6's.
 - **Y1**: ``make yield`` on the same circuits: the model bench at the four corners, then 1,000 seeds
   a corner.
 - **X2**: ``make -j4 crossings`` on the same analog circuits, recorded in the crossings table
@@ -348,7 +351,7 @@ The figures above come from these runs.
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` from the runs of R5 (``make plots``).
+The plots are made by ``doc/plots.tcl`` from the runs of R6 (``make plots``).
 
 .. image:: plots/phase_amplitude.png
    :width: 560

@@ -180,3 +180,17 @@ fix is still to come). Figures name the run that showed them.
     the deck is run.
 34. **Icarus 13 reads ``$isunknown`` of a concatenation wrongly** (1 for a known value). The logic
     and reset benches test one vector of all the outputs instead.
+35. **The co-simulated decoder left every switch off at release** (tx bench in R5 and R6: "Timestep
+    too small" at release, at tt, ss_hot and ff_hot). Cause: d_cosim passes on only the output
+    changes made after the co-simulation starts, and RST_N can still be unknown inside Icarus at time
+    0, so neither the decoder's own start-up term nor outputs held at 0 for a picosecond (R6's try)
+    set the bridges; they stayed at 0, and at release the deck handed the switches from its reset
+    sources to them. Fix: the wrapper's reset pulse from 1 ps to 2 ps, ANDed with RST_N, is back (it
+    had been dropped with note 28); the settle run then passes release at tt and ss_hot
+    (scratch runs of its deck to 12 ns and 16 ns). R5 and R6 were stopped there.
+36. **The decoder's supply power doubled.** The power bench reads 1.74 mW from VDDD (decoder, switch
+    drivers and the DACs' gate switches) against 0.78 mW in R4, over the 1.5 mW that the plan gives
+    the decoder and the drivers (``signoff sim signoff/rotator.toml power --corner tt``). Cause: the
+    1 ns timing at the slow library took 62 flops clocked at 1 GHz and a second copy of the table for
+    reset (303 cells against 140). The power row is met (5.55 mW against 9 mW, and the 6 mW plan);
+    the budget stands open in ``signoff/pending``.

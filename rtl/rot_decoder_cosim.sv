@@ -14,17 +14,15 @@ module rot_decoder_cosim (
   output logic [7:0] S
 );
 
-  logic [5:0] da, db;
-  logic [7:0] s;
-  rot_decoder u_dec (.CLK, .RST_N, .PHASE, .I_DATA, .Q_DATA, .DA(da), .DB(db), .S(s));
+  // Pulse reset low from 1 ps to 2 ps, after the co-simulation has started: d_cosim passes on only
+  // the output changes made after its start, and RST_N may still be unknown inside Icarus at time 0,
+  // so this pulse is what sets the outputs to their reset values before the deck releases reset.
+  logic por_n = 1'b1;
+  initial begin
+    #0.001 por_n = 1'b0;
+    #0.001 por_n = 1'b1;
+  end
 
-  // d_cosim passes on only output changes made after the co-simulation starts, and the decoder's
-  // reset state is set at time 0, so the outputs are held at 0 for the first picosecond: their
-  // first values then reach the bridges as changes, before the deck releases reset.
-  logic started = 1'b0;
-  initial #0.001 started = 1'b1;
-  assign DA = started ? da : 6'd0;
-  assign DB = started ? db : 6'd0;
-  assign S  = started ? s  : 8'd0;
+  rot_decoder u_dec (.CLK, .RST_N(RST_N & por_n), .PHASE, .I_DATA, .Q_DATA, .DA, .DB, .S);
 
 endmodule

@@ -13,7 +13,7 @@ State: third issue. Every block is transistors; the core (the two DACs and the e
 gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror, the
 loads and the buffers are simulated from their schematics. A real-number model of the analog half takes
 its parameters from block runs at each corner and is held to the transistors; the decoder goes through the
-kit's OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives every row at every corner. What is not met
+kit's OpenROAD flow. The datasheet gives every row at every corner. What is not met
 is listed in `signoff/pending`, which CI prints.
 
 ## 1. Block diagram
@@ -48,83 +48,55 @@ The table gives each block, the view it is made from and what it is.
 
 ## 2. Results
 
-The core (`rot_core`) is simulated from its extraction (capacitance only: 142.3 fF on NA and 141.6 fF on NB,
-the sum of the extracted capacitances on each node in R4's netlist);
-the mirror, the loads, the buffers and the decoder's cells from their schematics and netlists. The loop
-bench reads the extracted core from signoff's netlist like the plain decks. Runs:
+The core (`rot_core`) is simulated from its extraction (capacitance only: 142.3 fF on NA and 141.6 fF on
+NB in R4's netlist, the layout unchanged since); the mirror, the loads and the buffers from their
+schematics; the decoder from its synthesised cells (power bench) or its RTL in co-simulation (tx bench).
+The datasheet gives every figure with its margin, the model's parameters, the yield, the headroom and
+the decoder's flow. Runs:
 
-- **R4**: `bash .ci/run` on a clean clone of commit 39ea5ef with an empty HOME and the shared documents
-  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (170 passed), then
+- **R6**: `bash .ci/run` on a clean clone of commit dddc5cf with an empty HOME and the shared documents
+  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (188 passed), then
   `signoff run signoff/core.toml`, verdict `SIGNOFF PASS`, and `signoff run signoff/rotator.toml`, every
-  corner, 20 mismatch samples where a row asks for them, verdict `SIGNOFF OPEN` (all that failed is
-  pending); exit 0 in 94.5 minutes on 8 cores (see "CI time" below). Each item is in
-  `build/signoff/NAME/report.json`, each run's log under `build/signoff/NAME/spec/`.
-- **X1**: `make -j7 crossings` on the circuits of commit 39ea5ef (2026-12-20): the static, ac and loop
-  benches once at each of nine crossings, recorded in `doc/crossings.rst`. Every row is met there; the
-  3 GHz stretch row is missed at all nine, and the load drop at full scale reads 0.254 V at tt with
-  worst-case passives, over the architecture's 0.25 V (pending).
-- **R1**: the first issue's CI run (commit 8a2e9ad, schematic only), for comparison in the review table.
+  corner, 20 mismatch samples where a row asks for them, @R6_VERDICT@
+- **R5**: the same on commit aa78fec, stopped after its tx benches failed at release (design failure 35);
+  its static, ac, model, loop and decoder figures equal R6's.
+- **Y1**: `make yield` on the same circuits: the model bench's block runs at the four corners, then 1,000
+  fixed seeds a corner; every seed meets the phase and amplitude rows at every corner.
+- **X2**: `make -j4 crossings` on the same analog circuits, recorded in the crossings table (Crossed corners, section 1): every row is
+  met at the nine crossings, and the 3 GHz stretch row is missed at all of them.
 
-The table gives the specification's rows at the four locked corners (limits from the locked limits;
-phase and offset over 20 mismatch samples a corner, the worst sample or the mean ± 3σ of the signed worst).
+The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
+samples a corner, the worst sample or the mean ± 3σ of the signed worst).
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
-|---|---|---|---|---|---|---|---|---|
-| `phase_rms` | rms phase error, 128 codes, worst sample | ≤ 1.5° | 0.231° | 0.290° | 0.244° | 0.206° | R4 | met, extracted core |
-| `phase_rms_tt` | the same at tt, no mismatch | ≤ 1.5° | 0.174° | | | | R4 | met, extracted core |
-| `amplitude_pp` | peak-to-peak over the codes | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.207 dB | R4 | met |
-| `efficiency` | worst code | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | R4 | met |
-| `bandwidth` | -3 dB, NA/NB to the mixer gates (slow corners) | ≥ 1.5 GHz | | 2.44 GHz | 2.06 GHz | | R4 | met, extracted core |
-| `evm` | 8 settings, 1 GS/s PRBS7/PRBS9 QPSK | ≤ 6 % | 0.31 % | 0.19 % | 0.25 % | 0.39 % | R4 | met |
-| `offset` | mean ± 3σ of the signed worst | ±12 mV | −8.60/+6.29 mV | −8.66/+6.32 mV | −8.56/+6.26 mV | −8.62/+6.34 mV | R4 | met |
-| `power` | VDDA + VDDD + IREF, tt | ≤ 9 mW | 4.59 mW (VDDA 3.68, VDDD 0.78, IREF 0.12; VDDM 0.85 and the drivers 0.16 not counted) | | | | R4 | met |
-| `mirror_stability` | phase margin of the bias loop, extracted core's VBN load | ≥ 45° | 78.6° | 87.5° | 81.8° | 79.7° | R4 | met |
-| `decoder` | failures against the truth table | 0 | 0 | | | | R4 | met |
-| `model_agreement`, `flow_setup`, `flow_hold`, `flow_drc` | | | | | | | | not built yet (third issue) |
-| stretch `phase_rms_stretch` | | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.206° | R4 | met |
-| stretch `bandwidth_stretch` | | ≥ 3 GHz | | 2.44 GHz | 2.06 GHz | | R4 | missed |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| `phase_rms` | ≤ 1.5° | 0.231° | 0.290° | 0.244° | 0.207° | extracted core |
+| `phase_rms_tt` | ≤ 1.5° | 0.173° | | | | extracted core |
+| `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
+| `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
+| `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
+| `evm` | ≤ 6 % | @EVM_TT@ % | @EVM_SSC@ % | @EVM_SSH@ % | @EVM_FF@ % | extracted core, decoder RTL |
+| `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
+| `power` | ≤ 9 mW | @POWER@ mW | | | | extracted core, decoder cells |
+| `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
+| `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.045° | 0.080° | model against the extracted core |
+| `decoder` | 0 | 0 of 39,665 checks | | | | RTL |
+| `flow_setup`, `flow_hold` | ≥ 0 ns | @SETUP@ ns, @HOLD@ ns | | | | routed decoder, slow and fast libraries |
+| `flow_drc` | 0 | @DRC@ | | | | routed decoder's GDS |
+| stretch `phase_rms_stretch` | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.207° | met |
+| stretch `bandwidth_stretch` | ≥ 3 GHz | | 2.47 GHz | 2.08 GHz | | missed |
 
-The drawn core's own configuration (`signoff/core.toml`, R4): DRC no violation (the kit's deck; density
-rules are run only on cells marked for them and antenna rules not at all), LVS 216 devices and 29 ports
-match, the full-scale match of the two DACs 0.495 % worst over 20 samples a corner (limit 1 %), and the
-planted layout fault (an open drain) caught by LVS. The planted circuit fault (the load resistors' length)
-is caught by `phase_rms_tt` (2.28° against 1.5°).
+The drawn core's own configuration (`signoff/core.toml`, R6) finds no DRC violation, matches LVS (216
+devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other over 20 samples a corner
+(limit 1 %) and catches the planted layout fault. The planted circuit faults are caught by
+`phase_rms_tt` (the load's length) and `model_agreement` (a DAC group's length), the logic fault by the
+decoder bench (R6).
 
-The next table gives the headroom of architecture section 4 at full scale (DAC at 63 LSB), static bench
-without mismatch (R4); margins are V_DS − V_DSAT − 0.1 V and must be ≥ 0.
+What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
+(out of reach after three attempts, a scale error common to both DACs) and the decoder's supply power
+against its 1.5 mW budget (the power row itself is met).
 
-| figure | tt | ss_cold | ss_hot | ff_hot | run |
-|---|---|---|---|---|---|
-| unit margin (DAC node) | 0.209 V | 0.083 V | 0.039 V | 0.339 V | R4 |
-| on-switch margin | 0.125 V | 0.205 V | 0.123 V | 0.052 V | R4 |
-| follower tail margin | 0.227 V | 0.089 V | 0.057 V | 0.367 V | R4 |
-| load drop at full scale (≤ 0.25 V) | 0.232 V | 0.230 V | 0.239 V | 0.228 V | R4 |
-| mixer pair, no-current side (≥ 10 µA) | 61 µA | 20 µA | 43 µA | 124 µA | R4 |
-| reference input: `margin_iref_v` (≥ 0) | 0.442 V | 0.311 V | 0.252 V | 0.578 V | R4 |
-| DAC full scale | 1.059 mA | 0.964 mA | 0.988 mA | 1.142 mA | R4 |
-| buffer tail, full-scale side / idle side | 312 / 330 µA | 260 / 281 µA | 270 / 287 µA | 359 / 373 µA | R4 |
-| reference drain − NA at code 0 (review A3) | −41 mV | −22 mV | −27 mV | −164 mV | R4 |
-| off-switch leakage (≤ 1 µA) | 5e-11 µA | 6e-14 µA | 9e-9 µA | 4e-10 µA | R4 |
-
-The last table gives the timing and transition figures of the tx bench (R4). t_d is the clock-to-switch
-delay (mean of the switch gates' 50 % crossings, the co-simulated decoder standing in for the kit's flop
-with 150 ps); the excursion is the peak of a load node beyond its settled level at a transition.
-
-| figure | budget | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| t_d | ≤ 0.35 ns | 0.263 ns | 0.313 ns | 0.316 ns | 0.235 ns |
-| spread between the switch gates | ≤ 25 ps | 10.2 ps | 19.2 ps | 19.0 ps | 6.8 ps |
-| settling to 1 % after t_d | ≤ 0.5 ns | 0.307 ns | 0.339 ns | 0.372 ns | 0.291 ns |
-| excursion at a transition | shown | 67.5 mV (31 %) | 49.0 mV (23 %) | 48.8 mV (22 %) | 80.8 mV (38 %) |
-| weight change of both DACs: settling to 0.5 % | ≤ 100 ns | 76.7 ns | 90.4 ns | 99.1 ns | 84.4 ns |
-| the same: VBN dip | (pending) | 190 mV | 165 mV | 206 mV | 205 mV |
-
-CI time. R4 took 94.5 minutes against the 30 minutes aimed at. The static bench's 80 mismatch runs took
-the cores for the first 21 minutes; each corner's tx bench then ran its nine transients (the weight-change
-run and the eight phase settings) one after another, about 7 minutes each with the co-simulated decoder,
-the kit's driver cells and the extracted core, 63 minutes in all; the faults and the core's configuration
-took the last 6 minutes. Starting the tx benches first and running a corner's settings side by side are
-the remedies to try next.
+CI time. @CI_TIME@
 
 ## 3. Commands
 
