@@ -72,7 +72,7 @@ fix is still to come). Figures name the run that showed them.
 14. **Interlocked drivers tried and dropped.** Two variants that enable the old gate's pull-down only
     from the other gates are timing-proof, but their stacked devices slowed the fall to 150 to 350 ps
     and the settling with it. Fix: the skewed inverters, sized for 80 ps of tolerance instead.
-15. **Measurement pitfalls.** The -3 dB of |v(NA)| alone is not the NA pole (5.3 against 4.0 GHz at
+15. **Measurement pitfalls.** The -3 dB of \|v(NA)\| alone is not the NA pole (5.3 against 4.0 GHz at
     ss_hot), because the load puts a zero in the NA impedance; and two drains plus the follower input
     understate C(OIx) by about 20 fF (the on switch's cascode term). Fix: quote gm/C and the
     NA-to-load-node transfer, with the cascode term in the capacitance table.
@@ -165,7 +165,8 @@ fix is still to come). Figures name the run that showed them.
     loop capacitor Mct from W/L 40/10 to 4/10 (about 3 pF to 0.6 pF at the sense node); the loop's
     unity gain rose from 6.7–9.2 MHz to 10.0–14.4 MHz and its phase margin fell from 78.6–87.5° to
     70.0–90.3° (loop bench at the four corners), 69.5° or more at the crossings (X2). The tx bench
-    at tt then reads 50.7 ns of settling, with a deeper VBN dip (252 mV against 190 mV).
+    then reads 50.7 ns of settling at tt and 74.4 ns at ss_hot, with a deeper VBN dip (252 mV and
+    274 mV against 190 mV and 206 mV); D1 and D2 in the datasheet's list of runs.
 31. **The load drop at full scale was 0.254 V at tt with worst-case passives** (X1), over the 0.25 V
     budget. Fix: the loads 4.6 µm long in place of 4.8 µm (211 Ω in place of 219 Ω); the crossing
     reads 0.244 V (X2), with every other row and margin still met there.

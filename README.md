@@ -55,18 +55,23 @@ The datasheet gives every figure with its margin, the model's parameters, the yi
 the decoder's flow. Runs:
 
 - **R6**: `bash .ci/run` on a clean clone of commit dddc5cf with an empty HOME and the shared documents
-  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (188 passed), then
-  `signoff run signoff/core.toml`, verdict `SIGNOFF PASS`, and `signoff run signoff/rotator.toml`, every
-  corner, 20 mismatch samples where a row asks for them, @R6_VERDICT@
-- **R5**: the same on commit aa78fec, stopped after its tx benches failed at release (design failure 35);
-  its static, ac, model, loop and decoder figures equal R6's.
+  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (188 passed),
+  `signoff run signoff/core.toml` (verdict `SIGNOFF PASS`), then `signoff run signoff/rotator.toml`,
+  whose static (20 mismatch samples a corner), ac, model, loop, decoder and flow benches ran to their
+  end. Its tx benches failed at release (design failure 35), and the run was stopped.
+- **R5**: the same on commit aa78fec, stopped for the same reason; its figures equal R6's.
+- **R7**: the same on commit 90e0ee6, with the co-simulation wrapper's reset pulse back; it was running
+  when this was written, so its tx, power and fault figures are not quoted.
+- **D1, D2, D3**: single benches while designing (the datasheet names their commands): tx at tt on the
+  final analog circuits, tx at ss_hot, and power at tt on the final sources.
 - **Y1**: `make yield` on the same circuits: the model bench's block runs at the four corners, then 1,000
   fixed seeds a corner; every seed meets the phase and amplitude rows at every corner.
 - **X2**: `make -j4 crossings` on the same analog circuits, recorded in the crossings table (Crossed corners, section 1): every row is
   met at the nine crossings, and the 3 GHz stretch row is missed at all of them.
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
-samples a corner, the worst sample or the mean ± 3σ of the signed worst).
+samples a corner, the worst sample or the mean ± 3σ of the signed worst). Figures without a run in
+brackets come from R6.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -75,28 +80,34 @@ samples a corner, the worst sample or the mean ± 3σ of the signed worst).
 | `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
 | `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
-| `evm` | ≤ 6 % | @EVM_TT@ % | @EVM_SSC@ % | @EVM_SSH@ % | @EVM_FF@ % | extracted core, decoder RTL |
+| `evm` | ≤ 6 % | 0.311 % (D1) | in R7 | 0.247 % (D2) | in R7 | extracted core, decoder RTL |
 | `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
-| `power` | ≤ 9 mW | @POWER@ mW | | | | extracted core, decoder cells |
+| `power` | ≤ 9 mW | 5.55 mW (D3) | | | | extracted core, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
 | `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.045° | 0.080° | model against the extracted core |
 | `decoder` | 0 | 0 of 39,665 checks | | | | RTL |
-| `flow_setup`, `flow_hold` | ≥ 0 ns | @SETUP@ ns, @HOLD@ ns | | | | routed decoder, slow and fast libraries |
-| `flow_drc` | 0 | @DRC@ | | | | routed decoder's GDS |
+| `flow_setup`, `flow_hold` | ≥ 0 ns | 0.021 ns, 0.100 ns | | | | routed decoder, slow and fast libraries |
+| `flow_drc` | 0 | 0 | | | | routed decoder's GDS |
 | stretch `phase_rms_stretch` | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.207° | met |
 | stretch `bandwidth_stretch` | ≥ 3 GHz | | 2.47 GHz | 2.08 GHz | | missed |
 
 The drawn core's own configuration (`signoff/core.toml`, R6) finds no DRC violation, matches LVS (216
 devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other over 20 samples a corner
-(limit 1 %) and catches the planted layout fault. The planted circuit faults are caught by
-`phase_rms_tt` (the load's length) and `model_agreement` (a DAC group's length), the logic fault by the
-decoder bench (R6).
+(limit 1 %) and catches the planted layout fault. The rotator's three planted faults are aimed at
+`phase_rms_tt` (the load's length), `model_agreement` (a DAC group's length: the patched copy's model
+bench reads 1.68° at tt) and the decoder bench (a sign bit: 4,879 failures in a patched copy); signoff's
+own fault check of them runs in R7.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs) and the decoder's supply power
 against its 1.5 mW budget (the power row itself is met).
 
-CI time. @CI_TIME@
+CI time. R4 took 94.5 minutes against the 30 minutes aimed at, and this issue adds the model, the flow
+and the decoder's larger cell netlist. R6's static bench alone held the eight cores for 25 minutes (80
+mismatch runs); the tx settings now run three at a time, and the power bench, now the longest run
+(about an hour of one core with the decoder's 303 cells at transistor level), follows the static runs
+in signoff's order. By the progress of R6 and R7 a whole run takes about two hours on this machine, an
+estimate, since no whole run of this issue ended.
 
 ## 3. Commands
 
