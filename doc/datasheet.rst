@@ -137,10 +137,10 @@ so a full change of both DACs dumps charge on VBN; the bias loop restores it. Th
 recovery at the four corners, from code 16 (A at 0, B at 63) to code 112 (A at 63, B at 0).
 
 .. csv-table::
-   :header: figure, budget, tt, ss_hot, run
+   :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "settling of the output to 0.5 %", "≤ 100 ns", "50.7 ns", "74.4 ns", "D1, D2"
-   "VBN dip on the way", "shown", "252 mV", "274 mV", "D1, D2"
+   "settling of the output to 0.5 %", "≤ 100 ns", "50.7 ns", "72.5 ns", "74.4 ns", "56.3 ns", "D1, D4, D2, D4"
+   "VBN dip on the way", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "D1, D4, D2, D4"
 
 The tx bench fails outright if the settling passes its budget, because its settings' pre-roll is that
 budget.
@@ -366,6 +366,8 @@ The figures above come from these runs.
   figures).
 - **D2**: the same at ss_hot on commit aa78fec's sources, whose co-simulation wrapper had no reset
   pulse and still passed release there.
+- **D4**: ``signoff sim signoff/rotator.toml tx`` at ss_cold and ff_hot on the final sources; their
+  weight-change runs and first settings (with release at ff_hot) had passed when this was written.
 - **D3**: ``signoff sim signoff/rotator.toml power --corner tt`` on the final sources: 5.55 mW
   (VDDA 3.69, VDDD 1.74, IREF 0.12; the mixer fixture's 0.82 mW and the input drivers' 0.37 mW
   not counted).
