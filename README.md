@@ -63,7 +63,8 @@ the decoder's flow. Runs:
 - **R7**: the same on commit 90e0ee6, with the co-simulation wrapper's reset pulse back; it was running
   when this was written, so its tx, power and fault figures are not quoted.
 - **D1, D2, D3**: single benches while designing (the datasheet names their commands): tx at tt on the
-  final analog circuits, tx at ss_hot, and power at tt on the final sources.
+  final analog circuits, tx at ss_hot, and power at tt on the final sources; D4 the tx bench at
+  ss_cold and ff_hot on the final sources.
 - **Y1**: `make yield` on the same circuits: the model bench's block runs at the four corners, then 1,000
   fixed seeds a corner; every seed meets the phase and amplitude rows at every corner.
 - **X2**: `make -j4 crossings` on the same analog circuits, recorded in the crossings table (Crossed corners, section 1): every row is
@@ -80,7 +81,7 @@ brackets come from R6.
 | `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
 | `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
-| `evm` | ≤ 6 % | 0.311 % (D1) | in R7 | 0.247 % (D2) | in R7 | extracted core, decoder RTL |
+| `evm` | ≤ 6 % | 0.311 % (D1) | 0.193 % (D4) | 0.247 % (D2) | 0.392 % (D4) | extracted core, decoder RTL |
 | `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
 | `power` | ≤ 9 mW | 5.55 mW (D3) | | | | extracted core, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
