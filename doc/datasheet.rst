@@ -163,7 +163,7 @@ the specification at every corner where it applies, with its margin to the limit
    "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.218 dB", "0.206 dB", "0.58 dB", "extracted core"
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.027", "extracted core"
    "bandwidth", "≥ 1.5 GHz", "", "2.47 GHz", "2.08 GHz", "", "0.58 GHz", "extracted core"
-   "evm", "≤ 6 %", "0.311 % (D1)", "0.193 % (D4)", "0.247 % (D2)", "0.392 % (D4)", "5.69 %", "extracted core, decoder RTL"
+   "evm", "≤ 6 %", "0.311 % (D1)", "0.193 % (D4)", "0.247 % (D2)", "0.392 % (D4)", "5.61 %", "extracted core, decoder RTL"
    "offset (mean ± 3σ of 20 samples)", "±12 mV", "−8.58 / +6.27 mV", "−8.64 / +6.31 mV", "−8.54 / +6.25 mV", "−8.60 / +6.33 mV", "3.36 mV", "schematic (mirror, loads, followers) with the extracted core"
    "power", "≤ 9 mW", "5.55 mW (D3)", "", "", "", "3.45 mW", "extracted core, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "90.3°", "77.1°", "70.7°", "25.0°", "schematic mirror on the extracted core's load"
