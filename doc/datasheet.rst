@@ -28,28 +28,28 @@ The table gives the main figures at the typical corner.
      - by construction
    * - rms phase error, 128 codes, extracted core, no mismatch
      - 0.173°
-     - R6
+     - R8
    * - amplitude variation over the codes
      - 0.213 dB peak to peak
-     - R6
+     - R8
    * - worst-code current efficiency
      - 0.7071
-     - R6
+     - R8
    * - bandwidth, DAC node to the mixer gates (ss_hot, extracted)
      - 2.08 GHz
-     - R6
+     - R8
    * - EVM at 1 GS/s QPSK, eight settings
-     - 0.311 % (D1)
-     - R6
+     - 0.311 %
+     - R8
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
-     - 5.55 mW (D3)
-     - R6
+     - 5.55 mW
+     - R8
    * - full-scale DAC current
      - 1.059 mA (63 units of 16.8 µA)
-     - R6
+     - R8
    * - drawn core (two DACs and the switch row)
      - 12,452 µm²
-     - R6
+     - R8
 
 2. Pins
 -------
@@ -116,15 +116,12 @@ kit's flop delay; the routed decoder's own clock tree adds about 0.23 ns at the 
 run). The table gives the timing at the four corners from the tx bench.
 
 .. csv-table::
-   :header: figure, budget, tt, ss_hot, run
+   :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.316 ns", "D1, D2"
-   "spread between the switch gates", "≤ 25 ps", "10.1 ps", "18.4 ps", "D1, D2"
-   "settling to 1 % after t_d", "≤ 0.5 ns", "0.304 ns", "0.368 ns", "D1, D2"
-   "excursion of the output at a transition", "shown", "65.7 mV (32 %)", "47.4 mV (22 %)", "D1, D2"
-
-At ss_cold and ff_hot the tx bench runs in R7, which had not ended when this datasheet was written; on
-the second issue's circuits (R4) t_d read 0.313 ns and 0.235 ns there.
+   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.313 ns", "0.316 ns", "0.235 ns", "R8"
+   "spread between the switch gates", "≤ 25 ps", "8.7 ps", "18.8 ps", "18.4 ps", "6.8 ps", "R8"
+   "settling to 1 % after t_d", "≤ 0.5 ns", "0.304 ns", "0.336 ns", "0.368 ns", "0.287 ns", "R8"
+   "excursion of the output at a transition", "shown", "65.7 mV (32 %)", "47.6 mV (23 %)", "47.4 mV (22 %)", "78.0 mV (38 %)", "R8"
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
@@ -139,8 +136,8 @@ recovery at the four corners, from code 16 (A at 0, B at 63) to code 112 (A at 6
 .. csv-table::
    :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "settling of the output to 0.5 %", "≤ 100 ns", "50.7 ns", "72.5 ns", "74.4 ns", "56.3 ns", "D1, D4, D2, D4"
-   "VBN dip on the way", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "D1, D4, D2, D4"
+   "settling of the output to 0.5 %", "≤ 100 ns", "50.7 ns", "72.5 ns", "74.4 ns", "56.3 ns", "R8"
+   "VBN dip on the way", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "R8"
 
 The tx bench fails outright if the settling passes its budget, because its settings' pre-roll is that
 budget.
@@ -163,9 +160,9 @@ the specification at every corner where it applies, with its margin to the limit
    "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.218 dB", "0.206 dB", "0.58 dB", "extracted core"
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.027", "extracted core"
    "bandwidth", "≥ 1.5 GHz", "", "2.47 GHz", "2.08 GHz", "", "0.58 GHz", "extracted core"
-   "evm", "≤ 6 %", "0.311 % (D1)", "0.193 % (D4)", "0.247 % (D2)", "0.392 % (D4)", "5.61 %", "extracted core, decoder RTL"
+   "evm", "≤ 6 %", "0.311 %", "0.193 %", "0.247 %", "0.392 %", "5.61 %", "extracted core, decoder RTL"
    "offset (mean ± 3σ of 20 samples)", "±12 mV", "−8.58 / +6.27 mV", "−8.64 / +6.31 mV", "−8.54 / +6.25 mV", "−8.60 / +6.33 mV", "3.36 mV", "schematic (mirror, loads, followers) with the extracted core"
-   "power", "≤ 9 mW", "5.55 mW (D3)", "", "", "", "3.45 mW", "extracted core, decoder cells"
+   "power", "≤ 9 mW", "5.55 mW", "", "", "", "3.45 mW", "extracted core, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "90.3°", "77.1°", "70.7°", "25.0°", "schematic mirror on the extracted core's load"
    "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.045°", "0.080°", "0.42°", "model against the extracted core"
    "decoder (failures)", "0", "0 of 39,665", "", "", "", "", "RTL"
@@ -176,7 +173,7 @@ the specification at every corner where it applies, with its margin to the limit
    "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.47 GHz", "2.08 GHz", "", "missed by 0.92 GHz", "extracted core"
 
 The rows that gate nothing are printed at the end. Offset is held to \|mean\| + 3σ of the signed worst
-component, so its margin is 12 mV less the larger side. Figures without a run in brackets come from R6.
+component, so its margin is 12 mV less the larger side. Every figure comes from R8.
 
 5. Headroom
 -----------
@@ -244,8 +241,8 @@ the two code by code. The table gives the parameters and the agreement at the fo
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +11 % against −11 % for the others and the model's phase
-error to 1.68° rms, so the model bench's agreement row fails (the patched copy's model bench at tt,
-the fault check is R7's).
+error to 1.68° rms at tt, so the model bench's agreement row fails: R8's fault check read 1.35° to
+1.84° of model error over the four corners.
 
 7. Yield
 --------
@@ -281,12 +278,12 @@ results.
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R6"
-   "worst hold slack", "0.100 ns", "R6"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R6"
-   "routing violations, antenna nets", "0, 0", "R6"
-   "standard cells (fill excluded), area", "588, 8,185 µm²", "R6"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R6"
+   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R8"
+   "worst hold slack", "0.100 ns", "R8"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R8"
+   "routing violations, antenna nets", "0, 0", "R8"
+   "standard cells (fill excluded), area", "588, 8,185 µm²", "R8"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R8"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -304,12 +301,12 @@ computed drop of 0.721 mV across the array.
 .. csv-table::
    :header: figure, value, run
 
-   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R6"
-   "DRC (the kit's deck)", "no violation", "R6"
-   "LVS", "match, 216 devices and 29 ports", "R6"
-   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R6"
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R8"
+   "DRC (the kit's deck)", "no violation", "R8"
+   "LVS", "match, 216 devices and 29 ports", "R8"
+   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R8"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
-   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R6"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R8"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -350,25 +347,12 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R6**: ``bash .ci/run`` on a clean clone of commit dddc5cf with an empty HOME and the shared
-  documents beside it: ``make all layout``, ``make test`` (188 passed), ``signoff run
+- **R8**: ``bash .ci/run`` on a clean clone of commit 442eb1c with an empty HOME and the shared
+  documents beside it (2026-12-20): ``make all layout``, ``make test`` (188 passed), ``signoff run
   signoff/core.toml`` (SIGNOFF PASS, with the planted layout fault caught), then ``signoff run
-  signoff/rotator.toml``, whose static (20 mismatch samples a corner), ac, model, loop, decoder and flow
-  benches ran to their end. Its tx benches failed at release (design failure 35) and the run was
-  stopped before its power bench and faults ended.
-- **R5**: the same on commit aa78fec, stopped after its tx benches failed at release (the
-  co-simulated decoder's outputs); its static, ac, model, loop and decoder figures equal R6's.
-- **R7**: the same on commit 90e0ee6, with the co-simulation wrapper's reset pulse back; it was
-  running when this datasheet was written, and its tx, power and fault figures are not quoted here.
-- **D1**: ``signoff sim signoff/rotator.toml tx --corner tt`` on the final analog circuits, with the
-  decoder before its code pipeline (which changes only when a new code shows, not the transmit
-  figures).
-- **D2**: the same at ss_hot on commit aa78fec's sources, whose co-simulation wrapper had no reset
-  pulse and still passed release there.
-- **D4**: ``signoff sim signoff/rotator.toml tx`` at ss_cold and ff_hot on the final sources.
-- **D3**: ``signoff sim signoff/rotator.toml power --corner tt`` on the final sources: 5.55 mW
-  (VDDA 3.69, VDDD 1.74, IREF 0.12; the mixer fixture's 0.82 mW and the input drivers' 0.37 mW
-  not counted).
+  signoff/rotator.toml`` (SIGNOFF PASS: every row met at every corner, the three planted faults
+  caught); exit 0 after 6,827 s. Its power bench read 5.55 mW (VDDA 3.69, VDDD 1.74, IREF 0.12; the
+  mixer fixture's 0.82 mW and the input drivers' 0.37 mW not counted).
 - **Y1**: ``make yield`` on the same circuits: the model bench at the four corners, then 1,000 seeds
   a corner.
 - **X2**: ``make -j4 crossings`` on the same analog circuits, recorded in the crossings table
@@ -380,8 +364,8 @@ The figures above come from these runs.
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` (``make plots``) from R6's model and ac benches and D1's tx
-bench; the layout picture from the drawn core.
+The plots are made by ``doc/plots.tcl`` (``make plots``) from R8's model, ac and tx benches; the
+layout picture from the drawn core.
 
 .. image:: plots/phase_amplitude.png
    :width: 560

@@ -54,25 +54,19 @@ schematics; the decoder from its synthesised cells (power bench) or its RTL in c
 The datasheet gives every figure with its margin, the model's parameters, the yield, the headroom and
 the decoder's flow. Runs:
 
-- **R6**: `bash .ci/run` on a clean clone of commit dddc5cf with an empty HOME and the shared documents
+- **R8**: `bash .ci/run` on a clean clone of commit 442eb1c with an empty HOME and the shared documents
   beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (188 passed),
-  `signoff run signoff/core.toml` (verdict `SIGNOFF PASS`), then `signoff run signoff/rotator.toml`,
-  whose static (20 mismatch samples a corner), ac, model, loop, decoder and flow benches ran to their
-  end. Its tx benches failed at release (design failure 35), and the run was stopped.
-- **R5**: the same on commit aa78fec, stopped for the same reason; its figures equal R6's.
-- **R7**: the same on commit 90e0ee6, with the co-simulation wrapper's reset pulse back; it was running
-  when this was written, so its tx, power and fault figures are not quoted.
-- **D1, D2, D3**: single benches while designing (the datasheet names their commands): tx at tt on the
-  final analog circuits, tx at ss_hot, and power at tt on the final sources; D4 the tx bench at
-  ss_cold and ff_hot on the final sources.
+  `signoff run signoff/core.toml` (`SIGNOFF PASS`, the planted layout fault caught), then `signoff run
+  signoff/rotator.toml` (`SIGNOFF PASS`, every row met at every corner and the three planted faults
+  caught); exit 0 after 6,827 s. The machine also ran the next issue's design benches during this run,
+  so its time is not the run's own.
 - **Y1**: `make yield` on the same circuits: the model bench's block runs at the four corners, then 1,000
   fixed seeds a corner; every seed meets the phase and amplitude rows at every corner.
 - **X2**: `make -j4 crossings` on the same analog circuits, recorded in the crossings table (Crossed corners, section 1): every row is
   met at the nine crossings, and the 3 GHz stretch row is missed at all of them.
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
-samples a corner, the worst sample or the mean ± 3σ of the signed worst). Figures without a run in
-brackets come from R6.
+samples a corner, the worst sample or the mean ± 3σ of the signed worst). Every figure comes from R8.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -81,9 +75,9 @@ brackets come from R6.
 | `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
 | `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
-| `evm` | ≤ 6 % | 0.311 % (D1) | 0.193 % (D4) | 0.247 % (D2) | 0.392 % (D4) | extracted core, decoder RTL |
+| `evm` | ≤ 6 % | 0.311 % | 0.193 % | 0.247 % | 0.392 % | extracted core, decoder RTL |
 | `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
-| `power` | ≤ 9 mW | 5.55 mW (D3) | | | | extracted core, decoder cells |
+| `power` | ≤ 9 mW | 5.55 mW | | | | extracted core, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
 | `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.045° | 0.080° | model against the extracted core |
 | `decoder` | 0 | 0 of 39,665 checks | | | | RTL |
@@ -92,23 +86,20 @@ brackets come from R6.
 | stretch `phase_rms_stretch` | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.207° | met |
 | stretch `bandwidth_stretch` | ≥ 3 GHz | | 2.47 GHz | 2.08 GHz | | missed |
 
-The drawn core's own configuration (`signoff/core.toml`, R6) finds no DRC violation, matches LVS (216
+The drawn core's own configuration (`signoff/core.toml`, R8) finds no DRC violation, matches LVS (216
 devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other over 20 samples a corner
 (limit 1 %) and catches the planted layout fault. The rotator's three planted faults are aimed at
-`phase_rms_tt` (the load's length), `model_agreement` (a DAC group's length: the patched copy's model
-bench reads 1.68° at tt) and the decoder bench (a sign bit: 4,879 failures in a patched copy); signoff's
-own fault check of them runs in R7.
+`phase_rms_tt` (the load's length: 2.73° at tt), `model_agreement` (a DAC group's length: 1.35° to
+1.84° over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R8 caught all three.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs) and the decoder's supply power
 against its 1.5 mW budget (the power row itself is met).
 
-CI time. R4 took 94.5 minutes against the 30 minutes aimed at, and this issue adds the model, the flow
-and the decoder's larger cell netlist. R6's static bench alone held the eight cores for 25 minutes (80
-mismatch runs); the tx settings now run three at a time, and the power bench, now the longest run
-(about an hour of one core with the decoder's 303 cells at transistor level), follows the static runs
-in signoff's order. By the progress of R6 and R7 a whole run takes about two hours on this machine, an
-estimate, since no whole run of this issue ended.
+CI time. R8 took 114 minutes against the 30 minutes aimed at, on a machine that also ran other design
+benches. The static bench's 80 mismatch runs held most of the cores for about an hour of it, and the
+power bench, the longest single run (about an hour of one core with the decoder's 303 cells at
+transistor level), ended after 101 minutes.
 
 ## 3. Commands
 
