@@ -1,8 +1,9 @@
 *--------------------------------------------------------------------------------------------------
 * tx.sp: the whole rotator sending QPSK at one phase setting
 *--------------------------------------------------------------------------------------------------
-* Run by benches/tx.tcl in each run's own folder. ngspice looks for a relative include in the working
-* folder first, then beside this deck: setting.inc is the run's, the others are the project's.
+* Run by benches/tx.tcl and benches/update.tcl in each run's own folder. ngspice looks for a
+* relative include in the working folder first, then beside this deck: setting.inc is the run's,
+* the others are the project's.
 .include setting.inc
 .include ../spice/rot_analog.sp
 .include ../spice/mixer_bb.sp
@@ -21,7 +22,8 @@ xirf virs 0 iref iref_source
 * ---- drivers ----
 * the kit's buffer cells on their own supply; the phase and data sources are the run's
 vdrv vdrv 0 {vddd}
-vclk  clk_src 0 pulse(0 {vddd} 0.5n 30p 30p 0.47n 1n)
+* the clock held low in reset, its first rise 0.5 ns after release
+vclk  clk_src 0 pulse(0 {vddd} {release + 0.5n} 30p 30p 0.47n 1n)
 vrst  rst_src 0 pwl(0 0 {release} 0 {release + 30p} {vddd})
 xdclk clk     clk_src    vdrv 0 sg13g2_buf_4
 xdrst rst_n   rst_src    vdrv 0 sg13g2_buf_1
@@ -50,7 +52,7 @@ if $fullscale = 1
   save all @n.xprba.xmu.nsg13_lv_nmos[vdss] @n.xprba.xms.nsg13_lv_nmos[vdss]
   + @n.xdut.xbim.xmt.nsg13_lv_nmos[vdss] @n.xmixi.xmp.nsg13_lv_pmos[ids] @n.xmixi.xmm.nsg13_lv_pmos[ids]
 end
-tran 1p $stop 0 10p
+tran 1p $stop 0 $step
 
 * ---- margins at the operating point in reset ----
 * code 112 puts DAC A at full scale into OIM (the reset route S1 + S7)
@@ -85,6 +87,9 @@ let g6 = v({$gate}6)
 let g7 = v({$gate}7)
 let tag_code = 0 * time + $tag
 let vbn = v(xdut.vbn)
-write tx.raw time clk rst_n i_data q_data vi vq g0 g1 g2 g3 g4 g5 g6 g7 tag_code vddd $extra
+let cmi = (v(bbip) + v(bbim)) / 2
+let cmq = (v(bbqp) + v(bbqm)) / 2
+write tx.raw time clk rst_n i_data q_data vi vq g0 g1 g2 g3 g4 g5 g6 g7 tag_code vddd vbn cmi cmq
++ da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 .endc
 .end

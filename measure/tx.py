@@ -17,8 +17,10 @@ EDGES       = DISCARD + SAMPLED
 SETTLE      = 0.5e-9            # sample at edge + t_d + half a 1 GHz period
 BAND        = 0.01              # settling band, share of the settled vector's size
 GATES       = tuple(f"g{n}" for n in range(8))
-VECTORS     = ("clk", "rst_n", "i_data", "q_data", "vi", "vq") + GATES + ("tag_code", "vddd")
+VECTORS     = ("clk", "rst_n", "i_data", "q_data", "vi", "vq") + GATES + ("tag_code", "vddd", "vbn")
 DATA_MARGIN = 0.2               # data within 20% of vddd of the threshold at an edge is refused
+DRIFT       = 3e-9              # the pre-roll's last stretch, where a settled start stays put
+STILL       = ("vi", "vq", "vbn")
 
 
 def crossings(t, y, th):
@@ -79,6 +81,14 @@ class Setting:
         self.release = up[0]
         if np.any(dn > self.release):
             raise MeasureError(f"{path}: rst_n falls again at {dn[dn > self.release][0] * 1e9:.4g} ns")
+
+        if self.release - DRIFT < t[0]:
+            raise MeasureError(f"{path}: the pre-roll ends at {self.release * 1e9:.4g} ns, shorter than "
+                               f"the {DRIFT * 1e9:g} ns over which the start is watched")
+        # largest move of vi, vq and vbn over the pre-roll's last stretch, its ends interpolated
+        inner = np.flatnonzero((t > self.release - DRIFT) & (t < self.release))
+        window = np.concatenate([[self.release - DRIFT], t[inner], [self.release]])
+        self.drift = max(float(np.ptp(np.interp(window, t, self.v[n]))) for n in STILL)
 
         self.all_edges, _ = crossings(t, self.v["clk"], th)
         self.edges = self.all_edges[self.all_edges > self.release][:EDGES]
@@ -222,6 +232,7 @@ def measure(argv):
         ("excursion_pct", max(m[1] for m in moves) * 100),
         ("settle_1pct_ns", max(m[2] for m in moves) * 1e9),
         ("transitions", count),
+        ("start_drift_mv", max(r.drift for r in runs) * 1e3),
     ]
     for c in SETTINGS:
         m, i, _ = samples[c]

@@ -47,12 +47,13 @@ class Pwl:
 def run(code, edges=40, release=3.3e-9, vddd=1.2, amplitude=0.2, gain=1.0, rotate_deg=0.0,
         td_rise=150e-12, td_fall=200e-12, t_out=200e-12, latency=0, gate_extra=None,
         end_after=0.9e-9, seeds=(0x5A, 0x33), data_shift=0.0, rst_start_high=False,
-        rst_fall=None, static_gates=False, kick=0.0):
+        rst_fall=None, static_gates=False, kick=0.0, vbn=0.48, slope=None):
     """The vectors of one setting's run, as an ordered dict name -> array (time first).
 
     Timed as the tx bench: at each rising edge after the release the decoder registers the symbol
     on the data pins (before, it holds (1,1)); the switch gates move at edge + td, and the outputs
-    vi + j·vq ramp to amplitude·gain·(I + jQ)·exp(jθ) from edge + t_out.
+    vi + j·vq ramp to amplitude·gain·(I + jQ)·exp(jθ) from edge + t_out. slope maps vi, vq or vbn
+    to a drift in V/ns that runs from time 0 until the release and stops there.
     """
     n_before = int(math.floor((release - FIRST_EDGE) / PERIOD)) + 1   # edges before release
     n_total = n_before + edges
@@ -95,11 +96,14 @@ def run(code, edges=40, release=3.3e-9, vddd=1.2, amplitude=0.2, gain=1.0, rotat
         vq.to(t + t_out + OUT_RAMP / 2, out.imag, OUT_RAMP)
     end = edge[-1] + end_after
     signals = [clk, rst, di, dq, vi, vq] + gates
-    grid = np.unique(np.concatenate([np.array(s.t) for s in signals] + [[end]]))
+    grid = np.unique(np.concatenate([np.array(s.t) for s in signals] + [[end, release]]))
     grid = grid[grid <= end]
     names = ["clk", "rst_n", "i_data", "q_data", "vi", "vq"] + [f"g{g}" for g in range(8)]
     data = {"time": grid}
     data.update({n: s.at(grid) for n, s in zip(names, signals)})
     data["tag_code"] = np.full(grid.size, float(code))
     data["vddd"] = np.full(grid.size, vddd)
+    data["vbn"] = np.full(grid.size, vbn)
+    for name, v_per_ns in (slope or {}).items():
+        data[name] = data[name] + v_per_ns * 1e9 * (np.minimum(grid, release) - release)
     return data
