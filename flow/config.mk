@@ -41,5 +41,5 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 export FILL_CELLS               = sg13g2_fill_1 sg13g2_fill_2
 
 # ---- machine ----
-# The flow shares the machine with the analog benches.
-export NUM_CORES                = 4
+# One thread: signoff already keeps every core busy with one run a worker.
+export NUM_CORES                = 1
