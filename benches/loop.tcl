@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# loop.tcl: the bias mirror's loop gain and phase margin
+# loop.tcl: loop gains of the bias mirror and the tail boost
 #--------------------------------------------------------------------------------------------------
 # ---- helpers ----
 set bench loop
@@ -23,14 +23,16 @@ set root    [pwd]
 set header  [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set dir     [need SIGNOFF_DIR]
-foreach name {SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP} { need $name }
+set vdd     [need SIGNOFF_VDD]
+foreach name {SIGNOFF_VDDD SIGNOFF_TEMP} { need $name }
+if {![string is double -strict $vdd]} { fail "SIGNOFF_VDD is not a number: $vdd" }
 foreach f [list spice/rot_core.sp spice/rot_analog.sp spice/mixer_bb.sp spice/iref_source.sp \
            benches/stimulus/states.inc] {
     if {![file readable [file join $root $f]]} { fail "$f is missing (run me from the project's root)" }
 }
 
-# The one subcircuit NAME of a netlist's text, renamed NAME_loop, as a list of joined lines
-proc copy_subckt {text name where} {
+# The one subcircuit NAME of a netlist's text, renamed NAME_SUFFIX, as a list of joined lines
+proc copy_subckt {text name suffix where} {
     set body {}
     set inside 0
     set found 0
@@ -41,10 +43,10 @@ proc copy_subckt {text name where} {
             if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
                 set inside 1
                 incr found
-                lappend body ".subckt ${name}_loop [lrange $words 2 end]"
+                lappend body ".subckt ${name}_$suffix [lrange $words 2 end]"
             }
         } elseif {$first eq ".ends"} {
-            lappend body ".ends ${name}_loop"
+            lappend body ".ends ${name}_$suffix"
             set inside 0
         } else {
             lappend body $line
@@ -55,145 +57,303 @@ proc copy_subckt {text name where} {
     return $body
 }
 
-# ---- the mirror as simulated, with the reference's gate on its own node ----
-# rot_mirror comes from the netlist as simulated at this corner.
-set netlist_text [slurp $netlist]
-set body [copy_subckt $netlist_text rot_mirror $netlist]
+# The index of the one MOS instance of BODY with drain DRAIN and gate GATE
+proc find_device {body drain gate what} {
+    set hits {}
+    for {set i 0} {$i < [llength $body]} {incr i} {
+        set words [regexp -all -inline {\S+} [lindex $body $i]]
+        if {[string toupper [string index [lindex $words 0] 0]] ni {X M}} continue
+        if {[string toupper [lindex $words 1]] eq $drain && [string toupper [lindex $words 2]] eq $gate} {
+            lappend hits $i
+        }
+    }
+    if {[llength $hits] != 1} {
+        fail "rot_mirror has [llength $hits] devices with drain $drain and gate $gate (want $what)"
+    }
+    return [lindex $hits 0]
+}
 
-# the reference device: a MOS instance with drain XREF and gate VBN
-set refs {}
-for {set i 0} {$i < [llength $body]} {incr i} {
+# BODY with the gate of device I moved to NODE, and LINES added before its .ends
+proc break_gate {body i node lines} {
     set words [regexp -all -inline {\S+} [lindex $body $i]]
-    if {[string toupper [string index [lindex $words 0] 0]] ni {X M}} continue
-    if {[string toupper [lindex $words 1]] eq "XREF" && [string toupper [lindex $words 2]] eq "VBN"} {
-        lappend refs $i
-    }
+    lset words 2 $node
+    lset body $i [join $words " "]
+    return [linsert $body end-1 {*}$lines]
 }
-if {[llength $refs] != 1} {
-    fail "rot_mirror has [llength $refs] devices with drain XREF and gate VBN (want the one reference device)"
-}
-set i [lindex $refs 0]
-set words [regexp -all -inline {\S+} [lindex $body $i]]
-set refname [lindex $words 0]
-lset words 2 LOOPG
-lset body $i [join $words " "]
-# the break, inside the copy: the 1 GH inductor closes the loop at DC, and the 1 F capacitor
-# injects at the gate, so T = -v(VBN)/v(gate) with both nodes on the gate's side of the inductor
-set body [linsert $body end-1 \
-    "* loop break (bench only): VBN -> 1 GH -> LOOPG, the reference's gate; 1 F from the ac source" \
-    "lbreak VBN LOOPG 1G" \
-    "cinject LOOPG LOOPI 1" \
-    "vinject LOOPI 0 dc 0 ac 1"]
 
-# ---- rot_analog with that copy in place of its mirror ----
-set analog {}
-set swapped 0
-foreach line [copy_subckt [slurp [file join $root spice/rot_analog.sp]] rot_analog spice/rot_analog.sp] {
-    set words [regexp -all -inline {\S+} $line]
-    if {[string index [lindex $words 0] 0] ne "." && [string tolower [lindex $words end]] eq "rot_mirror"} {
-        lset words end rot_mirror_loop
-        set line [join $words " "]
-        incr swapped
+# rot_analog as a list of lines, named rot_analog_SUFFIX, with rot_mirror_SUFFIX as its mirror
+proc analog_with {suffix} {
+    set analog {}
+    set swapped 0
+    foreach line [copy_subckt $::analog_text rot_analog $suffix spice/rot_analog.sp] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $words 0] 0] ne "." && [string tolower [lindex $words end]] eq "rot_mirror"} {
+            lset words end rot_mirror_$suffix
+            set line [join $words " "]
+            incr swapped
+        }
+        lappend analog $line
     }
-    lappend analog $line
+    if {$swapped != 1} { fail "spice/rot_analog.sp instantiates rot_mirror $swapped times (want once)" }
+    return $analog
 }
-if {$swapped != 1} { fail "spice/rot_analog.sp instantiates rot_mirror $swapped times (want once)" }
 
-# ---- the deck ----
-# The core as simulated: the netlist's own rot_core (drawn and extracted) when it holds one, else the
-# schematic level from spice/, as signoff does for a plain deck. The core sits at code 0, so its
-# switched units load VBN.
+# A deck around the circuit file CIRCUIT, whose rot_analog copy is ANALOG, with PARAMS and CONTROL lines
+proc deck {title circuit analog params control} {
+    set r $::root
+    return "[join [list \
+        "* $title, generated by benches/loop.tcl for this run only" \
+        ".include $::header" \
+        ".include $::netlist" \
+        $::core_inc \
+        ".include $r/spice/mixer_bb.sp" \
+        ".include $r/spice/iref_source.sp" \
+        ".include $r/benches/stimulus/states.inc" \
+        ".include $circuit" \
+        "vdda vdda 0 {vdd}" \
+        "vddd vddd 0 {vddd}" \
+        "vddm vddm 0 {vdd}" \
+        "* the reference current's source, a PMOS mirror on its own pin at vdd" \
+        "virs virs 0 {vdd}" \
+        "xirf virs 0 iref iref_source" \
+        "* code 0, symbol (1,1): both DACs at 45 LSB, their units' gates on VBN" \
+        "vstate state 0 3" \
+        "xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5" \
+        "+ s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb $analog" \
+        "xmixi vddm 0 bbip bbim mixer_bb" \
+        "xmixq vddm 0 bbqp bbqm mixer_bb" \
+        {*}$params \
+        ".control" \
+        "set num_threads=1" \
+        {*}$control \
+        ".endc" \
+        ".end"] \n]\n"
+}
+
+# Run NAME.sp in the run folder; the log's text, or a failure
+proc run_deck {name} {
+    set log [file join $::dir $name.log]
+    set rc [catch {exec -ignorestderr sh -c "cd '$::dir' && exec ngspice -b $name.sp > $name.log 2>&1"} err]
+    set text [expr {[file exists $log] ? [slurp $log] : ""}]
+    if {$rc} { fail "ngspice failed ($err), see $log" }
+    foreach pattern {{(?im)^\s*(error|fatal)\b.*$} {(?i)timestep too small} {(?i)simulation\(s\) aborted} \
+                     {(?i)transient op}} {
+        if {[regexp $pattern $text hit]} { fail "ngspice: [string trim $hit] (see $log)" }
+    }
+    return $text
+}
+
+# The value that a deck echoed as NAME = VALUE
+proc echoed {text name log} {
+    if {![regexp "$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
+        fail "no operating point ($name), see $log"
+    }
+    return $value
+}
+
+# Columns of a wrdata file: the first sweep column and each vector's values
+proc read_columns {name vectors} {
+    set path [file join $::dir $name]
+    if {![file exists $path]} { fail "ngspice wrote no $name" }
+    set cols [expr {2 * $vectors}]
+    set out {}
+    foreach line [split [slurp $path] "\n"] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] == 0} continue
+        if {[llength $w] != $cols} { fail "$name: a line of [llength $w] columns: $line" }
+        foreach v $w {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+                fail "$name: not a finite number: $line"
+            }
+        }
+        set row [list [lindex $w 0]]
+        for {set c 1} {$c < $cols} {incr c 2} {
+            if {[lindex $w [expr {$c - 1}]] != [lindex $w 0]} { fail "$name: the sweep columns differ: $line" }
+            lappend row [lindex $w $c]
+        }
+        lappend out $row
+    }
+    if {[llength $out] < 40} { fail "$name holds [llength $out] points" }
+    return $out
+}
+
+# Unity crossings from above of a loop gain's rows {f dB deg}, interpolated in log frequency, as
+# {margin_deg f_hz} pairs
+proc crossings {rows} {
+    set pm {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lassign [lindex $rows [expr {$k - 1}]] f0 m0 p0
+        lassign [lindex $rows $k] f1 m1 p1
+        if {$m0 > 0 && $m1 <= 0} {
+            set a [expr {$m0 / ($m0 - $m1)}]
+            set fu [expr {exp(log($f0) + $a * (log($f1) - log($f0)))}]
+            lappend pm [list [expr {180.0 + $p0 + $a * ($p1 - $p0)}] $fu]
+        }
+    }
+    return $pm
+}
+
+# The least margin of a loop gain's rows, as {margin_deg f_hz count}; WHAT names it in a failure
+proc least_margin {rows what} {
+    set pm [crossings $rows]
+    if {[llength $pm] == 0} {
+        fail "$what: |T| never falls through 1 between [lindex $rows 0 0] Hz and [lindex $rows end 0] Hz"
+    }
+    return [concat [lindex [lsort -real -index 0 $pm] 0] [llength $pm]]
+}
+
+# ac lines writing T = -v(AFTER)/v(GATE) into FILE
+set ac_lines {
+    "ac dec 40 10 10e9"
+    "let t = -v(AFTER) / v(GATE)"
+    "let tdb = db(t)"
+    "let tph = 180 / pi * cph(t)"
+    "wrdata FILE tdb tph"
+}
+proc ac_control {after gate file} {
+    return [string map [list AFTER $after GATE $gate FILE $file] $::ac_lines]
+}
+
+# ---- the circuits ----
+# rot_mirror comes from the netlist as simulated at this corner. The core as simulated: the
+# netlist's own rot_core (drawn and extracted) when it holds one, else the schematic level from
+# spice/, as signoff does for a plain deck. The core sits at code 0, so its switched units load VBN.
+set netlist_text [slurp $netlist]
+set analog_text  [slurp [file join $root spice/rot_analog.sp]]
 set core_inc ".include $root/spice/rot_core.sp"
 if {[regexp -nocase -line {^\.subckt\s+rot_core\s} $netlist_text]} {
     set core_inc "* rot_core: the extracted one in the netlist above"
 }
 file mkdir $dir
-spill [file join $dir mirror_loop.sp] "[join $body \n]\n[join $analog \n]\n"
-set deck [join [list \
-    "* loop: the bias mirror's loop gain, generated by benches/loop.tcl for this run only" \
-    ".include $header" \
-    ".include $netlist" \
-    $core_inc \
-    ".include $root/spice/mixer_bb.sp" \
-    ".include $root/spice/iref_source.sp" \
-    ".include $root/benches/stimulus/states.inc" \
-    ".include [file join $dir mirror_loop.sp]" \
-    "vdda vdda 0 {vdd}" \
-    "vddd vddd 0 {vddd}" \
-    "vddm vddm 0 {vdd}" \
-    "* the reference current's source, a PMOS mirror on its own pin at vdd" \
-    "virs virs 0 {vdd}" \
-    "xirf virs 0 iref iref_source" \
-    "* code 0, symbol (1,1): both DACs at 45 LSB, their units' gates on VBN" \
-    "vstate state 0 3" \
-    "xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5" \
-    "+ s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb rot_analog_loop" \
-    "xmixi vddm 0 bbip bbim mixer_bb" \
-    "xmixq vddm 0 bbqp bbqm mixer_bb" \
-    ".control" \
-    "set num_threads=1" \
-    "op" \
-    "echo \"loop_op_vbn = \$&v(xdut.vbn)\"" \
-    "ac dec 40 10 10e9" \
-    "let t = -v(xdut.vbn) / v(xdut.xmir.loopg)" \
-    "let tdb = db(t)" \
-    "let tph = 180 / pi * cph(t)" \
-    "wrdata loop_gain.txt tdb tph" \
-    ".endc" \
-    ".end"] \n]
-spill [file join $dir loop.sp] "$deck\n"
 
-# ---- run ----
-set log [file join $dir loop.log]
+# the mirror's loop, broken at the reference device's gate
+set body [copy_subckt $netlist_text rot_mirror loop $netlist]
+set i [find_device $body XREF VBN "the one reference device"]
+set refname [lindex [regexp -all -inline {\S+} [lindex $body $i]] 0]
+# the 1 GH inductor closes the loop at DC, and the 1 F capacitor injects at the gate, so
+# T = -v(VBN)/v(gate) with both nodes on the gate's side of the inductor
+set body [break_gate $body $i LOOPG {
+    "* loop break (bench only): VBN -> 1 GH -> LOOPG, the reference's gate; 1 F from the ac source"
+    "lbreak VBN LOOPG 1G"
+    "cinject LOOPG LOOPI 1"
+    "vinject LOOPI 0 dc 0 ac 1"}]
+spill [file join $dir mirror_loop.sp] "[join $body \n]\n[join [analog_with loop] \n]\n"
+
+# the tail boost's loop, broken at the replica tail's gate, with the fixture on TRK
+set body [copy_subckt $netlist_text rot_mirror tail $netlist]
+set i [find_device $body SFR VBSF "the one replica tail"]
+set tailname [lindex [regexp -all -inline {\S+} [lindex $body $i]] 0]
+set onto 0
+foreach line $body {
+    set nodes [string toupper [lrange [regexp -all -inline {\S+} $line] 1 3]]
+    if {[lsearch -exact $nodes TRK] >= 0} { incr onto }
+}
+if {$onto < 2} { fail "rot_mirror has $onto devices on TRK (want the mixer replica and its floor)" }
+# A DC sink on TRK adds to the replica's one-unit floor, so the boost engages at every corner
+# without a small-signal path of its own. It is set where VBSF has made half its boost rise.
+set body [break_gate $body $i TAILG {
+    "* loop break (bench only): VBSF -> 1 GH -> TAILG, the replica tail's gate; 1 F from the ac source"
+    "lbreak VBSF TAILG 1G"
+    "cinject TAILG TAILI 1"
+    "vinject TAILI 0 dc 0 ac 1"
+    "* fixture (bench only): DC sink from TRK beside the floor"
+    "ifix TRK VSS dc {tailfix}"}]
+spill [file join $dir tail_loop.sp] "[join $body \n]\n[join [analog_with tail] \n]\n"
+
+# ---- the mirror's loop ----
+spill [file join $dir loop.sp] [deck "loop: the bias mirror's loop gain" \
+    [file join $dir mirror_loop.sp] rot_analog_loop {} [concat {
+    "op"
+    "echo \"loop_op_vbn = $&v(xdut.vbn)\""} [ac_control xdut.vbn xdut.xmir.loopg loop_gain.txt]]]
 file delete -force [file join $dir loop_gain.txt]
-set rc [catch {exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b loop.sp > loop.log 2>&1"} err]
-set text [expr {[file exists $log] ? [slurp $log] : ""}]
-if {$rc} { fail "ngspice failed ($err), see $log" }
-foreach pattern {{(?im)^\s*(error|fatal)\b.*$} {(?i)timestep too small} {(?i)simulation\(s\) aborted} \
-                 {(?i)transient op}} {
-    if {[regexp $pattern $text hit]} { fail "ngspice: [string trim $hit] (see $log)" }
+set text [run_deck loop]
+echoed $text loop_op_vbn [file join $dir loop.log]
+set mirror [read_columns loop_gain.txt 2]
+if {[lindex $mirror 0 1] <= 0} {
+    fail "the loop gain is below 1 at [lindex $mirror 0 0] Hz ([lindex $mirror 0 1] dB)"
 }
-if {![regexp {loop_op_vbn = (\S+)} $text -> vbn] || ![string is double -strict $vbn]} {
-    fail "no operating point, see $log"
-}
-
-# ---- the figures ----
-set freq {}; set mag {}; set ph {}
-set data [file join $dir loop_gain.txt]
-if {![file exists $data]} { fail "ngspice wrote no loop_gain.txt, see $log" }
-foreach line [split [slurp $data] "\n"] {
-    set w [regexp -all -inline {\S+} $line]
-    if {[llength $w] == 0} continue
-    if {[llength $w] != 4} { fail "loop_gain.txt: a line of [llength $w] columns: $line" }
-    foreach v $w {
-        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
-            fail "loop_gain.txt: not a finite number: $line"
-        }
-    }
-    lassign $w f db f2 deg
-    if {$f != $f2} { fail "loop_gain.txt: the two columns' frequencies differ: $line" }
-    lappend freq $f; lappend mag $db; lappend ph $deg
-}
-set n [llength $freq]
-if {$n < 40} { fail "loop_gain.txt holds $n points" }
-if {[lindex $mag 0] <= 0} { fail "the loop gain is below 1 at [lindex $freq 0] Hz ([lindex $mag 0] dB)" }
-
-# unity crossings from above, interpolated in log frequency; the least margin of several counts
-set pm {}
-for {set k 1} {$k < $n} {incr k} {
-    set m0 [lindex $mag [expr {$k - 1}]]; set m1 [lindex $mag $k]
-    if {$m0 > 0 && $m1 <= 0} {
-        set a [expr {$m0 / ($m0 - $m1)}]
-        set f0 [lindex $freq [expr {$k - 1}]]; set f1 [lindex $freq $k]
-        set fu [expr {exp(log($f0) + $a * (log($f1) - log($f0)))}]
-        set p [expr {[lindex $ph [expr {$k - 1}]] + $a * ([lindex $ph $k] - [lindex $ph [expr {$k - 1}]])}]
-        lappend pm [list [expr {180.0 + $p}] $fu]
-    }
-}
-if {[llength $pm] == 0} { fail "|T| never falls through 1 between [lindex $freq 0] Hz and [lindex $freq end] Hz" }
-lassign [lindex [lsort -real -index 0 $pm] 0] margin fu
+lassign [least_margin $mirror "the mirror's loop"] margin fu count
 puts "loop: broken at the gate of $refname"
 puts [format "phase_margin_deg = %.3f" $margin]
 puts [format "unity_gain_mhz = %.4f" [expr {$fu / 1e6}]]
-puts [format "loop_gain_dc_db = %.3f" [lindex $mag 0]]
-puts "unity_crossings = [llength $pm]"
+puts [format "loop_gain_dc_db = %.3f" [lindex $mirror 0 1]]
+puts "unity_crossings = $count"
+
+# ---- the tail boost's loop, free, and the fixture's sweep ----
+# The sweep starts with TRK lifted (boost off) and runs until TRK reaches VSS (boost full).
+set sweep {-60e-6 400e-6 1e-6}
+set tail_open {
+    "op"
+    "echo \"tail_op_vbsf = $&v(xdut.vbsf)\""}
+spill [file join $dir tail_search.sp] [deck "loop: the tail boost's free loop gain and its fixture's sweep" \
+    [file join $dir tail_loop.sp] rot_analog_tail [list ".param tailfix = 0"] [concat $tail_open \
+    [ac_control xdut.vbsf xdut.xmir.tailg tail_free.txt] [list \
+    "dc i.xdut.xmir.ifix [join $sweep { }]" \
+    "wrdata tail_sweep.txt v(xdut.vbsf) v(xdut.xmir.trk)"]]]
+file delete -force [file join $dir tail_free.txt] [file join $dir tail_sweep.txt]
+set text [run_deck tail_search]
+echoed $text tail_op_vbsf [file join $dir tail_search.log]
+set free [read_columns tail_free.txt 2]
+set rows [read_columns tail_sweep.txt 2]
+set expect [expr {int(round(([lindex $sweep 1] - [lindex $sweep 0]) / [lindex $sweep 2])) + 1}]
+if {[llength $rows] != $expect} { fail "tail_sweep.txt holds [llength $rows] points (want $expect)" }
+
+# boost off at the start, full where TRK first reaches VSS
+lassign [lindex $rows 0] x0 v0 t0
+if {$t0 < $vdd - 0.05} {
+    fail [format "the boost is on at the sweep's start (TRK %.3f V at %.1f uA)" $t0 [expr {$x0 * 1e6}]]
+}
+set full -1
+for {set k 1} {$k < [llength $rows]} {incr k} {
+    if {[lindex $rows $k 2] <= 0} { set full $k; break }
+}
+if {$full < 0} { fail "TRK never reaches VSS within the fixture's sweep (boost never full)" }
+lassign [lindex $rows [expr {$full - 1}]] xa va ta
+lassign [lindex $rows $full] xb vb tb
+set vfull [expr {$va + ($vb - $va) * $ta / ($ta - $tb)}]
+set range [expr {$vfull - $v0}]
+if {$range < 0.005} { fail [format "the boost raises VBSF by %.2f mV only" [expr {$range * 1e3}]] }
+
+# the fixture at half the rise
+set target [expr {$v0 + $range / 2}]
+set fix {}
+for {set k 1} {$k <= $full} {incr k} {
+    lassign [lindex $rows [expr {$k - 1}]] xa va
+    lassign [lindex $rows $k] xb vb
+    if {$va < $target && $vb >= $target} {
+        set fix [expr {$xa + ($xb - $xa) * ($target - $va) / ($vb - $va)}]
+        break
+    }
+}
+if {$fix eq ""} { fail "VBSF never crosses half its boost rise in the sweep" }
+
+# ---- the tail boost's loop, held ----
+spill [file join $dir tail_held.sp] [deck "loop: the tail boost's loop gain, held at half its boost" \
+    [file join $dir tail_loop.sp] rot_analog_tail [list [format ".param tailfix = %.6e" $fix]] \
+    [concat $tail_open [ac_control xdut.vbsf xdut.xmir.tailg tail_gain.txt]]]
+file delete -force [file join $dir tail_gain.txt]
+set text [run_deck tail_held]
+set vheld [echoed $text tail_op_vbsf [file join $dir tail_held.log]]
+if {abs($vheld - $target) > 0.05 * $range} {
+    fail [format "held VBSF %.4f V against %.4f V from the sweep, see tail_held.log" $vheld $target]
+}
+set held [read_columns tail_gain.txt 2]
+if {[lindex $held 0 1] <= 0} {
+    fail "the held tail loop's gain is below 1 at [lindex $held 0 0] Hz ([lindex $held 0 1] dB)"
+}
+lassign [least_margin $held "the held tail loop"] margin fu count
+puts "loop: tail boost broken at the gate of $tailname"
+puts [format "tail_fixture_ua = %.3f" [expr {$fix * 1e6}]]
+puts [format "tail_boost_range_mv = %.2f" [expr {$range * 1e3}]]
+puts [format "tail_phase_margin_deg = %.3f" $margin]
+puts [format "tail_unity_gain_mhz = %.4f" [expr {$fu / 1e6}]]
+puts [format "tail_loop_gain_dc_db = %.3f" [lindex $held 0 1]]
+puts "tail_unity_crossings = $count"
+
+# the free loop: a margin only where it is active on its own
+puts [format "tail_loop_gain_dc_db_free = %.3f" [lindex $free 0 1]]
+if {[lindex $free 0 1] > 0} {
+    lassign [least_margin $free "the free tail loop"] margin fu count
+    puts [format "tail_phase_margin_deg_free = %.3f" $margin]
+    puts [format "tail_unity_gain_mhz_free = %.4f" [expr {$fu / 1e6}]]
+}
