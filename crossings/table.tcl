@@ -110,7 +110,11 @@ foreach bench $benches {
     puts $title
     puts [string repeat - [string length $title]]
     puts ""
-    puts "The table gives every figure that the $bench bench printed at each crossing."
+    puts "The table gives every figure that the $bench bench printed at each crossing. A dash marks a"
+    puts "figure that it did not print there."
+    if {$bench eq "loop"} {
+        puts "The tail boost's free loop has a margin only where it is active on its own."
+    }
     puts ""
     puts ".. csv-table::"
     puts "   :header: [join [concat figure $corners] {, }]"
