@@ -36,12 +36,16 @@ module rot_model (
   real sf_curvature    = 0.0;       // 1/V, second-order term of the follower
   real unit_sigma      = 0.0;       // relative, one unit's current
   real sf_sigma        = 0.0;       // V, one follower's level
+  real load_sigma      = 0.0;       // relative, one load's resistance
+  real switch_sigma    = 0.0;       // V, one on-switch's V_GS
 
-  // ---- mismatch, one draw per unit and one per follower
+  // ---- mismatch, one draw per unit, follower, load and switch
   int  revision = 0;                // moved by every task, so the outputs follow a new parameter
   real unit_error_a[UNITS];
   real unit_error_b[UNITS];
   real sf_offset[4];
+  real load_error[4];
+  real switch_offset[8];
 
   // unit n of a DAC belongs to binary group group_of(n): units 0, 1-2, 3-6, 7-14, 15-30, 31-62
   function automatic int group_of(input int n);
@@ -67,19 +71,27 @@ module rot_model (
   endtask
 
   // ---- one DAC: its units against the node it sees, solved with the on-switch's V_GS
-  task automatic dac_current(input logic [5:0] code, input int which, input int on_switches,
+  task automatic dac_current(input logic [5:0] code, input int which, input logic [3:0] on,
                              output real current, output real node_v);
-    real sum_units;
+    real sum_units, vgs_offset;
+    int  on_switches;
     sum_units = 0.0;
     for (int g = 0; g < 6; g++)
       if (code[g])
         sum_units += unit_current * (1.0 + group_error[g]) * (which == 0 ? group_units_a[g] : group_units_b[g]);
+
+    // switches on together share the mean of their offsets
+    on_switches = $countones(on);
+    vgs_offset  = 0.0;
+    for (int k = 0; k < 4; k++)
+      if (on[k]) vgs_offset += switch_offset[4 * which + k] / on_switches;
+
     node_v  = dac_node_v;
     current = sum_units;
     if (on_switches == 0 || sum_units == 0.0) current = 0.0;
     else
       repeat (6) begin
-        node_v  = vddd - switch_vt - $sqrt(current / on_switches / switch_beta);
+        node_v  = vddd - switch_vt - vgs_offset - $sqrt(current / on_switches / switch_beta);
         current = sum_units * (1.0 + unit_lambda * (node_v - dac_node_v));
       end
   endtask
@@ -100,13 +112,13 @@ module rot_model (
     real ia, ib;
     on_a = $countones(S[3:0]);
     on_b = $countones(S[7:4]);
-    dac_current(DA, 0, on_a, ia, node_a);
-    dac_current(DB, 1, on_b, ib, node_b);
+    dac_current(DA, 0, S[3:0], ia, node_a);
+    dac_current(DB, 1, S[7:4], ib, node_b);
     for (int k = 0; k < 4; k++) begin
       load_current[k] = 0.0;
       if (ia > 0.0) load_current[k] += S[k]     ? ia / on_a - switch_leak * (4 - on_a) / on_a : switch_leak;
       if (ib > 0.0) load_current[k] += S[k + 4] ? ib / on_b - switch_leak * (4 - on_b) / on_b : switch_leak;
-      load_v[k] = vdda - load_r * load_current[k];
+      load_v[k] = vdda - load_r * (1.0 + load_error[k]) * load_current[k];
     end
     OIP  = load_v[0];
     OIM  = load_v[1];
@@ -145,13 +157,15 @@ module rot_model (
       else if (name == "sf_curvature")  sf_curvature = value;
       else if (name == "unit_sigma")    unit_sigma = value;
       else if (name == "sf_sigma")      sf_sigma = value;
+      else if (name == "load_sigma")    load_sigma = value;
+      else if (name == "switch_sigma")  switch_sigma = value;
       else if ($sscanf(name, "group_error_%d", g) == 1 && g >= 0 && g < 6) group_error[g] = value;
       else $fatal(1, "rot_model: %s: unknown parameter %s", path, name);
       count++;
     end
     $fclose(fd);
     revision++;
-    if (count < 21) $fatal(1, "rot_model: %s holds %0d parameters, 21 expected", path, count);
+    if (count < 23) $fatal(1, "rot_model: %s holds %0d parameters, 23 expected", path, count);
   endtask
 
   // ---- mismatch draws: Box-Muller on a fixed seed, so a seed always gives the same die
@@ -166,9 +180,11 @@ module rot_model (
 
   task automatic draw_mismatch(input int seed);
     draw_state = seed;
-    for (int n = 0; n < UNITS; n++) unit_error_a[n] = unit_sigma * gauss();
-    for (int n = 0; n < UNITS; n++) unit_error_b[n] = unit_sigma * gauss();
-    for (int k = 0; k < 4; k++)     sf_offset[k]    = sf_sigma * gauss();
+    for (int n = 0; n < UNITS; n++) unit_error_a[n]  = unit_sigma * gauss();
+    for (int n = 0; n < UNITS; n++) unit_error_b[n]  = unit_sigma * gauss();
+    for (int k = 0; k < 4; k++)     sf_offset[k]     = sf_sigma * gauss();
+    for (int k = 0; k < 4; k++)     load_error[k]    = load_sigma * gauss();
+    for (int k = 0; k < 8; k++)     switch_offset[k] = switch_sigma * gauss();
     sum_groups();
   endtask
 
@@ -177,7 +193,11 @@ module rot_model (
       unit_error_a[n] = 0.0;
       unit_error_b[n] = 0.0;
     end
-    for (int k = 0; k < 4; k++) sf_offset[k] = 0.0;
+    for (int k = 0; k < 4; k++) begin
+      sf_offset[k]  = 0.0;
+      load_error[k] = 0.0;
+    end
+    for (int k = 0; k < 8; k++) switch_offset[k] = 0.0;
     sum_groups();
   endtask
 

@@ -1,7 +1,10 @@
 #--------------------------------------------------------------------------------------------------
 # test_model.py: model agreement and yield on known answers
 #--------------------------------------------------------------------------------------------------
+import csv
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -142,3 +145,128 @@ def test_yield_counts_the_failing_seed_in_either_order(tmp_path, ideal, capsys):
 def test_yield_needs_drawn_seeds(tmp_path, ideal, capsys):
     csv = write_csv(tmp_path / "model.csv", {0: ideal})
     expect_failure(*run_cli(model.main, [csv, "--limits", LIMITS], capsys), "no drawn seeds")
+
+
+# ---- the model's parameter file and its mismatch draws
+# Typical-corner values; each test moves the ones it is about.
+PARAMS = {
+    "vdda": 1.2, "vddd": 1.2, "unit_current": 16.8e-6, "dac_node_v": 0.40, "unit_lambda": 0.2,
+    **{f"group_error_{g}": 0.0 for g in range(6)},
+    "switch_vt": 0.43, "switch_beta": 0.02, "switch_leak": 0.0, "load_r": 210.0,
+    "sf_ref_v": 1.09, "sf_level_v": 0.65, "sf_gain": 0.94, "sf_curvature": 0.0,
+    "unit_sigma": 0.0, "sf_sigma": 0.0, "load_sigma": 0.0, "switch_sigma": 0.0,
+}
+SIGMAS = ("unit_sigma", "sf_sigma", "load_sigma", "switch_sigma")
+DRAWN = {"unit_sigma": 0.013, "sf_sigma": 1e-3, "load_sigma": 0.01, "switch_sigma": 0.01}
+
+
+@pytest.fixture(scope="module")
+def model_tb(tmp_path_factory):
+    """The model's bench compiled once with the decoder's RTL."""
+    exe = shutil.which("iverilog")
+    if exe is None:
+        pytest.fail("iverilog is not installed: these tests run the model")
+    vvp = tmp_path_factory.mktemp("model") / "rot_model_tb.vvp"
+    run = subprocess.run([exe, "-g2012", "-Wall", "-Wno-timescale", "-I", ROOT / "rtl", "-s", "rot_model_tb",
+                          "-o", vvp, ROOT / "model/rot_model.sv", ROOT / "model/rot_model_tb.sv",
+                          ROOT / "rtl/rot_decoder.sv"], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return vvp
+
+
+def run_model(vvp, tmp_path, params, seeds=0, drop=()):
+    """Run the model's bench on a parameter file: (exit status, text, {seed: {column: array}})."""
+    lines = ["# test parameters"] + [f"{name} {value!r}" for name, value in params.items() if name not in drop]
+    (tmp_path / "params.txt").write_text("\n".join(lines) + "\n")
+    out = tmp_path / "model.csv"
+    out.unlink(missing_ok=True)
+    run = subprocess.run([shutil.which("vvp"), "-n", vvp, f"+params={tmp_path / 'params.txt'}", f"+out={out}",
+                          f"+seeds={seeds}"], capture_output=True, text=True, timeout=300)
+    dies = {}
+    if run.returncode == 0 and out.is_file():
+        with open(out, newline="") as f:
+            for row in csv.DictReader(f):
+                die = dies.setdefault(int(row["seed"]), {k: [] for k in model.COLUMNS})
+                for k in model.COLUMNS:
+                    die[k].append(float(row[k]))
+        dies = {s: {k: np.array(v) for k, v in die.items()} for s, die in dies.items()}
+    return run.returncode, run.stdout + run.stderr, dies
+
+
+def load_drops(die):
+    """(states, 4): VDDA - V(node) of OIP, OIM, OQP, OQM."""
+    return np.stack([die["vdda"] - die[n] for n in ("oip", "oim", "oqp", "oqm")], axis=1)
+
+
+@pytest.mark.parametrize("missing", SIGMAS)
+def test_parameter_file_needs_every_sigma(model_tb, tmp_path, missing):
+    status, text, _ = run_model(model_tb, tmp_path, PARAMS, drop=[missing])
+    assert status != 0 and "22 parameters, 23 expected" in text
+
+
+def test_parameter_file_refuses_an_unknown_name(model_tb, tmp_path):
+    status, text, _ = run_model(model_tb, tmp_path, {**PARAMS, "load_sigmas": 0.01})
+    assert status != 0 and "unknown parameter load_sigmas" in text
+
+
+def test_seed_0_is_the_nominal_die(model_tb, tmp_path):
+    _, _, plain = run_model(model_tb, tmp_path, PARAMS)
+    status, text, drawn = run_model(model_tb, tmp_path, {**PARAMS, **DRAWN}, seeds=2)
+    assert status == 0, text
+    assert sorted(drawn) == [0, 1, 2]
+    for k in model.COLUMNS:
+        assert np.array_equal(drawn[0][k], plain[0][k]), k
+    assert not np.array_equal(drawn[1]["bbip"], drawn[0]["bbip"])
+
+
+def test_a_seed_draws_the_same_die_each_time(model_tb, tmp_path):
+    _, _, first = run_model(model_tb, tmp_path, {**PARAMS, **DRAWN}, seeds=2)
+    _, _, again = run_model(model_tb, tmp_path, {**PARAMS, **DRAWN}, seeds=2)
+    for k in model.COLUMNS:
+        assert np.array_equal(first[2][k], again[2][k]), k
+    assert not np.array_equal(first[1]["oip"], first[2]["oip"])
+
+
+@pytest.mark.parametrize("sigma", SIGMAS)
+def test_each_sigma_alone_moves_a_drawn_die(model_tb, tmp_path, sigma):
+    status, text, dies = run_model(model_tb, tmp_path, {**PARAMS, sigma: DRAWN[sigma]}, seeds=1)
+    assert status == 0, text
+    moved = max(np.max(np.abs(dies[1][k] - dies[0][k])) for k in ("bbip", "bbim", "bbqp", "bbqm"))
+    assert moved > 1e-6
+
+
+def test_each_load_has_its_own_draw(model_tb, tmp_path):
+    # with the load's sigma alone, a node's drop scales by its load's (1 + error) at every state
+    # (to the file's ten digits), and the four loads scale apart, each within a few sigma
+    status, text, dies = run_model(model_tb, tmp_path, {**PARAMS, "load_sigma": 0.01}, seeds=3)
+    assert status == 0, text
+    nominal = load_drops(dies[0])
+    for seed in (1, 2, 3):
+        carried = nominal > 1e-3
+        ratio = np.where(carried, load_drops(dies[seed]) / np.where(carried, nominal, 1.0), np.nan)
+        per_load = np.nanmean(ratio, axis=0)
+        assert np.nanmax(np.abs(ratio - per_load)) < 1e-6
+        assert np.all(np.abs(per_load - 1.0) < 0.05)
+        assert len(set(np.round(per_load, 12))) == 4
+
+
+@pytest.mark.parametrize("slope", [0.2, 0.0])
+def test_each_switch_has_its_own_draw(model_tb, tmp_path, slope):
+    # At code 112 DAC A runs alone at full scale and at code 16 DAC B: the four symbols route each
+    # through its four switches. A switch's V_GS offset moves the DAC node and so the current by the
+    # units' slope (10 mV at 0.2 /V is 0.2 %): eight switches, eight ratios; with no slope, none moves.
+    params = {**PARAMS, "unit_lambda": slope, "switch_sigma": 0.01}
+    status, text, dies = run_model(model_tb, tmp_path, params, seeds=1)
+    assert status == 0, text
+    ratios = []
+    for code in (112, 16):
+        rows = dies[0]["code"] == code
+        total = [load_drops(dies[s])[rows].sum(axis=1) for s in (0, 1)]
+        assert len(total[0]) == 4
+        ratios += list(total[1] / total[0])
+    moved = np.max(np.abs(np.array(ratios) - 1.0))
+    if slope:
+        assert 1e-5 < moved < 0.02
+        assert len(set(np.round(ratios, 12))) == 8
+    else:
+        assert moved < 1e-12
