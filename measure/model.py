@@ -120,13 +120,17 @@ def yield_figures(model_path, limits_path):
         pa = phase_and_amplitude(pairs(seeds[seed])[0], f"seed {seed}")
         phase[n] = rms(pa["residual"])
         amp[n] = np.ptp(pa["db"])
-    good = (phase <= phase_max) & (amp <= amp_max)
+    phase_ok = phase <= phase_max
+    amp_ok = amp <= amp_max
+    good = phase_ok & amp_ok
     worst_phase, n_phase = worst(phase, "max", "phase rms")
     worst_amp, n_amp = worst(amp, "max", "amplitude pp")
     failed = [drawn[n] for n in np.flatnonzero(~good)]
     figures = [
         ("seeds", len(drawn)),
         ("yield_pct", 100.0 * float(np.mean(good))),
+        ("phase_yield_pct", 100.0 * float(np.mean(phase_ok))),
+        ("amp_yield_pct", 100.0 * float(np.mean(amp_ok))),
         ("failing_seeds", len(failed)),
         ("phase_rms_limit_deg", phase_max),
         ("amp_pp_limit_db", amp_max),

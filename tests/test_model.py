@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# test_model.py: model agreement and yield on known answers
+# test_model.py: model agreement, yield and the model's draws
 #--------------------------------------------------------------------------------------------------
 import csv
 import math
@@ -136,10 +136,36 @@ def test_yield_counts_the_failing_seed_in_either_order(tmp_path, ideal, capsys):
         fig = parse_figures(out.replace("failing_seed = ", "failing_seed_1 = ", 1))
         assert fig["seeds"] == 3
         assert fig["yield_pct"] == pytest.approx(100 * 2 / 3)
+        assert fig["phase_yield_pct"] == pytest.approx(100 * 2 / 3)
+        assert fig["amp_yield_pct"] == pytest.approx(100.0)
         assert fig["failing_seeds"] == 1
         assert fig["phase_rms_worst_seed"] == 2
         assert fig["failing_seed_1"] == 2
         assert fig["phase_rms_worst_deg"] > fig["phase_rms_limit_deg"] == 1.5
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
+def test_yield_shares_each_row_apart(tmp_path, ideal, capsys, order):
+    # seed 2 turned as above fails the phase row alone; seed 3 has every eighth code 1.2 dB up
+    # (amplitude 1.2 dB pp over the 0.8 dB row, phase untouched) and fails the amplitude row alone
+    phase_bad = rotated(ideal, range(0, 128, 4), 6.0)
+    amp_bad = rotmodel.states(scale={c: 10 ** (1.2 / 20) for c in range(0, 128, 8)})
+    dies = {0: ideal}
+    for seed in order:
+        dies[seed] = {2: phase_bad, 3: amp_bad}.get(seed, ideal)
+    csv = write_csv(tmp_path / "seeds.csv", dies)
+    status, out, err = run_cli(model.main, [csv, "--limits", LIMITS], capsys)
+    assert status == 0, err
+    fig = parse_figures(out.replace("failing_seed = ", "failing_seed_1 = ", 1)
+                        .replace("failing_seed = ", "failing_seed_2 = ", 1))
+    assert fig["seeds"] == 4
+    assert fig["phase_yield_pct"] == pytest.approx(75.0)
+    assert fig["amp_yield_pct"] == pytest.approx(75.0)
+    assert fig["yield_pct"] == pytest.approx(50.0)
+    assert fig["phase_rms_worst_seed"] == 2
+    assert fig["amp_pp_worst_seed"] == 3
+    assert 1.1 < fig["amp_pp_worst_db"] < 1.4
+    assert (fig["failing_seed_1"], fig["failing_seed_2"]) == (2, 3)
 
 
 def test_yield_needs_drawn_seeds(tmp_path, ideal, capsys):
