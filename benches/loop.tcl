@@ -4,6 +4,7 @@
 # ---- helpers ----
 set bench loop
 source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] loopgain.tcl]
 
 # SPICE lines with their continuations joined
 proc joined_lines {text} {
@@ -151,57 +152,6 @@ proc echoed {text name log} {
     return $value
 }
 
-# Columns of a wrdata file: the first sweep column and each vector's values
-proc read_columns {name vectors} {
-    set path [file join $::dir $name]
-    if {![file exists $path]} { fail "ngspice wrote no $name" }
-    set cols [expr {2 * $vectors}]
-    set out {}
-    foreach line [split [slurp $path] "\n"] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] == 0} continue
-        if {[llength $w] != $cols} { fail "$name: a line of [llength $w] columns: $line" }
-        foreach v $w {
-            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
-                fail "$name: not a finite number: $line"
-            }
-        }
-        set row [list [lindex $w 0]]
-        for {set c 1} {$c < $cols} {incr c 2} {
-            if {[lindex $w [expr {$c - 1}]] != [lindex $w 0]} { fail "$name: the sweep columns differ: $line" }
-            lappend row [lindex $w $c]
-        }
-        lappend out $row
-    }
-    if {[llength $out] < 40} { fail "$name holds [llength $out] points" }
-    return $out
-}
-
-# Unity crossings from above of a loop gain's rows {f dB deg}, interpolated in log frequency, as
-# {margin_deg f_hz} pairs
-proc crossings {rows} {
-    set pm {}
-    for {set k 1} {$k < [llength $rows]} {incr k} {
-        lassign [lindex $rows [expr {$k - 1}]] f0 m0 p0
-        lassign [lindex $rows $k] f1 m1 p1
-        if {$m0 > 0 && $m1 <= 0} {
-            set a [expr {$m0 / ($m0 - $m1)}]
-            set fu [expr {exp(log($f0) + $a * (log($f1) - log($f0)))}]
-            lappend pm [list [expr {180.0 + $p0 + $a * ($p1 - $p0)}] $fu]
-        }
-    }
-    return $pm
-}
-
-# The least margin of a loop gain's rows, as {margin_deg f_hz count}; WHAT names it in a failure
-proc least_margin {rows what} {
-    set pm [crossings $rows]
-    if {[llength $pm] == 0} {
-        fail "$what: |T| never falls through 1 between [lindex $rows 0 0] Hz and [lindex $rows end 0] Hz"
-    }
-    return [concat [lindex [lsort -real -index 0 $pm] 0] [llength $pm]]
-}
-
 # ac lines writing T = -v(AFTER)/v(GATE) into FILE
 set ac_lines {
     "ac dec 40 10 10e9"
@@ -268,7 +218,7 @@ spill [file join $dir loop.sp] [deck "loop: the bias mirror's loop gain" \
 file delete -force [file join $dir loop_gain.txt]
 set text [run_deck loop]
 echoed $text loop_op_vbn [file join $dir loop.log]
-set mirror [read_columns loop_gain.txt 2]
+set mirror [read_columns [file join $dir loop_gain.txt] 2]
 if {[lindex $mirror 0 1] <= 0} {
     fail "the loop gain is below 1 at [lindex $mirror 0 0] Hz ([lindex $mirror 0 1] dB)"
 }
@@ -293,39 +243,13 @@ spill [file join $dir tail_search.sp] [deck "loop: the tail boost's free loop ga
 file delete -force [file join $dir tail_free.txt] [file join $dir tail_sweep.txt]
 set text [run_deck tail_search]
 echoed $text tail_op_vbsf [file join $dir tail_search.log]
-set free [read_columns tail_free.txt 2]
-set rows [read_columns tail_sweep.txt 2]
+set free [read_columns [file join $dir tail_free.txt] 2]
+set rows [read_columns [file join $dir tail_sweep.txt] 2]
 set expect [expr {int(round(([lindex $sweep 1] - [lindex $sweep 0]) / [lindex $sweep 2])) + 1}]
 if {[llength $rows] != $expect} { fail "tail_sweep.txt holds [llength $rows] points (want $expect)" }
 
-# boost off at the start, full where TRK first reaches VSS
-lassign [lindex $rows 0] x0 v0 t0
-if {$t0 < $vdd - 0.05} {
-    fail [format "the boost is on at the sweep's start (TRK %.3f V at %.1f uA)" $t0 [expr {$x0 * 1e6}]]
-}
-set full -1
-for {set k 1} {$k < [llength $rows]} {incr k} {
-    if {[lindex $rows $k 2] <= 0} { set full $k; break }
-}
-if {$full < 0} { fail "TRK never reaches VSS within the fixture's sweep (boost never full)" }
-lassign [lindex $rows [expr {$full - 1}]] xa va ta
-lassign [lindex $rows $full] xb vb tb
-set vfull [expr {$va + ($vb - $va) * $ta / ($ta - $tb)}]
-set range [expr {$vfull - $v0}]
-if {$range < 0.005} { fail [format "the boost raises VBSF by %.2f mV only" [expr {$range * 1e3}]] }
-
-# the fixture at half the rise
-set target [expr {$v0 + $range / 2}]
-set fix {}
-for {set k 1} {$k <= $full} {incr k} {
-    lassign [lindex $rows [expr {$k - 1}]] xa va
-    lassign [lindex $rows $k] xb vb
-    if {$va < $target && $vb >= $target} {
-        set fix [expr {$xa + ($xb - $xa) * ($target - $va) / ($vb - $va)}]
-        break
-    }
-}
-if {$fix eq ""} { fail "VBSF never crosses half its boost rise in the sweep" }
+# the fixture at half the boost's rise
+lassign [half_rise $rows $vdd] fix target range
 
 # ---- the tail boost's loop, held ----
 spill [file join $dir tail_held.sp] [deck "loop: the tail boost's loop gain, held at half its boost" \
@@ -337,7 +261,7 @@ set vheld [echoed $text tail_op_vbsf [file join $dir tail_held.log]]
 if {abs($vheld - $target) > 0.05 * $range} {
     fail [format "held VBSF %.4f V against %.4f V from the sweep, see tail_held.log" $vheld $target]
 }
-set held [read_columns tail_gain.txt 2]
+set held [read_columns [file join $dir tail_gain.txt] 2]
 if {[lindex $held 0 1] <= 0} {
     fail "the held tail loop's gain is below 1 at [lindex $held 0 0] Hz ([lindex $held 0 1] dB)"
 }

@@ -139,15 +139,16 @@ xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` throug
 layout/     rot_core.tcl (the drawn core, Magic Tcl) and the script of its picture
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
-benches/    static.sp, ac.sp, loop.tcl, tx.sp with its driver tx.tcl (one ngspice run a setting, three at once),
-            power.sp, core.sp, the decoder benches (truth table, the decoder driving the model, reset),
-            prbs.py (the PRBS7 and PRBS9 data)
+benches/    static.sp, ac.sp, loop.tcl with its loop-gain reading loopgain.tcl, tx.sp with its driver tx.tcl
+            (one ngspice run a setting, three at once), power.sp, core.sp, the decoder benches (truth table,
+            the decoder driving the model, reset), prbs.py (the PRBS7 and PRBS9 data)
 model/      rot_model.sv (the real-number model), its bench model.tcl with the block runs blocks.sp, the
             model's testbench and the yield sweep yield.tcl
 flow/       the decoder's OpenROAD configuration, constraints and flow.tcl, which prints slack and DRC
 measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
             settling, model agreement and yield
-tests/      tests of the extraction code and of the PRBS generator; faults/ holds the planted faults' patches
+tests/      tests of the extraction code, the loop bench's loop-gain reading and the PRBS generator; faults/
+            holds the planted faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, core.toml, pending
 doc/        datasheet.rst with plots/ and the script of its plots, failures.rst (design failures, cause
