@@ -15,7 +15,7 @@ proc read_columns {path vectors} {
         if {[llength $w] == 0} continue
         if {[llength $w] != $cols} { fail "$name: a line of [llength $w] columns: $line" }
         foreach v $w {
-            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || !(abs(double($v)) < Inf)} {
                 fail "$name: not a finite number: $line"
             }
         }
@@ -38,6 +38,7 @@ proc crossings {rows} {
     for {set k 1} {$k < [llength $rows]} {incr k} {
         lassign [lindex $rows [expr {$k - 1}]] f0 m0 p0
         lassign [lindex $rows $k] f1 m1 p1
+        if {!($f0 > 0 && $f1 > $f0)} { fail "the loop gain's frequencies do not rise from $f0 Hz to $f1 Hz" }
         if {$m0 > 0 && $m1 <= 0} {
             set a [expr {$m0 / ($m0 - $m1)}]
             set fu [expr {exp(log($f0) + $a * (log($f1) - log($f0)))}]
