@@ -142,3 +142,40 @@ word; the other findings are marked "finding".
      - finding
      - no circuit change: the kick is a figure, shown in the datasheet's transition plot
      - tx prints ``excursion_mv``, ``excursion_pct`` and ``settle_1pct_ns`` (R8)
+   * - F1
+     - a one-code phase step (5 to 6, a binary carry in both DACs that turns on 38 unit gates) is the
+       worst weight change, and no bench measured it
+     - serious
+     - the update bench runs the full change (16 to 112) and the single step that turns on the most
+       unit gates, counted over all 256 one-code steps of the table (16 steps tie at 38 units; the
+       first, 5 to 6, is run), each with the symbol held, at every corner. The project row
+       ``update_settling`` holds the worst to 100 ns, and the datasheet gives the data-free gap that
+       a phase update needs
+     - update bench at the four corners (R9); ``tests/test_settle.py``
+   * - F2
+     - each transmit setting spent most of its run in a reset state that does not move
+     - cost
+     - the clock is held low in reset and the pre-roll is 5 ns; the largest move of vI, vQ and VBN
+       over its last 3 ns is printed as ``start_drift_mv``. The power bench likewise, and it saves only
+       what it measures
+     - tx and power print ``start_drift_mv`` (R9); ``tests/test_tx.py``; the README's table of minutes
+   * - F3
+     - the tail boost is a feedback loop whose stability was shown nowhere
+     - finding
+     - the loop bench breaks it at the replica tail's gate and holds the replica at half its boost
+       rise with a DC sink on TRK (bench only), so the active loop is measured at every corner; it
+       also prints the free loop's gain. Project row ``tail_loop_stability`` (at least 45°)
+     - loop bench at the four corners (R9) and at fs_cold, fs_hot and sf_cold (L1);
+       ``tests/test_loop.py``
+   * - F4
+     - the yield counted units and followers only
+     - finding
+     - the model bench's fixed-seed block run also gives the σ of a load's resistance and of an
+       on-switch's V_GS, and the model draws all four mismatches
+     - ``make yield`` (Y2); ``tests/test_model.py``
+   * - F5
+     - the whole sign-off took 95 to 101 minutes against CI's limit of 120
+     - serious
+     - the locked rows start the power and transmit runs first; the transmit and update benches and
+       the flow run one process at a time, one core each; F2's shorter runs
+     - R9's time and the README's table of each bench's minutes

@@ -195,3 +195,29 @@ fix is still to come). Figures name the run that showed them.
     1 ns timing at the slow library took 62 flops clocked at 1 GHz and a second copy of the table for
     reset (303 cells against 140). The power row is met (5.55 mW against 9 mW, and the 6 mW plan);
     the budget stands open in ``signoff/pending``.
+
+7. Fourth issue: sign-off time, phase updates, the tail loop and the yield
+--------------------------------------------------------------------------
+
+37. **The tail loop's fixture search was first an operating point a step** (scratch runs of the loop
+    bench: 1.8 s a point, 181 s for 101 points), and ngspice keeps only the last value of a device's
+    saved ``[ids]`` in a DC sweep. Fix: one DC sweep of the sink on TRK, reading VBSF and TRK, finds
+    the held point, and one operating point and ac run follow (about 25 s a corner in all).
+38. **At its onset the tail boost's loop gain is under 1.** Held where VBSF has risen by 2 % of its
+    boost, the loop reads −5 to −14 dB and has no unity crossing, so no margin. Fix: the fixture holds
+    the replica at half its boost rise, where the loop gain peaks (0.38 to 0.51 of the rise in scratch
+    sweeps at every corner) and the held margin lies within 2° of the least found on that grid.
+39. **The static sweep's cost is the device models, not its fallbacks.** One static run at tt takes
+    135 to 160 s of one core for 512 states, about 54 Newton iterations a state, with 36 states that
+    fall back to dynamic gmin stepping (a copy of one sample's deck, run by hand with ``rusage``).
+    The matrix load, that is the PSP devices' evaluation, takes 94 % of the analysis time. Three
+    tries changed nothing worth keeping. Sweeping the code within each symbol in place of the symbol
+    within each code raised the fallbacks to 119. An iteration limit of 200 a point cut them to 21 but
+    left the iterations as they were (27,878 against 27,494). The KLU solver cut 8 % but warned of
+    singular matrices on the extracted core. The sweep stays as it was.
+40. **A phase update's run is costly.** The full change at tt takes 9.4 minutes of one core with the
+    transmit runs' 10 ps limit on the time step (the update bench's deck run by hand, on a loaded
+    machine). With a 50 ps limit it takes 7.3 minutes and reads the same figures: settling 50.58 ns
+    against 50.58 ns, VBN dip 251.75 mV both, lowest magnitude 1.215 % against 1.212 %. Fix: the
+    update runs use the 50 ps limit. The transmit runs keep 10 ps, because their transitions are
+    measured within 50 ps of the clock.

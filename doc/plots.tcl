@@ -108,7 +108,7 @@ gnuplot "$style
 set title 'Mixer-gate voltages through symbol changes, tt, phase code 16'
 set xlabel 'time (ns)'
 set ylabel 'differential voltage (mV)'
-set xrange \[125:135\]
+set xrange \[29:39\]
 plot '$wave' using (\$1 * 1e9):2 with lines title 'vI', '' using (\$1 * 1e9):3 with lines title 'vQ', \
      '' using (\$1 * 1e9):(\$4 * 100 - 250) with lines lc rgb '#aaaaaa' title 'CLK (scaled)'
 " [file join $out transition.png]
