@@ -1,13 +1,14 @@
 The project's review table
 ==========================
 
-The table below has one row for each finding of the design review (sections A to D on the plan, section E
-on the first cut): the case that failed or would have failed, its severity, the fix or the reason for none,
-and the test or run that covers it. Runs are named as in the README's list of runs: R1 is the first issue's
-whole CI run, R4 the second's, R8 the third's, X2 the crossing run on the third issue's circuits
-(``make crossings``, recorded in the crossing table), and D-runs are single benches at one corner while
-designing, named by their command. "Serious" is the review's
-word; the other findings are marked "finding".
+The table below has one row for each finding of the design review (sections A to D on the plan, E on
+the first cut, F on the drawn core, the model and the flow): the case that failed or would have failed,
+its severity, the fix or the reason for none, and the test or run that covers it. Runs are named as in
+the datasheet's list of runs: R1 is the first issue's whole CI run, R4 the second's, R8 the third's and
+R9 the fourth's; X2 and X3 are crossing runs (``make crossings``, recorded in the crossing table), Y2
+the yield sweep with every mismatch, L1 the tail loop at three crossings, and D-runs single benches at
+one corner while designing, named by their command. "Serious" is the review's word; the other findings
+are marked "finding" or "cost".
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +89,9 @@ word; the other findings are marked "finding".
      - a weight change dumps charge on VBN
      - serious
      - reset loads the weights; units switched at the gate with VBN driven by a follower whose loop
-       capacitor was cut to 0.6 pF; the benches start in reset with a pre-roll. VBN settles well within
-       the 100 ns budget (the tx bench fails past it) and dips on the way
-     - decoder bench (reset); tx prints ``weight_settle_ns`` and ``vbn_dip_mv`` (R8)
+       capacitor was cut to 0.6 pF; the benches start from an operating point in reset. The output
+       settles within the 100 ns budget (the project row ``update_settling``) and VBN dips on the way
+     - decoder bench (reset); the update bench prints each change's settling and VBN dip (R9)
    * - D3
      - sign bits where a weight is zero
      - finding

@@ -219,5 +219,7 @@ fix is still to come). Figures name the run that showed them.
     transmit runs' 10 ps limit on the time step (the update bench's deck run by hand, on a loaded
     machine). With a 50 ps limit it takes 7.3 minutes and reads the same figures: settling 50.58 ns
     against 50.58 ns, VBN dip 251.75 mV both, lowest magnitude 1.215 % against 1.212 %. Fix: the
-    update runs use the 50 ps limit. The transmit runs keep 10 ps, because their transitions are
-    measured within 50 ps of the clock.
+    update runs use the 50 ps limit. The transmit bench at tt with the same limit read 0.312 % of EVM
+    against 0.310 % and a gate spread of 10.1 ps against 9.1 ps, in 21 minutes of one core against
+    27 (the two on differently loaded machines); it keeps 10 ps, because its transitions are measured
+    within 50 ps of the clock.

@@ -13,14 +13,13 @@ proc fail {message} {
 
 if {![llength $argv]} { fail "usage: tclsh doc/run_minutes.tcl RUN_FOLDER..." }
 
-# the folders under FOLDER that hold a run: a *.cmd file beside its log
+# the bench runs under FOLDER: spec/BENCH/RUN, and faults/NAME/run/spec/BENCH/RUN for the faults
 proc runs {folder} {
     set found {}
-    foreach path [glob -nocomplain -directory $folder -types d *] {
-        if {[llength [glob -nocomplain -directory $path *.log.cmd]]} {
-            lappend found $path
-        } else {
-            lappend found {*}[runs $path]
+    foreach spec [concat [glob -nocomplain -directory $folder -types d spec] \
+                         [glob -nocomplain -directory $folder -types d faults/*/run/spec]] {
+        foreach run [glob -nocomplain -directory $spec -types d */*] {
+            if {[llength [glob -nocomplain -directory $run *.log.cmd]]} { lappend found $run }
         }
     }
     return $found
@@ -51,9 +50,10 @@ foreach folder $argv {
     if {![llength $found]} { fail "$folder holds no run" }
     foreach run $found {
         set parts [file split [string range $run [string length $folder] end]]
-        set parts [lrange $parts 1 end]
-        # spec/BENCH/RUN for the rows, anything else (faults, models) under its first folder
-        set key [expr {[lindex $parts 0] eq "spec" ? "$config [lindex $parts 1]" : "$config [lindex $parts 0]"}]
+        # spec/BENCH/RUN, or faults/NAME/run/spec/BENCH/RUN
+        set bench [lindex $parts end-1]
+        if {[lindex $parts 1] eq "faults"} { set bench "$bench ([lindex $parts 2])" }
+        set key [list $config $bench]
         set m [minutes $run]
         set total($key) [expr {[info exists total($key)] ? $total($key) + $m : $m}]
         incr count($key)
@@ -64,12 +64,12 @@ foreach folder $argv {
 # ---- the table ----
 set rows {}
 foreach key [array names total] { lappend rows [list $key $total($key)] }
-puts [format "%-10s %-10s %6s %10s %12s" configuration bench runs minutes "longest run"]
+puts [format "%-10s %-28s %6s %10s %12s" configuration bench runs minutes "longest run"]
 set sum 0.0
 foreach row [lsort -real -decreasing -index 1 $rows] {
     lassign $row key spent
     lassign $key config bench
-    puts [format "%-10s %-10s %6d %10.1f %12.1f" $config $bench $count($key) $spent $longest($key)]
+    puts [format "%-10s %-28s %6d %10.1f %12.1f" $config $bench $count($key) $spent $longest($key)]
     set sum [expr {$sum + $spent}]
 }
-puts [format "%-10s %-10s %6s %10.1f" all "" "" $sum]
+puts [format "%-10s %-28s %6s %10.1f" all "" "" $sum]
