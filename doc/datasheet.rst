@@ -28,28 +28,28 @@ The table gives the main figures at the typical corner.
      - by construction
    * - rms phase error, 128 codes, extracted core, no mismatch
      - 0.173°
-     - R8
+     - R9
    * - amplitude variation over the codes
      - 0.213 dB peak to peak
-     - R8
+     - R9
    * - worst-code current efficiency
      - 0.7071
-     - R8
+     - R9
    * - bandwidth, DAC node to the mixer gates (ss_hot, extracted)
      - 2.08 GHz
-     - R8
+     - R9
    * - EVM at 1 GS/s QPSK, eight settings
-     - 0.311 %
-     - R8
+     - 0.310 %
+     - R9
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
      - 5.55 mW
-     - R8
+     - R9
    * - full-scale DAC current
      - 1.059 mA (63 units of 16.8 µA)
-     - R8
+     - R9
    * - drawn core (two DACs and the switch row)
      - 12,452 µm²
-     - R8
+     - R9
 
 2. Pins
 -------
@@ -113,15 +113,18 @@ construction; section 8 gives its timing.
 The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
 and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with the
 kit's flop delay; the routed decoder's own clock tree adds about 0.23 ns at the typical library (flow
-run). The table gives the timing at the four corners from the tx bench.
+run). Each of its eight settings starts from an operating point taken in reset, which already holds
+the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
+and VBN move by at most 16 pV (``start_drift_mv``, the worst of the four corners), a settled start.
+The table gives the timing at the four corners from the tx bench.
 
 .. csv-table::
    :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.313 ns", "0.316 ns", "0.235 ns", "R8"
-   "spread between the switch gates", "≤ 25 ps", "8.7 ps", "18.8 ps", "18.4 ps", "6.8 ps", "R8"
-   "settling to 1 % after t_d", "≤ 0.5 ns", "0.304 ns", "0.336 ns", "0.368 ns", "0.287 ns", "R8"
-   "excursion of the output at a transition", "shown", "65.7 mV (32 %)", "47.6 mV (23 %)", "47.4 mV (22 %)", "78.0 mV (38 %)", "R8"
+   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.313 ns", "0.316 ns", "0.235 ns", "R9"
+   "spread between the switch gates", "≤ 25 ps", "9.1 ps", "18.7 ps", "18.1 ps", "6.8 ps", "R9"
+   "settling to 1 % after t_d", "≤ 0.5 ns", "0.304 ns", "0.336 ns", "0.368 ns", "0.287 ns", "R9"
+   "excursion of the output at a transition", "shown", "65.7 mV (32 %)", "47.6 mV (23 %)", "47.4 mV (22 %)", "78.0 mV (38 %)", "R9"
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
@@ -130,17 +133,33 @@ data from the fifth; from the fifth edge the weights come from their registers, 
 sampled at the first.
 
 A change of the phase code moves the DAC weights. The units' gates are switched between VBN and ground,
-so a full change of both DACs dumps charge on VBN; the bias loop restores it. The table gives that
-recovery at the four corners, from code 16 (A at 0, B at 63) to code 112 (A at 63, B at 0).
+so every unit gate that a change turns on takes its charge from VBN, and the bias loop restores it.
+The slowest change is not the largest one. A one-code step whose binary carry turns on many units at
+once settles more slowly than the full change at every corner, though VBN dips less. Counted over all
+256 one-code steps of the table, the most is 38 units, in 16 steps that tie; the first of them, code 5
+to code 6 (WA 32 to 30 and WB 54 to 56), is measured beside the full change from code 16 (A at 0, B at
+63) to code 112 (A at 63, B at 0), which turns on 63. The update bench runs both with the symbol
+(1,1) held and times them from the clock edge that shows the new weights. The table gives them at the
+four corners, and section 12 plots both at tt.
 
 .. csv-table::
-   :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
+   :header: figure, change, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "settling of the output to 0.5 %", "≤ 100 ns", "50.7 ns", "72.5 ns", "74.4 ns", "56.3 ns", "R8"
-   "VBN dip on the way", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "R8"
+   "settling of the output to 0.5 %", "full", "≤ 100 ns", "50.6 ns", "72.4 ns", "74.3 ns", "56.3 ns", "R9"
+   "", "one code", "≤ 100 ns", "76.5 ns", "73.7 ns", "75.5 ns", "84.7 ns", "R9"
+   "VBN dip on the way", "full", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "R9"
+   "", "one code", "shown", "140 mV", "167 mV", "172 mV", "134 mV", "R9"
+   "lowest output magnitude, share of the final", "full", "shown", "1.2 %", "0.7 %", "1.9 %", "3.2 %", "R9"
+   "", "one code", "shown", "31.8 %", "35.6 %", "38.6 %", "37.6 %", "R9"
+   "mixer-gate common mode, largest rise / fall", "full", "shown", "148 / 147 mV", "142 / 114 mV", "152 / 138 mV", "148 / 143 mV", "R9"
+   "", "one code", "shown", "70 / 31 mV", "72 / 12 mV", "70 / 25 mV", "64 / 30 mV", "R9"
 
-The tx bench fails outright if the settling passes its budget, because its settings' pre-roll is that
-budget.
+A phase update therefore needs a gap without data. The weights leave the decoder five to eight clock
+edges after the new code reaches the PHASE pins, and the output then takes up to 84.7 ns to settle to
+0.5 % (the single code step at ff_hot, the worst of the table). The user sends no data, or discards
+what is sent, for 93 symbols at 1 GS/s after a new code is applied: 8 for the decoder and 85 for the
+output. Through that time the output falls as low as 0.7 % of its final size on a full change and
+32 % on a single step, and the mixer-gate common mode moves as the table gives.
 
 4. Results at the four corners
 ------------------------------
@@ -160,10 +179,12 @@ the specification at every corner where it applies, with its margin to the limit
    "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.218 dB", "0.206 dB", "0.58 dB", "extracted core"
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.027", "extracted core"
    "bandwidth", "≥ 1.5 GHz", "", "2.47 GHz", "2.08 GHz", "", "0.58 GHz", "extracted core"
-   "evm", "≤ 6 %", "0.311 %", "0.193 %", "0.247 %", "0.392 %", "5.61 %", "extracted core, decoder RTL"
+   "evm", "≤ 6 %", "0.310 %", "0.193 %", "0.249 %", "0.391 %", "5.61 %", "extracted core, decoder RTL"
    "offset (mean ± 3σ of 20 samples)", "±12 mV", "−8.58 / +6.27 mV", "−8.64 / +6.31 mV", "−8.54 / +6.25 mV", "−8.60 / +6.33 mV", "3.36 mV", "schematic (mirror, loads, followers) with the extracted core"
    "power", "≤ 9 mW", "5.55 mW", "", "", "", "3.45 mW", "extracted core, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "90.3°", "77.1°", "70.7°", "25.0°", "schematic mirror on the extracted core's load"
+   "tail_loop_stability (phase margin, held at half its boost)", "≥ 45°", "112.8°", "106.1°", "109.0°", "117.1°", "61.1°", "schematic mirror on the extracted core's load"
+   "update_settling (worst phase update to 0.5 %)", "≤ 100 ns", "76.5 ns", "73.7 ns", "75.5 ns", "84.7 ns", "15.3 ns", "extracted core, decoder RTL"
    "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.045°", "0.080°", "0.42°", "model against the extracted core"
    "decoder (failures)", "0", "0 of 39,665", "", "", "", "", "RTL"
    "flow_setup (worst slack)", "≥ 0 ns", "0.021 ns", "", "", "", "0.021 ns", "routed decoder, slow and fast libraries"
@@ -173,7 +194,7 @@ the specification at every corner where it applies, with its margin to the limit
    "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.47 GHz", "2.08 GHz", "", "missed by 0.92 GHz", "extracted core"
 
 The rows that gate nothing are printed at the end. Offset is held to \|mean\| + 3σ of the signed worst
-component, so its margin is 12 mV less the larger side. Every figure comes from R8.
+component, so its margin is 12 mV less the larger side. Every figure comes from R9.
 
 5. Headroom
 -----------
@@ -206,18 +227,21 @@ moves no row; three attempts did not close it, and it stands as out of reach wit
 
 ``model/rot_model.sv`` is a real-number SystemVerilog model of the analog half. Each DAC is a sum of
 unit currents I_u·(1 + e_g)·(1 + ε_i)·(1 + λ·(V_N − V_N0)), with e_g the error of binary group g, ε_i a
-unit's mismatch and λ the units' slope against their V_DS. The DAC node V_N = VDDD − V_T,sw −
-√(I/β_sw) follows the on-switch's V_GS at the DAC's current, solved with the units' slope. The off
-switches leak into their loads, the loads turn the currents into voltages, and each follower maps its
+unit's mismatch and λ the units' slope against their V_DS. The DAC node V_N = VDDD − V_T,sw − δ_k −
+√(I/β_sw) follows the on-switch's V_GS at the DAC's current, with δ_k that switch's offset under
+mismatch, solved with the units' slope. The off switches leak into their loads, the loads
+R_L·(1 + ε_R,k) turn the currents into voltages, and each follower maps its
 input to the mixer gate with a level, a gain and a curvature, plus an offset under mismatch.
 
 The model bench (``model``) takes these parameters from short block runs at the corner through the
 netlist as simulated: the mirror and one DAC through the switches into the loads at twelve codes, a
 DAC on a held node for the group currents and λ, a follower swept over a load node's swing into the
-mixer pair, and a fixed-seed run of 64 units and 8 followers with the kit's mismatch models for the
-σ of a unit and of a follower's level. It writes them to a parameter file in its run folder, runs the
-decoder's RTL into the model over all 512 states, runs the static sweep on transistors, and compares
-the two code by code. The table gives the parameters and the agreement at the four corners.
+mixer pair, and a fixed-seed run on the kit's mismatch models of 64 units, 8 followers, 64 loads and
+64 on-switches, each switch held at a full DAC's current, for the σ of a unit's current, a follower's
+level, a load's resistance and a switch's V_GS. It writes them to a parameter file in its run
+folder, runs the decoder's RTL into the model over all 512 states, runs the static sweep on
+transistors, and compares the two code by code. The table gives the parameters and the agreement at
+the four corners (R9, and Y2 for the load and switch σ).
 
 .. csv-table::
    :header: parameter, tt, ss_cold, ss_hot, ff_hot
@@ -233,6 +257,8 @@ the two code by code. The table gives the parameters and the agreement at the fo
    "follower curvature", "−0.0076 /V", "−0.0001 /V", "−0.0025 /V", "−0.0165 /V"
    "unit σ (64 units, fixed seed)", "1.27 %", "1.60 %", "1.07 %", "1.05 %"
    "follower level σ (8 followers)", "0.96 mV", "1.00 mV", "0.96 mV", "0.96 mV"
+   "load σ (64 loads)", "0.30 %", "0.30 %", "0.30 %", "0.30 %"
+   "switch V_GS σ (64 switches, full scale)", "1.98 mV", "2.05 mV", "1.94 mV", "1.78 mV"
    "model phase error, rms", "0.194°", "0.257°", "0.234°", "0.209°"
    "extracted core phase error, rms", "0.173°", "0.228°", "0.197°", "0.153°"
    "model_error_deg (rms of the difference)", "0.028°", "0.033°", "0.045°", "0.080°"
@@ -241,28 +267,31 @@ the two code by code. The table gives the parameters and the agreement at the fo
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +11 % against −11 % for the others and the model's phase
-error to 1.68° rms at tt, so the model bench's agreement row fails: R8's fault check read 1.35° to
+error to 1.68° rms at tt, so the model bench's agreement row fails: R9's fault check read 1.35° to
 1.84° of model error over the four corners.
 
 7. Yield
 --------
 
 ``make yield`` runs the model bench's block runs at the four corners and then the model over 1,000
-fixed seeds on each corner's parameters, each seed a fresh draw of all 126 units and the four
-followers. The table gives the share of seeds that meet both the phase and the amplitude rows, and the
-worst seed.
+fixed seeds on each corner's parameters. Each seed is a fresh draw of all 126 units, the four
+followers' levels, the four loads' resistances and the eight switches' V_GS, each with the σ from that
+corner's block run, so the yield counts every mismatch that the static bench's samples draw. The table
+gives the σ counted, the share of seeds that meet each row, and the worst seed (Y2).
 
 .. csv-table::
-   :header: corner, unit σ, seeds, share meeting both rows, phase rms mean / worst (seed), amplitude pp mean / worst (seed)
+   :header: corner, unit σ, follower σ, load σ, switch σ, seeds, phase row met, amplitude row met, phase rms mean / worst (seed), amplitude pp mean / worst (seed)
 
-   "tt", "1.27 %", "1000", "100 %", "0.203° / 0.258° (920)", "0.229 dB / 0.269 dB (347)"
-   "ss_cold", "1.60 %", "1000", "100 %", "0.267° / 0.337° (920)", "0.243 dB / 0.292 dB (347)"
-   "ss_hot", "1.07 %", "1000", "100 %", "0.239° / 0.280° (920)", "0.232 dB / 0.265 dB (347)"
-   "ff_hot", "1.05 %", "1000", "100 %", "0.215° / 0.258° (920)", "0.209 dB / 0.242 dB (347)"
+   "tt", "1.27 %", "0.96 mV", "0.30 %", "1.98 mV", "1000", "100 %", "100 %", "0.212° / 0.290° (953)", "0.244 dB / 0.295 dB (953)"
+   "ss_cold", "1.60 %", "1.00 mV", "0.30 %", "2.05 mV", "1000", "100 %", "100 %", "0.274° / 0.347° (953)", "0.259 dB / 0.318 dB (680)"
+   "ss_hot", "1.07 %", "0.96 mV", "0.30 %", "1.94 mV", "1000", "100 %", "100 %", "0.247° / 0.317° (953)", "0.248 dB / 0.297 dB (953)"
+   "ff_hot", "1.05 %", "0.96 mV", "0.30 %", "1.78 mV", "1000", "100 %", "100 %", "0.223° / 0.299° (953)", "0.225 dB / 0.274 dB (953)"
 
-No seed failed either row (limits 1.5° and 0.8 dB). The same seeds are drawn at every corner and scaled by
-that corner's σ, so the worst seeds coincide. The yield counts unit and follower mismatch only; load
-and switch mismatch, which the static bench's 20 samples include, are not in the model.
+No seed failed either row (limits 1.5° and 0.8 dB). The worst seed leaves 1.15° of the phase row and
+0.48 dB of the amplitude row, both at ss_cold. The same seeds are drawn at every corner and scaled by
+that corner's σ, so the worst seeds coincide. Counting the loads and switches raised the mean phase
+error at tt from 0.203° to 0.212° and the mean amplitude spread from 0.229 dB to 0.244 dB (Y1 against
+Y2). The follower's σ comes from 8 instances and is known to about ±25 %; the other three come from 64.
 
 8. Decoder and its flow
 -----------------------
@@ -278,12 +307,12 @@ results.
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R8"
-   "worst hold slack", "0.100 ns", "R8"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R8"
-   "routing violations, antenna nets", "0, 0", "R8"
-   "standard cells (fill excluded), area", "588, 8,185 µm²", "R8"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R8"
+   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R9"
+   "worst hold slack", "0.100 ns", "R9"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R9"
+   "routing violations, antenna nets", "0, 0", "R9"
+   "standard cells (fill excluded), area", "588, 8,185 µm²", "R9"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R9"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -301,12 +330,12 @@ computed drop of 0.721 mV across the array.
 .. csv-table::
    :header: figure, value, run
 
-   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R8"
-   "DRC (the kit's deck)", "no violation", "R8"
-   "LVS", "match, 216 devices and 29 ports", "R8"
-   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R8"
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R9"
+   "DRC (the kit's deck)", "no violation", "R9"
+   "LVS", "match, 216 devices and 29 ports", "R9"
+   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R9"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
-   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R8"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R9"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -347,24 +376,30 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R8**: ``bash .ci/run`` on a clean clone of commit 442eb1c with an empty HOME and the shared
-  documents beside it (2026-12-20): ``make all layout``, ``make test`` (188 passed), ``signoff run
-  signoff/core.toml`` (SIGNOFF PASS, with the planted layout fault caught), then ``signoff run
-  signoff/rotator.toml`` (SIGNOFF PASS: every row met at every corner, the three planted faults
-  caught); exit 0 after 6,827 s. Its power bench read 5.55 mW (VDDA 3.69, VDDD 1.74, IREF 0.12; the
-  mixer fixture's 0.82 mW and the input drivers' 0.37 mW not counted).
-- **Y1**: ``make yield`` on the same circuits: the model bench at the four corners, then 1,000 seeds
-  a corner.
-- **X2**: ``make -j4 crossings`` on the same analog circuits, recorded in the crossings table
-  (Crossed corners, section 1): every row is met at the nine crossings, and the 3 GHz stretch row is
-  missed at all of them.
+- **R9**: ``bash .ci/run`` on a clean clone of commit 958b7f5 with an empty HOME and the shared
+  documents beside it (2026-12-21), on 8 cores doing nothing else: ``make all layout``, ``make test``
+  (242 passed), ``signoff run signoff/core.toml`` (SIGNOFF PASS, with the planted layout fault
+  caught), then ``signoff run signoff/rotator.toml`` (SIGNOFF PASS: every row met at every corner,
+  the project's two rows too, the three planted faults caught); exit 0 after 3,820 s. Its power bench
+  read 5.55 mW (VDDA 3.69, VDDD 1.74, IREF 0.12; the mixer fixture's 0.82 mW and the input drivers'
+  0.37 mW not counted).
+- **R8**: the same on commit 442eb1c, the previous issue's final commit (2026-12-20): SIGNOFF PASS for
+  the core and the rotator, every row met and every planted fault caught, exit 0 after 6,827 s on a
+  machine that also ran this issue's design benches.
+- **Y2**: ``make yield`` on the circuits of R9, with the load and switch mismatch in the model
+  (2026-12-20): the model bench at the four corners, then 1,000 seeds a corner.
+- **Y1**: ``make yield`` on the same circuits before the load and switch mismatch were in the model:
+  the model bench at the four corners, then 1,000 seeds a corner.
+- **X3**: ``make -j4 crossings`` on the circuits of R9 (2026-12-21), recorded in the crossings table
+  (Crossed corners, section 1): every row, the tail loop's among them, is met at the nine crossings,
+  and the 3 GHz stretch row is missed at all of them.
 - **R4**: the second issue's CI run, for the extracted capacitances of the drawn core, which has not
   changed since.
 
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` (``make plots``) from R8's model, ac and tx benches; the
+The plots are made by ``doc/plots.tcl`` (``make plots``) from R9's model, ac and tx benches; the
 layout picture from the drawn core.
 
 .. image:: plots/phase_amplitude.png
@@ -377,4 +412,7 @@ layout picture from the drawn core.
    :width: 560
 
 .. image:: plots/transition.png
+   :width: 560
+
+.. image:: plots/update.png
    :width: 560

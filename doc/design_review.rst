@@ -4,11 +4,11 @@ The project's review table
 The table below has one row for each finding of the design review (sections A to D on the plan, E on
 the first cut, F on the drawn core, the model and the flow): the case that failed or would have failed,
 its severity, the fix or the reason for none, and the test or run that covers it. Runs are named as in
-the datasheet's list of runs: R1 is the first issue's whole CI run, R4 the second's, R8 the third's and
-R9 the fourth's; X2 and X3 are crossing runs (``make crossings``, recorded in the crossing table), Y2
-the yield sweep with every mismatch, L1 the tail loop at three crossings, and D-runs single benches at
-one corner while designing, named by their command. "Serious" is the review's word; the other findings
-are marked "finding" or "cost".
+the datasheet's list of runs, where R4 is the second issue's whole CI run, R8 the third's and R9 the
+fourth's; R1 was the first issue's. X3 is the crossing run (``make crossings``, recorded in the
+crossing table), Y2 the yield sweep with every mismatch, and D-runs are single benches at one corner
+while designing, named by their command. "Serious" is the review's word; the other findings are marked
+"finding" or "cost".
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ are marked "finding" or "cost".
      - the mixer fixture is the PMOS pair on its own VDDM with the kit's resistors
        (``spice/mixer_bb.sp``); per-side conditions replace the window
      - static and ac benches print ``mixer_pair_min_current_ua`` and ``margin_sf_tail_fs_v`` at every
-       corner (R1, R8) and at every crossing (X2)
+       corner (R1, R9) and at every crossing (X3)
    * - A2
      - switch saturation binds at ff_hot
      - finding
      - switch W 44 µm, L 0.13 µm chosen for the ss_cold headroom with the ff_hot margin kept
-     - ``margin_switch_fs_v`` at every corner (R8) and crossing (X2)
+     - ``margin_switch_fs_v`` at every corner (R9) and crossing (X3)
    * - A3
      - the mirror's replica cascode in triode: the reference drain does not sit at the DAC node
      - finding
@@ -38,53 +38,53 @@ are marked "finding" or "cost".
        while NA follows VDD, so at ff_hot the replica still leaves saturation (a common-scale error).
        Three attempts did not close it; it stands in ``signoff/pending`` as out of reach, best
        figure −0.155 V
-     - ``xref_minus_na_v`` at every corner (R8) and crossing (X2)
+     - ``xref_minus_na_v`` at every corner (R9) and crossing (X3)
    * - A4
      - output polarity: a reversed map rotates everything by 180°
      - finding
      - the switch map in the generator and the stimulus; the extraction's tests swap and invert outputs
-     - ``common_phase_deg`` at every corner (R8); ``tests/test_static.py``
+     - ``common_phase_deg`` at every corner (R9); ``tests/test_static.py``
    * - B1
      - bandwidth poles with headroom-forced sizes
      - serious
      - switch W and L chosen jointly; the extracted core replaces the wire estimate
-     - ac bench ``bw_ghz`` and ``bw_load_ghz`` on the extracted core at every corner (R8)
+     - ac bench ``bw_ghz`` and ``bw_load_ghz`` on the extracted core at every corner (R9)
    * - B2
      - sign-off time
      - finding
-     - static is one DC sweep of 512 states a run; tx one ngspice process a setting, three at once;
+     - static is one DC sweep of 512 states a run; tx one ngspice process a setting, one at a time;
        power at tt only and listed first. The whole CI still overruns 30 minutes (the README says why)
-     - R8's time, in the README
+     - R9's time, in the README
    * - B3
      - power would count the mixer fixture
      - serious
      - the fixture has its own supply VDDM; the kit's driver cells have their own supply too
-     - power bench prints ``power_vddm_excluded_mw`` and ``power_drivers_excluded_mw`` (R8)
+     - power bench prints ``power_vddm_excluded_mw`` and ``power_drivers_excluded_mw`` (R9)
    * - C1
      - phase contributors add linearly
      - finding
      - budgets taken as linear
-     - static prints ``table_phase_rms_deg`` beside ``phase_rms_deg`` (R8)
+     - static prints ``table_phase_rms_deg`` beside ``phase_rms_deg`` (R9)
    * - C2
      - capacitance-only extraction cannot see the source-rail drop
      - finding
      - the layout script computes the drop across the array from its own rails and straps
-     - ``make layout`` prints ``rail_drop_mv`` = 0.721 mV (limit 1 mV) in R8's layout step
+     - ``make layout`` prints ``rail_drop_mv`` = 0.721 mV (limit 1 mV) in R9's layout step
    * - C3
      - the extraction code could drop failed states
      - serious
      - states tagged, 512 tags each once and finite; efficiency from node voltages; residuals wrapped
-     - ``tests/`` (pytest) in R8
+     - ``tests/`` (pytest) in R9
    * - C4
      - efficiency budget against leakage
      - finding
      - off switches leak far under 0.1 % of full scale
-     - ``off_switch_leak_ua`` and ``efficiency_min`` at every corner (R8)
+     - ``off_switch_leak_ua`` and ``efficiency_min`` at every corner (R9)
    * - D1
      - tx timing undefined
      - serious
      - data on the falling edge, one cycle of latency, sampling at k + t_d + 0.5 ns with t_d measured
-     - tx prints ``td_ns``, ``td_spread_ps`` and the sampling instants (R8)
+     - tx prints ``td_ns``, ``td_spread_ps`` and the sampling instants (R9)
    * - D2
      - a weight change dumps charge on VBN
      - serious
@@ -96,53 +96,53 @@ are marked "finding" or "cost".
      - sign bits where a weight is zero
      - finding
      - sign bits on the integer code in the generator and in the bench's independent truth table
-     - decoder bench covers codes 16, 48, 80 and 112 (R8)
+     - decoder bench covers codes 16, 48, 80 and 112 (R9)
    * - E1
      - the reference input cannot be fed by a real PMOS mirror: ``margin_iref_v`` −0.112 V at ss_cold
        (D-run ``signoff sim signoff/rotator.toml ac --corner ss_cold`` before the fix)
      - serious
      - every bench feeds IREF through ``spice/iref_source.sp`` (kit PMOS, W/L 40/1); IREF enters an
        NMOS diode and returns through an inner PMOS mirror into the loop's sense node
-     - ``margin_iref_v`` and ``dac_fs_ua`` at every corner (R8) and crossing (X2)
+     - ``margin_iref_v`` and ``dac_fs_ua`` at every corner (R9) and crossing (X3)
    * - E2
      - the bias loop's stability was not shown
      - serious
      - ``benches/loop.tcl`` breaks the loop at the reference's gate on the extracted core's VBN load;
        row ``mirror_stability``
-     - loop bench at the four corners (R8) and the crossings (X2)
+     - loop bench at the four corners (R9) and the crossings (X3)
    * - E3
      - the "PRBS" data were periodic
      - serious
      - true PRBS7 and PRBS9 from ``benches/prbs.py``
-     - ``tests/test_prbs.py`` (periods 127 and 511, run-length counts); tx and power (R8)
+     - ``tests/test_prbs.py`` (periods 127 and 511, run-length counts); tx and power (R9)
    * - E4
      - the follower's body tied to its source with no isolated well
      - serious
      - the kit's ``isolbox`` in ``rot_buffer`` (and around the mirror's body-tied devices), its well
        on the output
-     - ac bench ``bw_ghz`` at every corner (R8)
+     - ac bench ``bw_ghz`` at every corner (R9)
    * - E5
      - the DAC-node wire load a quarter of the drawn array's
      - finding
      - the core is drawn with the switch row on the centre line and extracted (C(NA) 142 fF); the
        wire-load capacitors on NA and NB are gone
-     - ac bench on the extracted core (R8); ``signoff/core.toml`` (DRC, LVS, full-scale match)
+     - ac bench on the extracted core (R9); ``signoff/core.toml`` (DRC, LVS, full-scale match)
    * - E6
      - the idle mixer side starves at fs (7.07 µA at fs_cold in the first crossing ac run)
      - finding
      - a replica of the idle follower and of the mixer device raises the tails where the idle side's
        current would fall under one DAC unit
-     - ``mixer_pair_min_current_ua`` at fs and sf (X2)
+     - ``mixer_pair_min_current_ua`` at fs and sf (X3)
    * - E7
      - the tails follow the output level (450 to 520 µA)
      - finding
      - tail of ten W/L 4/1 fingers on a matching diode
-     - ``tail_fs_ua`` and ``tail_idle_ua`` at every corner (R8) and crossing (X2)
+     - ``tail_fs_ua`` and ``tail_idle_ua`` at every corner (R9) and crossing (X3)
    * - E8
      - every transition kicks the load node the wrong way first
      - finding
      - no circuit change: the kick is a figure, shown in the datasheet's transition plot
-     - tx prints ``excursion_mv``, ``excursion_pct`` and ``settle_1pct_ns`` (R8)
+     - tx prints ``excursion_mv``, ``excursion_pct`` and ``settle_1pct_ns`` (R9)
    * - F1
      - a one-code phase step (5 to 6, a binary carry in both DACs that turns on 38 unit gates) is the
        worst weight change, and no bench measured it
@@ -166,8 +166,8 @@ are marked "finding" or "cost".
      - the loop bench breaks it at the replica tail's gate and holds the replica at half its boost
        rise with a DC sink on TRK (bench only), so the active loop is measured at every corner; it
        also prints the free loop's gain. Project row ``tail_loop_stability`` (at least 45°)
-     - loop bench at the four corners (R9) and at fs_cold, fs_hot and sf_cold (L1);
-       ``tests/test_loop.py``
+     - loop bench at the four corners (R9) and at the nine crossings (X3), where fs_cold's free loop
+       reads +3.3 dB, 40.7 MHz and 114.7°; ``tests/test_loop.py``
    * - F4
      - the yield counted units and followers only
      - finding

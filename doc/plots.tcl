@@ -128,4 +128,20 @@ set key off
 plot '$points' using (1000 * \$2):(1000 * \$3) with points pt 7 ps 0.35 lc rgb '#1f5fa0', \
      '' using (1000 * \$4):(1000 * \$5) with points pt 6 ps 1.2 lc rgb '#c03030'
 " [file join $out constellation.png]
-puts "plots written to $out: phase_amplitude.png bandwidth.png transition.png constellation.png"
+# ---- phase updates, tt: the full change and the worst single step
+set curves {}
+foreach run {full step} title {"16 to 112" "5 to 6"} {
+    set txt [file join $work update_$run.txt]
+    raw_columns [need_file $spec/update/tt/$run/tx.raw] $txt \
+        "let mag_mv = 1000 * sqrt(vi * vi + vq * vq)\nlet vbn_mv = 1000 * vbn" "mag_mv vbn_mv"
+    lappend curves "'$txt' using (\$1 * 1e9):2 with lines title '|vI + j vQ|, $title'"
+    lappend curves "'$txt' using (\$1 * 1e9):(\$3 - 300) with lines dt 2 title 'VBN - 300 mV, $title'"
+}
+gnuplot "$style
+set title 'Phase updates with the symbol held, tt'
+set xlabel 'time (ns)'
+set ylabel 'mV'
+set xrange \[10:146\]
+plot [join $curves {, }]
+" [file join $out update.png]
+puts "plots written to $out: phase_amplitude.png bandwidth.png transition.png constellation.png update.png"

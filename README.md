@@ -9,12 +9,14 @@ efficiency stays between 71 % and 100 % (the conventional four-source rotator sw
 71 %). Technique: the low-power, element-scalable 60 GHz 4-element phased-array transceiver in 65 nm
 CMOS, Section III.A (phase-rotating quadrature mixer).
 
-State: third issue. Every block is transistors; the core (the two DACs and the eight switches with their
-gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror, the
-loads and the buffers are simulated from their schematics. A real-number model of the analog half takes
-its parameters from block runs at each corner and is held to the transistors; the decoder goes through the
-kit's OpenROAD flow. The datasheet gives every row at every corner. What is not met
-is listed in `signoff/pending`, which CI prints.
+State: fourth issue. Every block is transistors; the core (the two DACs and the eight switches with
+their gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror,
+the loads and the buffers are simulated from their schematics. A real-number model of the analog half
+takes its parameters from block runs at each corner and is held to the transistors, and its yield sweep
+counts every mismatch of the static bench; the decoder goes through the kit's OpenROAD flow. Both
+feedback loops of the bias (the mirror and the tail boost) are shown stable, and phase updates are
+measured at their worst single step. The datasheet gives every row at every corner. What is not met is
+listed in `signoff/pending`, which CI prints.
 
 ## 1. Block diagram
 
@@ -54,19 +56,25 @@ schematics; the decoder from its synthesised cells (power bench) or its RTL in c
 The datasheet gives every figure with its margin, the model's parameters, the yield, the headroom and
 the decoder's flow. Runs:
 
-- **R8**: `bash .ci/run` on a clean clone of commit 442eb1c with an empty HOME and the shared documents
-  beside it (2026-12-20): `make all layout` (rail drop 0.721 mV), `make test` (188 passed),
-  `signoff run signoff/core.toml` (`SIGNOFF PASS`, the planted layout fault caught), then `signoff run
-  signoff/rotator.toml` (`SIGNOFF PASS`, every row met at every corner and the three planted faults
-  caught); exit 0 after 6,827 s. The machine also ran the next issue's design benches during this run,
-  so its time is not the run's own.
-- **Y1**: `make yield` on the same circuits: the model bench's block runs at the four corners, then 1,000
-  fixed seeds a corner; every seed meets the phase and amplitude rows at every corner.
-- **X2**: `make -j4 crossings` on the same analog circuits, recorded in the crossings table (Crossed corners, section 1): every row is
-  met at the nine crossings, and the 3 GHz stretch row is missed at all of them.
+- **R9**: `bash .ci/run` on a clean clone of commit 958b7f5 with an empty HOME and the shared documents
+  beside it (2026-12-21), on 8 cores running nothing else: `make all layout` (rail drop 0.721 mV),
+  `make test` (242 passed), `signoff run signoff/core.toml` (`SIGNOFF PASS`, the planted layout fault
+  caught), then `signoff run signoff/rotator.toml` (`SIGNOFF PASS`: every row met at every corner, the
+  project's two rows too, and the three planted faults caught); exit 0 after 3,820 s.
+- **R8**: the same on commit 442eb1c, the previous issue's final commit (2026-12-20): `SIGNOFF PASS` for
+  the core and the rotator, every row met and every planted fault caught; exit 0 after 6,827 s, on a
+  machine that also ran this issue's design benches.
+- **Y2**: `make yield` on the circuits of R9, with the load and switch mismatch in the model: the model
+  bench's block runs at the four corners, then 1,000 fixed seeds a corner; every seed meets the phase
+  and amplitude rows at every corner.
+- **X3**: `make -j4 crossings` on the circuits of R9, recorded in the crossings table (Crossed corners,
+  section 1): every row, the tail loop's among them, is met at the nine crossings, and the 3 GHz
+  stretch row is missed at all of them.
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
-samples a corner, the worst sample or the mean ± 3σ of the signed worst). Every figure comes from R8.
+samples a corner, the worst sample or the mean ± 3σ of the signed worst). Every figure comes from R9.
+The rows `tail_loop_stability` and `update_settling` are the project's own, held in `signoff/rotator.toml`
+until they are locked.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -75,7 +83,7 @@ samples a corner, the worst sample or the mean ± 3σ of the signed worst). Ever
 | `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
 | `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
-| `evm` | ≤ 6 % | 0.311 % | 0.193 % | 0.247 % | 0.392 % | extracted core, decoder RTL |
+| `evm` | ≤ 6 % | 0.310 % | 0.193 % | 0.249 % | 0.391 % | extracted core, decoder RTL |
 | `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
 | `power` | ≤ 9 mW | 5.55 mW | | | | extracted core, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
@@ -83,23 +91,45 @@ samples a corner, the worst sample or the mean ± 3σ of the signed worst). Ever
 | `decoder` | 0 | 0 of 39,665 checks | | | | RTL |
 | `flow_setup`, `flow_hold` | ≥ 0 ns | 0.021 ns, 0.100 ns | | | | routed decoder, slow and fast libraries |
 | `flow_drc` | 0 | 0 | | | | routed decoder's GDS |
+| `tail_loop_stability` | ≥ 45° | 112.8° | 106.1° | 109.0° | 117.1° | schematic mirror, extracted load |
+| `update_settling` | ≤ 100 ns | 76.5 ns | 73.7 ns | 75.5 ns | 84.7 ns | extracted core, decoder RTL |
 | stretch `phase_rms_stretch` | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.207° | met |
 | stretch `bandwidth_stretch` | ≥ 3 GHz | | 2.47 GHz | 2.08 GHz | | missed |
 
-The drawn core's own configuration (`signoff/core.toml`, R8) finds no DRC violation, matches LVS (216
+The drawn core's own configuration (`signoff/core.toml`, R9) finds no DRC violation, matches LVS (216
 devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other over 20 samples a corner
 (limit 1 %) and catches the planted layout fault. The rotator's three planted faults are aimed at
 `phase_rms_tt` (the load's length: 2.73° at tt), `model_agreement` (a DAC group's length: 1.35° to
-1.84° over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R8 caught all three.
+1.84° over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R9 caught all three.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
-(out of reach after three attempts, a scale error common to both DACs) and the decoder's supply power
-against its 1.5 mW budget (the power row itself is met).
+(out of reach after three attempts, a scale error common to both DACs), the decoder's supply power
+against its 1.5 mW budget (the power row itself is met) and the whole sign-off's 63.7 minutes against
+the 60 aimed at.
 
-CI time. R8 took 114 minutes against the 30 minutes aimed at, on a machine that also ran other design
-benches. The static bench's 80 mismatch runs held most of the cores for about an hour of it, and the
-power bench, the longest single run (about an hour of one core with the decoder's 303 cells at
-transistor level), ended after 101 minutes.
+CI time. R9 took 63.7 minutes on 8 cores, against 95 to 114 minutes for the runs before this issue's
+changes and the 60 minutes aimed at. Its runs add to 448 minutes of one core (56 minutes on 8 cores
+at best), so the schedule is nearly full. The update bench's four runs start last, because signoff
+starts the locked rows' runs first and `update_settling` is still the project's own row; they end
+ten minutes after the static runs with half the cores idle, and the faults' four minutes follow.
+The table gives each bench's minutes of one core in R9, from its run folders by `doc/run_minutes.tcl`
+(minutes from each run's start to its last log line, with one run a core).
+
+| bench | runs | minutes of one core | longest run |
+|---|---|---|---|
+| static | 84 | 229.8 | 8.7 |
+| tx | 4 | 114.3 | 29.7 |
+| power | 1 | 38.7 | 38.7 |
+| update | 4 | 37.9 | 9.7 |
+| model | 4 | 9.8 | 2.9 |
+| flow | 1 | 7.0 | 7.0 |
+| faults (model, static, decoder) | 6 | 7.9 | 1.8 |
+| loop, ac, decoder | 7 | 1.2 | 0.3 |
+| core configuration | 20 | 1.3 | 0.1 |
+
+A static run costs 2.7 minutes for 512 states, mostly the transistor models' evaluation (design
+failure 39), and a transmit setting 3.6 minutes for 47 ns of co-simulation; the power run, which
+took an hour before its pre-roll was cut, now takes 39 minutes.
 
 ## 3. Commands
 
@@ -119,7 +149,8 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 
 `.ci/run` installs what these use and runs both, every configuration in `signoff/`. Other targets:
 
-- `make sim BENCH=static CORNER=tt`: one bench at one corner while designing.
+- `make sim BENCH=static CORNER=tt`: one bench at one corner while designing (`BENCH=update` for the
+  phase updates).
 - `make layout`: the core drawn by `layout/rot_core.tcl` into `build/layout/rot_core.gds`; it prints the
   computed source-rail drop.
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
@@ -139,8 +170,9 @@ xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` throug
 layout/     rot_core.tcl (the drawn core, Magic Tcl) and the script of its picture
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
-benches/    static.sp, ac.sp, loop.tcl with its loop-gain reading loopgain.tcl, tx.sp with its driver tx.tcl
-            (one ngspice run a setting, three at once), power.sp, core.sp, the decoder benches (truth table,
+benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
+            with its drivers tx.tcl (eight phase settings) and update.tcl (phase updates), which share
+            transient.tcl, one ngspice run at a time; power.sp, core.sp, the decoder benches (truth table,
             the decoder driving the model, reset), prbs.py (the PRBS7 and PRBS9 data)
 model/      rot_model.sv (the real-number model), its bench model.tcl with the block runs blocks.sp, the
             model's testbench and the yield sweep yield.tcl
@@ -152,5 +184,6 @@ tests/      tests of the extraction code, the loop bench's loop-gain reading and
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, core.toml, pending
 doc/        datasheet.rst with plots/ and the script of its plots, failures.rst (design failures, cause
-            and fix), design_review.rst (the review's findings and their runs), crossings.rst (generated)
+            and fix), design_review.rst (the review's findings and their runs), crossings.rst (generated),
+            run_minutes.tcl (each bench's minutes of one core in a whole sign-off run)
 ```
