@@ -376,6 +376,9 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
+- **R10**: ``bash .ci/run`` on a clean clone of commit 523cdf6, this issue's last commit before the
+  documents quoted it (2026-12-21), on 8 cores doing nothing else: 242 passed, SIGNOFF PASS for the
+  core and the rotator, every figure equal to R9's; exit 0 after 3,592 s.
 - **R9**: ``bash .ci/run`` on a clean clone of commit 958b7f5 with an empty HOME and the shared
   documents beside it (2026-12-21), on 8 cores doing nothing else: ``make all layout``, ``make test``
   (242 passed), ``signoff run signoff/core.toml`` (SIGNOFF PASS, with the planted layout fault

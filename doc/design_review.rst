@@ -179,4 +179,5 @@ while designing, named by their command. "Serious" is the review's word; the oth
      - serious
      - the locked rows start the power and transmit runs first; the transmit and update benches and
        the flow run one process at a time, one core each; F2's shorter runs
-     - R9's time and the README's table of each bench's minutes
+     - the times of R9 (63.7 minutes) and R10 (59.9 minutes), and the README's table of each bench's
+       minutes

@@ -56,6 +56,10 @@ schematics; the decoder from its synthesised cells (power bench) or its RTL in c
 The datasheet gives every figure with its margin, the model's parameters, the yield, the headroom and
 the decoder's flow. Runs:
 
+- **R10**: `bash .ci/run` on a clean clone of commit 523cdf6, this issue's last commit before the
+  documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8 cores
+  running nothing else: 242 passed, `SIGNOFF PASS` for the core and the rotator, every figure equal to
+  R9's; exit 0 after 3,592 s.
 - **R9**: `bash .ci/run` on a clean clone of commit 958b7f5 with an empty HOME and the shared documents
   beside it (2026-12-21), on 8 cores running nothing else: `make all layout` (rail drop 0.721 mV),
   `make test` (242 passed), `signoff run signoff/core.toml` (`SIGNOFF PASS`, the planted layout fault
@@ -104,32 +108,33 @@ devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs), the decoder's supply power
-against its 1.5 mW budget (the power row itself is met) and the whole sign-off's 63.7 minutes against
-the 60 aimed at.
+against its 1.5 mW budget (the power row itself is met) and the whole sign-off's time, which meets
+the 60 minutes aimed at in R10 but not in R9.
 
-CI time. R9 took 63.7 minutes on 8 cores, against 95 to 114 minutes for the runs before this issue's
-changes and the 60 minutes aimed at. Its runs add to 448 minutes of one core (56 minutes on 8 cores
-at best), so the schedule is nearly full. The update bench's four runs start last, because signoff
-starts the locked rows' runs first and `update_settling` is still the project's own row; they end
-ten minutes after the static runs with half the cores idle, and the faults' four minutes follow.
-The table gives each bench's minutes of one core in R9, from its run folders by `doc/run_minutes.tcl`
-(minutes from each run's start to its last log line, with one run a core).
+CI time. R10 took 59.9 minutes on 8 cores and R9, on the same code, 63.7, against 95 to 114 minutes
+for the runs before this issue's changes and the 60 minutes aimed at. The runs of R10 add to 405
+minutes of one core (51 minutes on 8 cores at best), so the schedule is nearly full. The update
+bench's four runs start last, because signoff starts the locked rows' runs first and
+`update_settling` is still the project's own row; they end after the static runs with half the cores
+idle, and the faults' four minutes follow. The table gives each bench's minutes of one core in R10,
+from its run folders by `doc/run_minutes.tcl` (minutes from each run's start to its last log line,
+with one run a core).
 
 | bench | runs | minutes of one core | longest run |
 |---|---|---|---|
-| static | 84 | 229.8 | 8.7 |
-| tx | 4 | 114.3 | 29.7 |
-| power | 1 | 38.7 | 38.7 |
-| update | 4 | 37.9 | 9.7 |
-| model | 4 | 9.8 | 2.9 |
-| flow | 1 | 7.0 | 7.0 |
-| faults (model, static, decoder) | 6 | 7.9 | 1.8 |
-| loop, ac, decoder | 7 | 1.2 | 0.3 |
+| static | 84 | 200.5 | 7.8 |
+| tx | 4 | 91.4 | 23.8 |
+| update | 4 | 47.8 | 12.1 |
+| power | 1 | 32.1 | 32.1 |
+| model | 4 | 10.8 | 3.2 |
+| flow | 1 | 8.7 | 8.7 |
+| faults (model, static, decoder) | 6 | 10.6 | 2.5 |
+| loop, ac, decoder | 7 | 1.5 | 0.3 |
 | core configuration | 20 | 1.3 | 0.1 |
 
-A static run costs 2.7 minutes for 512 states, mostly the transistor models' evaluation (design
-failure 39), and a transmit setting 3.6 minutes for 47 ns of co-simulation; the power run, which
-took an hour before its pre-roll was cut, now takes 39 minutes.
+A static run costs 2.4 minutes for 512 states, mostly the transistor models' evaluation (design
+failure 39), and a transmit setting 3 minutes for 47 ns of co-simulation; the power run, which took an
+hour before its pre-roll was cut, now takes 32 minutes.
 
 ## 3. Commands
 
