@@ -201,7 +201,7 @@ component, so its margin is 12 mV less the larger side. Every figure comes from 
 
 The stack is closed at 1.08 V by letting the distribution switches act as the units' cascodes. The
 table gives the margins at full scale (DAC at 63 LSB), each V_DS − V_DSAT − 0.1 V, from the static
-bench without mismatch.
+bench without mismatch in R9 (R10 read the same).
 
 .. csv-table::
    :header: figure, requirement, tt, ss_cold, ss_hot, ff_hot
@@ -241,7 +241,7 @@ mixer pair, and a fixed-seed run on the kit's mismatch models of 64 units, 8 fol
 level, a load's resistance and a switch's V_GS. It writes them to a parameter file in its run
 folder, runs the decoder's RTL into the model over all 512 states, runs the static sweep on
 transistors, and compares the two code by code. The table gives the parameters and the agreement at
-the four corners (R9, and Y2 for the load and switch σ).
+the four corners (R9).
 
 .. csv-table::
    :header: parameter, tt, ss_cold, ss_hot, ff_hot
@@ -266,9 +266,10 @@ the four corners (R9, and Y2 for the load and switch σ).
 
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
-schematic, moves the MSB group's error to +11 % against −11 % for the others and the model's phase
-error to 1.68° rms at tt, so the model bench's agreement row fails: R9's fault check read 1.35° to
-1.84° of model error over the four corners.
+schematic, moves the MSB group's error to +10.9 % against −11.1 % to −11.3 % for the others and
+the model's phase error to 1.60° rms at tt against 0.17° on the transistors, so the model bench's
+agreement row fails: R9's fault check read 1.68° of model error at tt and 1.35° to 1.84° over the four
+corners.
 
 7. Yield
 --------
