@@ -71,6 +71,8 @@ the decoder's flow. Runs:
 - **Y2**: `make yield` on the circuits of R9, with the load and switch mismatch in the model: the model
   bench's block runs at the four corners, then 1,000 fixed seeds a corner; every seed meets the phase
   and amplitude rows at every corner.
+- **R4**, **X1**: the second issue's CI run and its first crossing run, for the drawn core's extracted
+  capacitances and the input diode's level, which have not changed since.
 - **X3**: `make -j4 crossings` on the circuits of R9, recorded in the crossings table (Crossed corners,
   section 1): every row, the tail loop's among them, is met at the nine crossings, and the 3 GHz
   stretch row is missed at all of them.
