@@ -5,8 +5,8 @@ set bench update
 source [file join [file dirname [info script]] transient.tcl]
 
 # ---- the worst single step, counted from the table ----
-# A unit gate that joins VBN takes its charge from it, so the step that turns on the most units
-# at once disturbs VBN most. Every step of one code, up and down, is counted.
+# A unit gate that joins VBN takes its charge from it, so of the one-code steps the one that turns
+# on the most units at once disturbs VBN most. Every step of one code, up and down, is counted.
 set table [file join $root rtl/rot_table.csv]
 if {![file readable $table]} { fail "$table is missing: run `make rtl`" }
 array set weights {}
