@@ -80,11 +80,18 @@ build/crossings/%.log:
 # ---- end crossings ----
 
 # ---- layout ----
-# The drawn core: Magic runs layout/rot_core.tcl in build/layout, which writes rot_core.mag with its
-# device subcells and rot_core.gds, and prints the source-rail drop; then its picture in doc/plots.
+# The drawn blocks: Magic runs layout/CELL.tcl, the core in build/layout and every other block in
+# build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
+# source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
+# writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
+# pictures in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS  := $(filter-out rot_core extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+.PHONY: layout-rot_core
 
-layout:
+layout: layout-rot_core $(BLOCKS:%=layout-%)
+
+layout-rot_core:
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rot_core.tcl \
@@ -92,11 +99,22 @@ layout:
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
 
-# the committed plots: the drawn core, and the datasheet's curves from a whole sign-off run (PLOT_RUN)
+layout-%:
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
+	  > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
+	@sed -n -E 's/^(rail_|devices|bbox|well)/$*: &/p' build/layout/$*/magic.log
+	@if [ -f build/layout/$*/$*.wells ]; then tclsh layout/extract.tcl build/layout/$* $*; fi
+
+# the committed plots: the drawn blocks, and the datasheet's curves from a whole sign-off run (PLOT_RUN)
 PLOT_RUN ?= build/signoff/rotator/spec
 
 plots: layout
-	klayout -zz -r layout/rot_core_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
+	for c in $(BLOCKS); do klayout -zz -r layout/layout_png.py -rd gds=build/layout/$$c/$$c.gds \
+	  -rd png=doc/plots/$${c}_layout.png || exit 1; done
 	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----
 

@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# rot_core_png.py: small PNG of the drawn core
+# layout_png.py: small PNG of a drawn block
 #--------------------------------------------------------------------------------------------------
 # gds and png come from klayout's -rd options (make plots)
 import os
