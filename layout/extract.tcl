@@ -1,0 +1,240 @@
+#--------------------------------------------------------------------------------------------------
+# extract.tcl: a drawn block's extracted netlist, with its isolated wells
+#--------------------------------------------------------------------------------------------------
+# usage: tclsh layout/extract.tcl DIR CELL
+#
+# Magic's SG13G2 set-up extracts no isolbox: an NMOS in a deep n-well comes out with its p-well as a
+# node of its own and nothing for the well's junctions. This script writes DIR/CELL.ext.spice, the
+# netlist that the sign-off simulates and matches for such a block:
+#   - Magic's flat extraction of DIR/CELL.mag with capacitance (no resistance), its subcircuit header
+#     in the port order of the schematic build/netlist/CELL.spice;
+#   - one isolbox a well of DIR/CELL.wells (written by the block's layout script, a line a well:
+#     x1 y1 x2 y2 xn yn xp yp, in um), its w and l the sides of the deep n-well as painted, its pins
+#     the nodes that Magic finds at (xp, yp) on the p-well tap, at (xn, yn) on the ring's n-tap, and
+#     the substrate port VSS;
+#   - without Magic's capacitance between a well's p-well and ring, or ring and substrate: those
+#     junctions are the isolbox model's.
+# The sign-off's match reads no isolbox in a schematic, so the netlist is matched here as well: netgen
+# with the kit's set-up, wiring capacitors left out and the isolbox a black box on both sides, must
+# report that the circuits match.
+# netgen leaves a black box's sizes alone, so the wells' sizes are compared with the schematic's here.
+# Each well is checked before it is used: deep n-well paint over the whole rectangle and no further
+# (its bounding box there is the rectangle), and both points on metal1 (within 0.1 um) of one node of the netlist.
+# Anything missing or unread stops the script with an error and exit 1.
+
+proc fail {msg} {puts stderr "extract: $msg"; exit 1}
+
+if {[llength $argv] != 2} {fail "usage: tclsh layout/extract.tcl DIR CELL"}
+lassign $argv dir cell
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir  [file normalize $dir]
+set sch  [file join $root build netlist $cell.spice]
+foreach f [list $dir/$cell.mag $dir/$cell.wells $sch] {
+    if {![file readable $f]} {fail "$f is missing (make netlist, make layout)"}
+}
+if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+if {![file readable $rc]} {fail "no ihp-sg13g2 Magic set-up under PDK_ROOT"}
+
+# ---- the wells ----
+set wells {}
+set fh [open $dir/$cell.wells]
+set n 0
+while {[gets $fh line] >= 0} {
+    incr n
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {[llength $line] != 8} {fail "$cell.wells line $n: want x1 y1 x2 y2 xn yn xp yp, got '$line'"}
+    foreach v $line {
+        if {![string is double -strict $v]} {fail "$cell.wells line $n: '$v' is not a number"}
+    }
+    lassign $line x1 y1 x2 y2
+    if {$x2 - $x1 < 3.0 || $y2 - $y1 < 3.0} {fail "$cell.wells line $n: a deep n-well under 3 um a side"}
+    lappend wells $line
+}
+close $fh
+if {[llength $wells] == 0} {fail "$cell.wells names no well"}
+
+# ---- the schematic's ports ----
+set ports {}
+set fh [open $sch]
+while {[gets $fh line] >= 0} {
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {set ports $rest; break}
+}
+close $fh
+if {$ports eq ""} {fail "$sch has no .subckt $cell"}
+if {[lsearch -exact $ports VSS] < 0} {fail "the schematic of $cell has no VSS port for the wells' substrate pin"}
+
+# ---- Magic: check the wells, read their nodes, extract ----
+set ms [open $dir/extract_magic.tcl w]
+puts $ms "crashbackups stop
+load $cell
+select top cell
+expand
+set out \[open wells_nodes.txt w\]
+foreach w [list $wells] {
+    lassign \$w x1 y1 x2 y2 xn yn xp yp
+    box \[expr {\$x1-2}\]um \[expr {\$y1-2}\]um \[expr {\$x2+2}\]um \[expr {\$y2+2}\]um
+    select clear
+    select area dnwell
+    set bb \[select bbox\]
+    set nodes {}
+    foreach {x y} \[list \$xp \$yp \$xn \$yn\] {
+        box \${x}um \${y}um \${x}um \${y}um
+        box grow c 0.1um
+        select clear
+        select area metal1
+        set nd \[lsort -unique \[getnode\]\]
+        if {\[llength \$nd\] == 0} {set nd -} elseif {\[llength \$nd\] > 1} {set nd +}
+        lappend nodes \$nd
+    }
+    puts \$out \"\$bb \$nodes\"
+}
+close \$out
+select clear
+extract no all
+extract do capacitance
+extract do coupling
+extract all
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o $cell.magic.spice
+quit -noprompt"
+close $ms
+cd $dir
+if {[catch {exec magic -dnull -noconsole -rcfile $rc extract_magic.tcl < /dev/null >& $dir/extract.log} err]
+    && ![file exists $dir/$cell.magic.spice]} {
+    fail "Magic stopped ($dir/extract.log): $err"
+}
+foreach f [list wells_nodes.txt $cell.magic.spice] {
+    if {![file readable $f] || [file size $f] == 0} {fail "Magic wrote no $f ($dir/extract.log)"}
+}
+
+# ---- Magic's netlist: header, devices, capacitors ----
+set fh [open $cell.magic.spice]
+set text [read $fh]
+close $fh
+set text [string map {"\n+" " "} $text]
+set body {}
+set mports {}
+set nets {}
+foreach line [split $text "\n"] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "*"} continue
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+        if {$name ne $cell} {fail "Magic's netlist holds a subcircuit $name: the flat extraction is expected"}
+        set mports $rest
+        continue
+    }
+    if {[regexp -nocase {^\.ends} $line]} continue
+    if {[regexp -nocase {^\.} $line]} {fail "Magic's netlist has an unread line: $line"}
+    lappend body $line
+}
+if {$mports eq ""} {fail "Magic's netlist has no .subckt $cell"}
+foreach p $ports {
+    if {[lsearch -exact $mports $p] < 0} {fail "port $p of the schematic is not a labelled port of the layout"}
+}
+foreach p $mports {
+    if {[lsearch -exact $ports $p] < 0} {fail "the layout's port $p is not a port of the schematic"}
+}
+
+# ---- each well ----
+foreach line $body {foreach t [lrange $line 1 end] {set known($t) 1}}
+foreach p $mports {set known($p) 1}
+set fh [open wells_nodes.txt]
+set lines [split [string trim [read $fh]] "\n"]
+close $fh
+if {[llength $lines] != [llength $wells]} {fail "Magic read [llength $lines] wells of [llength $wells]"}
+set iso {}
+set drop {}
+set k 0
+foreach w $wells l $lines {
+    lassign $w x1 y1 x2 y2
+    if {[llength $l] != 6} {fail "well [expr {$k+1}]: no deep n-well found around ($x1, $y1) to ($x2, $y2)"}
+    lassign $l b1 b2 b3 b4 pnode nnode
+    foreach a [list $x1 $y1 $x2 $y2] b [list $b1 $b2 $b3 $b4] {
+        if {abs($a - $b) > 0.006} {
+            fail "well [expr {$k+1}]: the deep n-well painted there spans ($b1, $b2) to ($b3, $b4), not ($x1, $y1) to ($x2, $y2)"
+        }
+    }
+    foreach nd [list $pnode $nnode] what {"p-well tap" "ring n-tap"} {
+        if {$nd eq "-"} {fail "well [expr {$k+1}]: no metal1 at its $what point"}
+        if {$nd eq "+"} {fail "well [expr {$k+1}]: metal1 of more than one node at its $what point"}
+        if {![info exists known($nd)]} {
+            fail "well [expr {$k+1}]: the $what's node $nd is not in Magic's netlist"
+        }
+    }
+    set wum [format %.3f [expr {$x2 - $x1}]]
+    set lum [format %.3f [expr {$y2 - $y1}]]
+    lappend iso "Xiso$k $pnode $nnode VSS isolbox l=${lum}u w=${wum}u"
+    lappend drop [list $pnode $nnode] [list $nnode VSS]
+    puts "well $k: isolbox $pnode $nnode VSS, deep n-well $wum x $lum um"
+    incr k
+}
+
+# ---- the schematic's wells: the same sizes, within 1 % ----
+set swells {}
+set fh [open $sch]
+set stext [string map {"\n+" " "} [read $fh]]
+close $fh
+foreach line [split $stext "\n"] {
+    if {[regexp -nocase {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+isolbox\s+(.*)$} $line -> pars]} {
+        if {![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)u} $pars -> sl] || ![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)u} $pars -> sw]} {
+            fail "the schematic's isolbox line has no l and w in um: $line"
+        }
+        lappend swells [list $sl $sw]
+    }
+}
+set dwells {}
+foreach line $iso {regexp {l=([0-9.]+)u w=([0-9.]+)u} $line -> dl dw; lappend dwells [list $dl $dw]}
+if {[llength $swells] != [llength $dwells]} {
+    fail "the schematic has [llength $swells] isolbox, the layout [llength $dwells] wells"
+}
+foreach s [lsort -real -index 0 [lsort -real -index 1 $swells]] d [lsort -real -index 0 [lsort -real -index 1 $dwells]] {
+    foreach a $s b $d {
+        if {abs($a - $b) > 0.01*$a} {fail "isolbox sizes differ: schematic l w $s, drawn $d (um)"}
+    }
+}
+
+# ---- write ----
+set out [open $cell.ext.spice w]
+puts $out "* $cell: extracted by layout/extract.tcl (Magic's flat extraction with capacitance, plus one"
+puts $out "* isolbox a drawn isolated well); generated, do not edit"
+puts $out ".subckt $cell $ports"
+set nc 0
+set nd 0
+foreach line $body {
+    if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s} $line -> a b]} {
+        set skip 0
+        foreach pair $drop {
+            lassign $pair p q
+            if {($a eq $p && $b eq $q) || ($a eq $q && $b eq $p)} {set skip 1}
+        }
+        if {$skip} {incr nd; continue}
+        incr nc
+    }
+    puts $out $line
+}
+foreach line $iso {puts $out $line}
+puts $out ".ends $cell"
+close $out
+puts "extract: $dir/$cell.ext.spice: [llength $iso] isolbox, $nc capacitors kept, $nd well junctions left to the isolbox model"
+
+# ---- match against the schematic ----
+set setup [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
+if {![file readable $setup]} {fail "no netgen set-up for ihp-sg13g2 under PDK_ROOT"}
+# the kit's set-up, and the wiring capacitors left out of the match
+set fh [open netgen_setup.tcl w]
+puts $fh "source [list $setup]\nignore class c"
+close $fh
+catch {exec netgen -batch lvs "$cell.ext.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
+if {![file readable $cell.lvs.txt]} {fail "netgen wrote no $cell.lvs.txt ($dir/netgen.log)"}
+set fh [open $cell.lvs.txt]
+set rep [read $fh]
+close $fh
+if {![regexp {Final result: Circuits match uniquely\.} $rep]} {
+    fail "$cell.ext.spice does not match the schematic ($dir/$cell.lvs.txt)"
+}
+puts "extract: $cell.ext.spice matches the schematic (netgen, $dir/$cell.lvs.txt)"
