@@ -6,20 +6,22 @@
 # Magic's SG13G2 set-up extracts no isolbox: an NMOS in a deep n-well comes out with its p-well as a
 # node of its own and nothing for the well's junctions. This script writes DIR/CELL.ext.spice, the
 # netlist that the sign-off simulates and matches for such a block:
-#   - Magic's flat extraction of DIR/CELL.mag with capacitance (no resistance), its subcircuit header
-#     in the port order of the schematic build/netlist/CELL.spice;
+#   - Magic's flat extraction of the block, DIR/CELL.mag flattened, with capacitance (no resistance) and
+#     the sign-off's own settings, its subcircuit header in the port order of the schematic
+#     build/netlist/CELL.spice, and pre_layout=0 on every MOS (the extraction holds their fringe and
+#     overlap capacitance);
 #   - one isolbox a well of DIR/CELL.wells (written by the block's layout script, a line a well:
 #     x1 y1 x2 y2 xn yn xp yp, in um), its w and l the sides of the deep n-well as painted, its pins
 #     the nodes that Magic finds at (xp, yp) on the p-well tap, at (xn, yn) on the ring's n-tap, and
 #     the substrate port VSS;
-#   - without Magic's capacitance between a well's p-well and ring, or ring and substrate: those
-#     junctions are the isolbox model's.
+#   - without Magic's capacitance between a well's p-well and its ring where they are two nodes: that
+#     junction is the isolbox model's (Magic gives the ring none to the substrate).
 # The sign-off's match reads no isolbox in a schematic, so the netlist is matched here as well: netgen
 # with the kit's set-up, wiring capacitors left out and the isolbox a black box on both sides, must
 # report that the circuits match.
 # netgen leaves a black box's sizes alone, so the wells' sizes are compared with the schematic's here.
 # Each well is checked before it is used: deep n-well paint over the whole rectangle and no further
-# (its bounding box there is the rectangle), and both points on metal1 (within 0.1 um) of one node of the netlist.
+# (its bounding box there is the rectangle), and both points (with all paint within 0.1 um of them) on one node of the netlist.
 # Anything missing or unread stops the script with an error and exit 1.
 
 proc fail {msg} {puts stderr "extract: $msg"; exit 1}
@@ -66,9 +68,19 @@ if {$ports eq ""} {fail "$sch has no .subckt $cell"}
 if {[lsearch -exact $ports VSS] < 0} {fail "the schematic of $cell has no VSS port for the wells' substrate pin"}
 
 # ---- Magic: check the wells, read their nodes, extract ----
-set ms [open $dir/extract_magic.tcl w]
+# Magic loads the block, flattens it, and extracts it with the sign-off's own settings for a flat
+# netlist: a hierarchical extraction adds coupling between a device's subcell and the wires drawn over
+# it in the top cell. Work in DIR/ext.
+file delete -force $dir/ext
+file mkdir $dir/ext
+set ms [open $dir/ext/extract_magic.tcl w]
 puts $ms "crashbackups stop
+drc off
+path search [list $dir]
 load $cell
+select top cell
+flatten flat
+load flat
 select top cell
 expand
 set out \[open wells_nodes.txt w\]
@@ -83,7 +95,7 @@ foreach w [list $wells] {
         box \${x}um \${y}um \${x}um \${y}um
         box grow c 0.1um
         select clear
-        select area metal1
+        select area metal1,ndc,pdc,psc,nsc,ptapc,ntapc,pc,via1
         set nd \[lsort -unique \[getnode\]\]
         if {\[llength \$nd\] == 0} {set nd -} elseif {\[llength \$nd\] > 1} {set nd +}
         lappend nodes \$nd
@@ -92,28 +104,29 @@ foreach w [list $wells] {
 }
 close \$out
 select clear
-extract no all
-extract do capacitance
-extract do coupling
-extract all
+select top cell
+extract do local
+ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice -o $cell.magic.spice
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o flat.spice
 quit -noprompt"
 close $ms
-cd $dir
-if {[catch {exec magic -dnull -noconsole -rcfile $rc extract_magic.tcl < /dev/null >& $dir/extract.log} err]
-    && ![file exists $dir/$cell.magic.spice]} {
-    fail "Magic stopped ($dir/extract.log): $err"
+cd $dir/ext
+if {[catch {exec magic -dnull -noconsole -rcfile $rc extract_magic.tcl < /dev/null >& extract.log} err]
+    && ![file exists flat.spice]} {
+    fail "Magic stopped ($dir/ext/extract.log): $err"
 }
-foreach f [list wells_nodes.txt $cell.magic.spice] {
-    if {![file readable $f] || [file size $f] == 0} {fail "Magic wrote no $f ($dir/extract.log)"}
+foreach f [list wells_nodes.txt flat.spice] {
+    if {![file readable $f] || [file size $f] == 0} {fail "Magic wrote no $f ($dir/ext/extract.log)"}
 }
 
 # ---- Magic's netlist: header, devices, capacitors ----
-set fh [open $cell.magic.spice]
+set fh [open flat.spice]
 set text [read $fh]
 close $fh
 set text [string map {"\n+" " "} $text]
@@ -124,7 +137,7 @@ foreach line [split $text "\n"] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "*"} continue
     if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-        if {$name ne $cell} {fail "Magic's netlist holds a subcircuit $name: the flat extraction is expected"}
+        if {$name ne "flat"} {fail "Magic's netlist holds a subcircuit $name: the flat extraction is expected"}
         set mports $rest
         continue
     }
@@ -132,7 +145,7 @@ foreach line [split $text "\n"] {
     if {[regexp -nocase {^\.} $line]} {fail "Magic's netlist has an unread line: $line"}
     lappend body $line
 }
-if {$mports eq ""} {fail "Magic's netlist has no .subckt $cell"}
+if {$mports eq ""} {fail "Magic's netlist has no .subckt flat"}
 foreach p $ports {
     if {[lsearch -exact $mports $p] < 0} {fail "port $p of the schematic is not a labelled port of the layout"}
 }
@@ -169,7 +182,7 @@ foreach w $wells l $lines {
     set wum [format %.3f [expr {$x2 - $x1}]]
     set lum [format %.3f [expr {$y2 - $y1}]]
     lappend iso "Xiso$k $pnode $nnode VSS isolbox l=${lum}u w=${wum}u"
-    lappend drop [list $pnode $nnode] [list $nnode VSS]
+    if {$pnode ne $nnode} {lappend drop [list $pnode $nnode]}
     puts "well $k: isolbox $pnode $nnode VSS, deep n-well $wum x $lum um"
     incr k
 }
@@ -199,7 +212,7 @@ foreach s [lsort -real -index 0 [lsort -real -index 1 $swells]] d [lsort -real -
 }
 
 # ---- write ----
-set out [open $cell.ext.spice w]
+set out [open $dir/$cell.ext.spice w]
 puts $out "* $cell: extracted by layout/extract.tcl (Magic's flat extraction with capacitance, plus one"
 puts $out "* isolbox a drawn isolated well); generated, do not edit"
 puts $out ".subckt $cell $ports"
@@ -214,6 +227,9 @@ foreach line $body {
         }
         if {$skip} {incr nd; continue}
         incr nc
+    } elseif {[regexp {^X\S*\s.*\ssg13_(lv|hv)_(nmos|pmos)\s} $line] && ![regexp {pre_layout=} $line]} {
+        # the devices' own fringe and overlap capacitance is in the extraction
+        append line " pre_layout=0"
     }
     puts $out $line
 }
@@ -229,12 +245,12 @@ if {![file readable $setup]} {fail "no netgen set-up for ihp-sg13g2 under PDK_RO
 set fh [open netgen_setup.tcl w]
 puts $fh "source [list $setup]\nignore class c"
 close $fh
-catch {exec netgen -batch lvs "$cell.ext.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
-if {![file readable $cell.lvs.txt]} {fail "netgen wrote no $cell.lvs.txt ($dir/netgen.log)"}
+catch {exec netgen -batch lvs "$dir/$cell.ext.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
+if {![file readable $cell.lvs.txt]} {fail "netgen wrote no $cell.lvs.txt ($dir/ext/netgen.log)"}
 set fh [open $cell.lvs.txt]
 set rep [read $fh]
 close $fh
 if {![regexp {Final result: Circuits match uniquely\.} $rep]} {
-    fail "$cell.ext.spice does not match the schematic ($dir/$cell.lvs.txt)"
+    fail "$cell.ext.spice does not match the schematic ($dir/ext/$cell.lvs.txt)"
 }
-puts "extract: $cell.ext.spice matches the schematic (netgen, $dir/$cell.lvs.txt)"
+puts "extract: $cell.ext.spice matches the schematic (netgen, $dir/ext/$cell.lvs.txt)"

@@ -93,6 +93,7 @@ def test_drawn_well(tmp_path):
     text = (cell / "isot.ext.spice").read_text()
     assert ".subckt isot D G S B VSS NW" in text
     assert "Xiso0 B NW VSS isolbox l=16.000u w=14.000u" in text
+    assert "pre_layout=0" in text
     assert "matches the schematic" in out
     # the p-well to ring junction is the model's, not a capacitor
     for line in text.splitlines():

@@ -1,7 +1,7 @@
 #--------------------------------------------------------------------------------------------------
 # iso_cell.tcl: a test cell for layout/extract.tcl, one NMOS in a drawn isolated well
 #--------------------------------------------------------------------------------------------------
-# Magic runs it in the test's folder; it writes isot.mag, its device subcell and isot.wells.
+# Magic runs it in the test's folder; it writes isot.mag, its device subcell, isot.gds and isot.wells.
 # Ports D G S (the device), B (the isolated p-well, through the generator's guard ring), VSS (a
 # substrate tap outside the well) and NW (the well's ring).
 load isot
@@ -36,4 +36,5 @@ set f [open isot.wells w]
 puts $f "-6 -4 8 12 -6.03 4 0.85 0"
 close $f
 writeall force
+gds write isot.gds
 quit -noprompt
