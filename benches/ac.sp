@@ -31,8 +31,8 @@ xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
 
 * ---- margin probes ----
-xprba xdut.vbn na xdut.oim xdut.oip vddd headroom_probe
-xprbb xdut.vbn nb xdut.oqm xdut.oqp vddd headroom_probe
+xprba xdut.vbn na xdut.oim xdut.oip vddd xdut.vbsf bbim bbip headroom_probe
+xprbb xdut.vbn nb xdut.oqm xdut.oqp vddd xdut.vbsf bbqm bbqp headroom_probe
 
 .control
 set num_threads=1

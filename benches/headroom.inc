@@ -2,8 +2,9 @@
 * headroom.inc: stack margins at full scale and code 0
 *--------------------------------------------------------------------------------------------------
 * Include it ahead of the deck's own .control section: it runs first and leaves vstate at code 0.
-* Core margins come from the replicas of headroom_probe.sp, because a drawn core's extraction
-* renumbers its devices. A margin is V_DS - V_DSAT - 0.1 V.
+* Margins and currents of the core's devices and the followers' tails come from the replicas of
+* headroom_probe.sp, because drawn blocks' extractions renumber their devices. A margin is
+* V_DS - V_DSAT - 0.1 V.
 .control
 set num_threads=1
 
@@ -13,7 +14,7 @@ alter vstate dc = 451
 op
 let m_unit_a = v(na) - @n.xprba.xmu.nsg13_lv_nmos[vdss] - 0.1
 let m_switch_a = v(xdut.oim) - v(na) - @n.xprba.xms.nsg13_lv_nmos[vdss] - 0.1
-let m_tail_fs = v(bbim) - @n.xdut.xbim.xmt.nsg13_lv_nmos[vdss] - 0.1
+let m_tail_fs = v(bbim) - @n.xprba.xmt.nsg13_lv_nmos[vdss] - 0.1
 let ir_drop_fs = v(vdda) - v(xdut.oim)
 let imix_min_ua = 1e6 * min(abs(@n.xmixi.xmp.nsg13_lv_pmos[ids]), abs(@n.xmixi.xmm.nsg13_lv_pmos[ids]))
 let ioff_sw_ua = 1e6 * abs(@n.xprba.xmo.nsg13_lv_nmos[ids])
@@ -24,13 +25,13 @@ echo "load_drop_fs_v = $&ir_drop_fs"
 echo "mixer_pair_min_current_ua = $&imix_min_ua"
 echo "off_switch_leak_ua = $&ioff_sw_ua"
 let m_iref = v(virs) - v(iref) - abs(@n.xirf.xmpo.nsg13_lv_pmos[vdss]) - 0.1
-let ifs_a_ua = -1e6 * @n.xdut.xload.xrim.nr1[ibody]
+let ifs_a_ua = 1e6 * @n.xprba.xms.nsg13_lv_nmos[ids]
 echo "dac_fs_ua = $&ifs_a_ua"
 echo "margin_iref_v = $&m_iref"
 let iref_ua = 1e6 * @n.xirf.xmpo.nsg13_lv_pmos[ids]
 echo "iref_ua = $&iref_ua"
-let itail_fs = 1e6 * @n.xdut.xbim.xmt.nsg13_lv_nmos[ids]
-let itail_idle = 1e6 * @n.xdut.xbip.xmt.nsg13_lv_nmos[ids]
+let itail_fs = 1e6 * @n.xprba.xmt.nsg13_lv_nmos[ids]
+let itail_idle = 1e6 * @n.xprba.xmti.nsg13_lv_nmos[ids]
 echo "tail_fs_ua = $&itail_fs"
 echo "tail_idle_ua = $&itail_idle"
 

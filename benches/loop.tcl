@@ -58,27 +58,28 @@ proc copy_subckt {text name suffix where} {
     return $body
 }
 
-# The index of the one MOS instance of BODY with drain DRAIN and gate GATE
-proc find_device {body drain gate what} {
+# The indices of the MOS instances of BODY with gate GATE and DRAIN on either diffusion: a drawn
+# block's extraction renumbers its devices, splits them into fingers and may write the source first.
+proc find_devices {body drain gate what} {
     set hits {}
     for {set i 0} {$i < [llength $body]} {incr i} {
         set words [regexp -all -inline {\S+} [lindex $body $i]]
         if {[string toupper [string index [lindex $words 0] 0]] ni {X M}} continue
-        if {[string toupper [lindex $words 1]] eq $drain && [string toupper [lindex $words 2]] eq $gate} {
-            lappend hits $i
-        }
+        if {![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [string tolower [lindex $words 5]]]} continue
+        if {[string toupper [lindex $words 2]] ne $gate} continue
+        if {$drain in [string toupper [list [lindex $words 1] [lindex $words 3]]]} { lappend hits $i }
     }
-    if {[llength $hits] != 1} {
-        fail "rot_mirror has [llength $hits] devices with drain $drain and gate $gate (want $what)"
-    }
-    return [lindex $hits 0]
+    if {[llength $hits] == 0} { fail "rot_mirror has no device with drain $drain and gate $gate (want $what)" }
+    return $hits
 }
 
-# BODY with the gate of device I moved to NODE, and LINES added before its .ends
-proc break_gate {body i node lines} {
-    set words [regexp -all -inline {\S+} [lindex $body $i]]
-    lset words 2 $node
-    lset body $i [join $words " "]
+# BODY with the gates of devices IDX moved to NODE, and LINES added before its .ends
+proc break_gate {body idx node lines} {
+    foreach i $idx {
+        set words [regexp -all -inline {\S+} [lindex $body $i]]
+        lset words 2 $node
+        lset body $i [join $words " "]
+    }
     return [linsert $body end-1 {*}$lines]
 }
 
@@ -178,8 +179,8 @@ file mkdir $dir
 
 # the mirror's loop, broken at the reference device's gate
 set body [copy_subckt $netlist_text rot_mirror loop $netlist]
-set i [find_device $body XREF VBN "the one reference device"]
-set refname [lindex [regexp -all -inline {\S+} [lindex $body $i]] 0]
+set i [find_devices $body XREF VBN "the reference device"]
+set refname [join [lmap k $i {lindex [regexp -all -inline {\S+} [lindex $body $k]] 0}] ", "]
 # the 1 GH inductor closes the loop at DC, and the 1 F capacitor injects at the gate, so
 # T = -v(VBN)/v(gate) with both nodes on the gate's side of the inductor
 set body [break_gate $body $i LOOPG {
@@ -191,8 +192,8 @@ spill [file join $dir mirror_loop.sp] "[join $body \n]\n[join [analog_with loop]
 
 # the tail boost's loop, broken at the replica tail's gate, with the fixture on TRK
 set body [copy_subckt $netlist_text rot_mirror tail $netlist]
-set i [find_device $body SFR VBSF "the one replica tail"]
-set tailname [lindex [regexp -all -inline {\S+} [lindex $body $i]] 0]
+set i [find_devices $body SFR VBSF "the replica tail"]
+set tailname [join [lmap k $i {lindex [regexp -all -inline {\S+} [lindex $body $k]] 0}] ", "]
 set onto 0
 foreach line $body {
     set nodes [string toupper [lrange [regexp -all -inline {\S+} $line] 1 3]]

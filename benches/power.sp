@@ -47,14 +47,14 @@ xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
 
 * ---- margin probes ----
-xprba xdut.xana.vbn na xdut.xana.oim xdut.xana.oip vddd headroom_probe
+xprba xdut.xana.vbn na xdut.xana.oim xdut.xana.oip vddd xdut.xana.vbsf bbim bbip headroom_probe
 
 .control
 set num_threads=1
 * only what is measured
 save vdda vddd virs vddm vdrv vdda#branch vddd#branch virs#branch vddm#branch vdrv#branch
 + na xdut.xana.oim xdut.xana.xmir.xref xdut.xana.vbn bbip bbim bbqp bbqm
-+ @n.xprba.xmu.nsg13_lv_nmos[vdss] @n.xprba.xms.nsg13_lv_nmos[vdss] @n.xdut.xana.xbim.xmt.nsg13_lv_nmos[vdss]
++ @n.xprba.xmu.nsg13_lv_nmos[vdss] @n.xprba.xms.nsg13_lv_nmos[vdss] @n.xprba.xmt.nsg13_lv_nmos[vdss]
 + @n.xmixi.xmp.nsg13_lv_pmos[ids] @n.xmixi.xmm.nsg13_lv_pmos[ids]
 * A 50 ps limit on the time step reads the average power within 0.1 % of 10 ps, in four fifths of
 * the time.
@@ -64,7 +64,7 @@ tran 1p 78n 0 50p
 * in reset, code 0: A into OIM and B into OQM
 let m_unit = v(na)[0] - @n.xprba.xmu.nsg13_lv_nmos[vdss][0] - 0.1
 let m_switch = v(xdut.xana.oim)[0] - v(na)[0] - @n.xprba.xms.nsg13_lv_nmos[vdss][0] - 0.1
-let m_tail = v(bbim)[0] - @n.xdut.xana.xbim.xmt.nsg13_lv_nmos[vdss][0] - 0.1
+let m_tail = v(bbim)[0] - @n.xprba.xmt.nsg13_lv_nmos[vdss][0] - 0.1
 let imix = 1e6 * min(abs(@n.xmixi.xmp.nsg13_lv_pmos[ids][0]), abs(@n.xmixi.xmm.nsg13_lv_pmos[ids][0]))
 let xref_na = v(xdut.xana.xmir.xref)[0] - v(na)[0]
 echo "margin_unit_code0_v = $&m_unit"

@@ -44,13 +44,13 @@ xdut vdda vddd 0 iref da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + s0 s1 s2 s3 s4 s5 s6 s7 bbip bbim bbqp bbqm na nb rot_analog
 xmixi vddm 0 bbip bbim mixer_bb
 xmixq vddm 0 bbqp bbqm mixer_bb
-xprba xdut.vbn na xdut.oim xdut.oip vddd headroom_probe
+xprba xdut.vbn na xdut.oim xdut.oip vddd xdut.vbsf bbim bbip headroom_probe
 
 .control
 set num_threads=1
 if $fullscale = 1
   save all @n.xprba.xmu.nsg13_lv_nmos[vdss] @n.xprba.xms.nsg13_lv_nmos[vdss]
-  + @n.xdut.xbim.xmt.nsg13_lv_nmos[vdss] @n.xmixi.xmp.nsg13_lv_pmos[ids] @n.xmixi.xmm.nsg13_lv_pmos[ids]
+  + @n.xprba.xmt.nsg13_lv_nmos[vdss] @n.xmixi.xmp.nsg13_lv_pmos[ids] @n.xmixi.xmm.nsg13_lv_pmos[ids]
 end
 tran 1p $stop 0 $step
 
@@ -59,7 +59,7 @@ tran 1p $stop 0 $step
 if $fullscale = 1
   let m_unit = v(na)[0] - @n.xprba.xmu.nsg13_lv_nmos[vdss][0] - 0.1
   let m_switch = v(xdut.oim)[0] - v(na)[0] - @n.xprba.xms.nsg13_lv_nmos[vdss][0] - 0.1
-  let m_tail = v(bbim)[0] - @n.xdut.xbim.xmt.nsg13_lv_nmos[vdss][0] - 0.1
+  let m_tail = v(bbim)[0] - @n.xprba.xmt.nsg13_lv_nmos[vdss][0] - 0.1
   let drop = v(vdda)[0] - v(xdut.oim)[0]
   let imix = 1e6 * min(abs(@n.xmixi.xmp.nsg13_lv_pmos[ids][0]), abs(@n.xmixi.xmm.nsg13_lv_pmos[ids][0]))
   echo "margin_unit_fs_v = $&m_unit"

@@ -142,9 +142,23 @@ lassign [fit $rows $ys] sf_level_v sf_gain sf_curvature
 if {![regexp -line {^\s*XMU0\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s+.*)$} $cells - unit_device]} {
     fail "no unit XMU0 in the netlist's rot_dac"
 }
-if {![regexp -line {^\s*XRIP\s+\S+\s+\S+\s+\S+\s+(rppd\s+.*)$} $cells - load_device]} {
-    fail "no load XRIP in the netlist's rot_load"
+# The load from VDDA to OIP, by its ends: the drawn block's extraction renumbers its devices.
+set load_device ""
+set inside 0
+foreach line [split [string map {"\n+" " "} $cells] "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {!$inside} {
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "rot_load"} { set inside 1 }
+        continue
+    }
+    if {$first eq ".ends"} break
+    if {[string tolower [lindex $words 4]] ne "rppd"} continue
+    if {[lsort [string toupper [lrange $words 1 2]]] ne {OIP VDDA}} continue
+    if {$load_device ne ""} { fail "the netlist's rot_load has two loads from VDDA to OIP" }
+    set load_device [join [lrange $words 4 end] " "]
 }
+if {$load_device eq ""} { fail "no load from VDDA to OIP in the netlist's rot_load" }
 if {![regexp -line {^\s*XMSW0\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s+.*)$} $cells - switch_device]} {
     fail "no switch XMSW0 in the netlist's rot_switch"
 }
