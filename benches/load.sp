@@ -4,7 +4,8 @@
 * Each load is driven by its own kit NMOS sink at about the DAC full scale, through a 0 V ammeter,
 * and its resistance is read as its own drop over its own current. The sinks' mismatch moves each
 * current but not the ratio of drop to current, so the fixture does not enter the match: the rppd
-* model has no self-heating here and its voltage coefficient is negligible at a 0.2 V drop.
+* model has no self-heating here and its voltage coefficient is negligible at a 0.2 V drop (every
+* resistance read the same to 0.01 ohm with the sinks at 1.3 mA and at 1.0 mA).
 .include $ROOT/spice/iref_source.sp
 
 vdda vdda 0 {vdd}

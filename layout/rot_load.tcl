@@ -145,12 +145,12 @@ foreach name {VDDA VSS OIP OIM OQP OQM} {
 # The port sits at the strap's centre; each load draws its current at its site's centre. The most
 # that one side carries is both DACs at full scale into its two loads (A and B never share an
 # output), which bounds every code: 2 I_FS from the centre to the inner site, I_FS on to the outer.
-# The two metals are taken in parallel over the strap's width and the via arrays are left out.
-set rsq  [expr {$rsm/2.0}]
+# The two metals are taken in parallel (metal3 0.4 um narrower) and the via arrays are left out.
+set rum  [expr {$rsm/(2*$wstr - 0.4)}]
 set din  [expr {$xmid - 2*$px}]
 set dout $px
-set r_in  [expr {$rsq*$din/$wstr}]
-set r_out [expr {$rsq*$dout/$wstr}]
+set r_in  [expr {$rum*$din}]
+set r_out [expr {$rum*$dout}]
 set drop  [expr {2*$ifs*$r_in + $ifs*$r_out}]
 # The outer (I) loads see r_out more of strap in series than the inner (Q) loads: a systematic
 # I/Q gain error of about r_out over the load's 211 ohm.
