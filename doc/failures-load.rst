@@ -15,3 +15,12 @@ Design failures of the drawn loads: cause and fix
    square; Magic's contact layers are areas from which the GDS cuts are generated, and an area
    smaller than a cut with its border gives none, so metal3 lay on metal2 unjoined. Fix: one via2
    area over the overlap of the two metals; Magic cuts it into the kit's array (605 cuts).
+3. **The I/Q match misses the loads' share of the mismatch budget at one sample in 20.** The row
+   ``load_iq_match`` (at most 0.49 %, the loads' equal share in variance of the 0.2° mismatch line)
+   reads 0.607 to 0.613 % at sample 19 of each corner, 0.41 % or less at the other 19; the rms over
+   the 20 samples is 0.25 %. Cause: the kit's rppd matching (1.5 %·µm) on 27.6 µm² a load gives
+   about 0.3 % a resistor, and about the same on the sum of two against the sum of two; the drawing
+   cannot move it, since the simulated mismatch follows the device's area alone. State: open. About
+   1.6 times the area (w 7.6 µm, l 5.9 µm keeps 211 Ω with its contacts) would bring the rms near
+   0.2 %, for about 1 fF more on each load node by the model's own area and edge terms; that is a
+   change of the schematic, to be weighed against the bandwidth row, not of the drawing.
