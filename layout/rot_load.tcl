@@ -13,15 +13,17 @@
 
 # ---- parameters ----
 set top   rot_load
-set rw    6.0      ;# rppd width: the schematic's w (wide and short for matching)
-set rl    4.6      ;# rppd length: the schematic's l (211 ohm with the two contacts)
-set px    7.0      ;# site pitch: 1 um of space between the bodies
+set rw    11.6     ;# rppd width: the schematic's w (its area sets the I/Q match)
+set rl    9.15     ;# rppd length: the schematic's l (211 ohm with the two contacts)
+set px    [expr {$rw + 1.0}]   ;# site pitch: 1 um of space between the bodies
 set sites {D RIP RQP RQM RIM D}
 set outs  {RIP OIP RQP OQP RQM OQM RIM OIM}
 set ifs   1.01e-3  ;# DAC full scale at tt: the most that one load carries
 set rsm   0.088    ;# metal2 and metal3 sheet resistance, ohm/sq (kit's Magic extraction, typical)
 set wstr  6.0      ;# VDDA strap width, metal2 and metal3 in parallel
-set yc    2.54     ;# contact centre above and below the body's centre (generator: 2.355 to 2.725)
+set yc    [expr {$rl/2.0 + 0.24}]  ;# contact centre above and below the body's centre
+                                  ;# (generator: the contact from l/2 + 0.055 to l/2 + 0.425)
+set hp    [expr {$rw/2.0 - 0.1}]   ;# half width of the output pads and of the strap's ends
 
 # ---- drawing helpers ----
 proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
@@ -105,13 +107,13 @@ for {set i 0} {$i < $n} {incr i} {
     }
     # output pad: metal2 below the bottom contact, the same for all four
     set o [dict get $outs $s]
-    R metal2 [expr {$x-2.9}] [expr {$ybot-2.0}] [expr {$x+2.9}] [expr {$ybot+0.3}]
+    R metal2 [expr {$x-$hp}] [expr {$ybot-2.0}] [expr {$x+$hp}] [expr {$ybot+0.3}]
     pin $o metal2 $x [expr {$ybot-1.0}]
 }
 
 # ---- VDDA strap over the four top contacts: metal2, and metal3 over it through via2 ----
-set sx0 [expr {1*$px - 2.9}]
-set sx1 [expr {4*$px + 2.9}]
+set sx0 [expr {1*$px - $hp}]
+set sx1 [expr {4*$px + $hp}]
 set sy0 [expr {$ytop - 0.3}]
 set sy1 [expr {$ytop + $wstr - 0.3}]
 R metal2 $sx0 $sy0 $sx1 $sy1
