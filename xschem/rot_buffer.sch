@@ -19,12 +19,12 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=OUT}
 T {follower: L 0.3 um for matching; W 28 um sets V_GS between the idle mixer side's need and the full-scale tail's headroom} 60 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 400 -100 0 0 {name=Diso model=isolbox l=12.5u w=9u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 400 -100 0 0 {name=Diso model=isolbox l=10.14u w=5.5u spiceprefix=X}
 C {lab_pin.sym} 400 -160 0 0 {name=l9 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 -100 0 0 {name=l10 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 -40 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {Msf's isolated p-well. Its n-well is tied to OUT as well, so the p-well junction carries no signal and only the deep n-well's junction to the substrate loads OUT.
-w, l: outer ring around Msf and its p-tap, estimated until drawn} 430 -130 0 0 0.2 0.2 {}
+l, w: the drawn deep n-well, 10.14 x 5.5 um, the least enclosure (1.24 um) of Msf and of its p-well tap} 430 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mt l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=VBSF}
