@@ -62,8 +62,8 @@ echo "tail_replica_ua = $&tail_rep"
 echo "margin_sf_tail_fs_v = $&margin"
 echo "mixer_idle_current_ua = $&imix_idle"
 ac lin 1 1k 1k
-let g_idle = real(v(out0)[0] / v(in0)[0])
-let g_fs = real(v(outf)[0] / v(inf)[0])
+let g_idle = real(v(out0) / v(in0))
+let g_fs = real(v(outf) / v(inf))
 let droop = 100 * (1 - g_fs / g_idle)
 echo "sf_gain_idle = $&g_idle"
 echo "sf_gain_fs = $&g_fs"

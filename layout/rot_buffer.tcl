@@ -5,8 +5,8 @@
 # centred on the origin. The follower Msf (4 x 7 um, L 0.3) sits in a deep n-well drawn at the kit's
 # least enclosure of its diffusion and of its p-well tap below it; the well's n-tap ring, the p-well
 # tap and Msf's sources are one metal1 net, OUT. The tail Mt (10 x 4 um, L 1) stands to the right,
-# its sources straight down on the VSS strap of the substrate ring that closes round both.
-# Metal1 carries OUT, VSS and the gates; metal2 the drains (VDDA up, OUT across) and IN.
+# turned, its sources on a substrate tap column beside the well; the substrate ring closes round both.
+# Metal1 carries OUT, VSS and the gates; metal2 the drains (VDDA out left, OUT across) and IN.
 
 # ---- parameters ----
 set top   rot_buffer
@@ -19,7 +19,7 @@ set gtap  0.36     ;# follower channel to the p-well tap's diffusion (pSD.j, 0.3
 set itail 300e-6   ;# tail current at tt
 set rsm1  0.110    ;# metal1 sheet resistance, ohm/sq (kit's Magic extraction, typical)
 set rcnt  17.0     ;# one diffusion contact, ohm (same)
-set wvss  1.0      ;# metal1 VSS strap under the tail
+set wcol  0.8      ;# metal1 of the VSS tap column beside the tail
 
 # ---- drawing helpers ----
 proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
@@ -132,32 +132,47 @@ HW 2 $yvd $xvdda [lindex $sx 3] 0.4
 HW 1 $gy [lindex $gx 0] [lindex $gx end] 0.2
 V 0 [expr {$gy + 0.1}]
 
-# ---- tail Mt beside the well ----
-# Its diffusion keeps 1 um from the deep n-well and its n-well ring (NBL.e), the substrate
-# strap under it 0.4 um from its channel.
-set tw [expr {10*1.38 + 0.3}]
-set xt [expr {$dx2 + 0.425 + 1.2 + $tw/2.0}]
-set ysub [expr {$dy1 - 0.425 - 0.75}]
-set ytc [expr {$ysub + 0.15 + 0.45 + 2.0}]
-set dt [dev sg13_lv_nmos $xt $ytc $tl]
-lassign $dt tsx tgx tx1 tx2 ty1 ty2 tgy
-# VSS: sources (even strips) straight down onto the substrate strap
+# ---- tail Mt beside the well, turned so that its fingers run across ----
+# Turned clockwise, the generator's gate pads face right and its strips run in x. A substrate tap
+# column between the well and the tail takes the tail's sources: its diffusion keeps 0.5 um from
+# the deep n-well (NBL.f) and 0.24 um from the ring's n-well, the tail's diffusion 1 um from the deep
+# n-well (NBL.e) and 0.33 um from the column's.
+set xv [expr {$dx2 + 0.835}]
+set xa [expr {$xv + 0.55}]
+set yc [expr {($dy1 + $dy2)/2.0}]
+incr ndev
+box 0 0 0 0
+eval magic::gencell sg13g2::sg13_lv_nmos d$ndev $tl
+select cell d$ndev
+clockwise 90
+set b [box values]
+move to [g [expr {$xa - 0.18}]]um [g [expr {$yc - ([lindex $b 3]-[lindex $b 1])/2.0}]]um
+select clear
+set tys {}
+for {set i 0} {$i <= 10} {incr i} {lappend tys [expr {$yc + ($i - 5)*1.38}]}
+set tgx [expr {$xa + 4.22}]
+# VSS: the column, and the sources (even strips) along to it on metal1
+set sy1 [expr {$yc - 7.05 - 0.6}]
+set sy2 [expr {max($dy2 + 0.425 + 0.85, $yc + 7.05 + 0.6)}]
+ptap [expr {$xv-0.15}] [expr {$sy1+0.15}] [expr {$xv+0.15}] [expr {$sy2-0.15}]
+R metal1 [expr {$xv-0.45}] $sy1 [expr {$xv+0.35}] $sy2
 set i 0
-foreach x $tsx {
-    if {$i % 2 == 0} {VW 1 $x $ysub [expr {$ty1+0.2}] 0.3}
+foreach y $tys {
+    if {$i % 2 == 0} {HW 1 $y $xv [expr {$xa+0.3}] 0.26}
     incr i
 }
-# OUT: drains (odd strips, metal2) joined by a metal2 bar at the tap's height, onto the OUT metal1
-HW 2 $ytap [expr {$xrr - 0.4}] [lindex $tsx 9] 0.4
+# OUT: the drains (odd strips, metal2) joined by a metal2 bar across them, then along the tap's
+# height onto the OUT metal1 in the well
+set xm [expr {$xa + 2.0}]
+VW 2 $xm [lindex $tys 1] [lindex $tys 9] 0.4
+HW 2 $ytap [expr {$xrr - 0.4}] $xm 0.4
 V [expr {$xrr - 0.4}] $ytap
-# VBSF: metal1 across the tail's gate pads
-HW 1 $tgy [lindex $tgx 0] [lindex $tgx end] 0.2
+# VBSF: metal1 along the tail's gate pads
+VW 1 $tgx [expr {[lindex $tys 0]+0.69}] [expr {[lindex $tys 10]-0.69}] 0.2
 
 # ---- substrate ring on VSS round both ----
 set sx1 [expr {$dx1 - 0.425 - 0.85}]
-set sx2 [expr {$tx2 + 0.6}]
-set sy1 $ysub
-set sy2 [expr {$dy2 + 0.425 + 0.85}]
+set sx2 [expr {$xa + 4.0 + 0.37 + 0.6}]
 ptap [expr {$sx1-0.15}] [expr {$sy1-0.15}] [expr {$sx2+0.15}] [expr {$sy1+0.15}]
 ptap [expr {$sx1-0.15}] [expr {$sy2-0.15}] [expr {$sx2+0.15}] [expr {$sy2+0.15}]
 ptap [expr {$sx1-0.15}] [expr {$sy1+0.15}] [expr {$sx1+0.15}] [expr {$sy2-0.15}]
@@ -165,15 +180,13 @@ ptap [expr {$sx2-0.15}] [expr {$sy1+0.15}] [expr {$sx2+0.15}] [expr {$sy2-0.15}]
 foreach {x1 y1 x2 y2} [list $sx1 $sy1 $sx2 $sy1  $sx1 $sy2 $sx2 $sy2  $sx1 $sy1 $sx1 $sy2  $sx2 $sy1 $sx2 $sy2] {
     R metal1 [expr {$x1-0.15}] [expr {$y1-0.15}] [expr {$x2+0.15}] [expr {$y2+0.15}]
 }
-# the wide strap under the tail
-HW 1 [expr {$sy1 - $wvss/2.0 + 0.15}] [lindex $tsx 0] [lindex $tsx end] $wvss
-# IN and VDDA leave over the ring on metal2
+# IN leaves over the rings on metal2
 VW 2 0 $gy [expr {$sy2 + 0.8}] 0.3
 
 # ---- ports, in the schematic's order ----
 pin VDDA metal2 [expr {$xvdda + 0.3}] $yvd
-pin VSS metal1 $xt [expr {$sy1 - $wvss/2.0 + 0.15}]
-pin VBSF metal1 $xt $tgy
+pin VSS metal1 [expr {$xv - 0.05}] $yc
+pin VBSF metal1 $tgx $yc
 pin IN metal2 0 [expr {$sy2 + 0.6}]
 pin OUT metal1 [expr {($xrl + [lindex $sx 0])/2.0}] $ytap
 foreach name {VDDA VSS VBSF IN OUT} {
@@ -194,21 +207,20 @@ puts "well_w_um = [format %.3f [expr {$dx2-$dx1}]]"
 puts "well_l_um = [format %.3f [expr {$dy2-$dy1}]]"
 
 # ---- source-rail drop of the tail at 300 uA ----
-# Each source strip takes its fingers' current evenly along the contacts, so the far contact sits
-# i*R/2 above the strip's foot; the foot reaches the strap through its metal1 stub; the strap
-# gathers six strips between its ends and the VSS port at its centre: a uniform load over the
-# half length L/2 drops i*r*L/8 at the end (i the whole current, r the strap's ohm per um).
+# Each source strip takes its fingers' current evenly along its contacts, so its far end sits i*R/2
+# above its foot at the column; the column gathers the six strips over their span L to the VSS port
+# at its centre, a uniform load that drops i*r*L/8 at each end (i the whole current, r the column's
+# ohm per um). The column's ends on the ring carry current too and are left out, so this bounds it.
 set ifin [expr {$itail/10.0}]
-set rstrip [expr {$rsm1 * 4.0/0.26}]
-set rstub [expr {$rsm1 * ($ty1 + 0.2 - $sy1)/0.3}]
-set dstrip [expr {2*$ifin * ($rstrip/2.0 + $rstub)}]
-set lstrap [expr {[lindex $tsx end] - [lindex $tsx 0]}]
-set dstrap [expr {$itail * ($rsm1/$wvss) * $lstrap / 8.0}]
-puts "rail_strip_ohm = [format %.3f [expr {$rstrip + $rstub}]] (one source strip and its stub)"
-puts "rail_strap_ohm = [format %.3f [expr {$rsm1*$lstrap/2.0/$wvss}]] (port to strap end)"
+set rstrip [expr {$rsm1 * 4.0/0.26 + $rsm1 * ($xa + 0.07 - $xv - 0.35)/0.26}]
+set dstrip [expr {2*$ifin * $rstrip/2.0}]
+set lcol [expr {[lindex $tys 10] - [lindex $tys 0]}]
+set dcol [expr {$itail * ($rsm1/$wcol) * $lcol / 8.0}]
+puts "rail_strip_ohm = [format %.3f $rstrip] (one source strip to the column)"
+puts "rail_column_ohm = [format %.3f [expr {$rsm1*$lcol/2.0/$wcol}]] (port to the outer source)"
 puts "rail_strip_mv = [format %.4f [expr {$dstrip*1e3}]]"
-puts "rail_strap_mv = [format %.4f [expr {$dstrap*1e3}]]"
-puts "rail_drop_mv = [format %.3f [expr {($dstrip+$dstrap)*1e3}]]"
+puts "rail_column_mv = [format %.4f [expr {$dcol*1e3}]]"
+puts "rail_drop_mv = [format %.3f [expr {($dstrip+$dcol)*1e3}]]"
 puts "devices = $ndev"
 
 select top cell
