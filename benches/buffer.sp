@@ -2,10 +2,11 @@
 * buffer.sp: the output follower's level and gain, idle and at full scale
 *--------------------------------------------------------------------------------------------------
 * Two followers as a channel has them: one input idle, one at a DAC's full scale, each fed from the
-* supply through a load resistor of rot_load's size, both outputs on one mixer pair. A DAC (all bits
-* on, or all off) sinks the current, biased with the tails by rot_mirror from the reference's PMOS
-* mirror. An ac source in series with the load resistors' supply moves both inputs a little: the
-* ratio out/in at 1 kHz is each follower's small-signal gain at its level.
+* supply through a load resistor of rot_load's size, both outputs on one mixer pair. A DAC's 63 units
+* (all on, or all off) sink the current; rot_mirror biases them and the tails from the reference,
+* which arrives through the PMOS mirror fixture. An ac source in series with the load resistors'
+* supply moves both inputs a little: the ratio out/in at 1 kHz is each follower's small-signal gain
+* at its level.
 .include $ROOT/spice/mixer_bb.sp
 .include $ROOT/spice/iref_source.sp
 
@@ -13,11 +14,11 @@
 * each follower's drain from its own source at vdd: its current is the tail's
 vdd0  vdd0  0 {vdd}
 vddf  vddf  0 {vdd}
-vdda  vdda  0 {vdd}
-vddd  vddd  0 {vddd}
 vddm  vddm  0 {vdd}
 * the load resistors' supply, carrying the small signal
 vld   vld   0 dc {vdd} ac 1
+* the reference through its PMOS mirror into rot_mirror, which biases the units (VBN) and the tails
+vdda  vdda  0 {vdd}
 virs  virs  0 {vdd}
 xirf  virs  0 iref iref_source
 xmir  vdda  0 iref vbn vbsf rot_mirror
@@ -25,8 +26,9 @@ xmir  vdda  0 iref vbn vbsf rot_mirror
 * ---- inputs: load resistor from the supply, DAC sink ----
 xr0   vld   in0  0 rppd w=6e-6 l=4.6e-6 m=1 b=0
 xrf   vld   inf  0 rppd w=6e-6 l=4.6e-6 m=1 b=0
-xdac0 vddd  0 vbn 0 0 0 0 0 0 in0 rot_dac
-xdacf vddd  0 vbn vddd vddd vddd vddd vddd vddd inf rot_dac
+* a DAC's 63 units of 3 um, L 2 um: all on at full scale, all off (gates at VSS) idle
+xmuf  inf   vbn  0 0 sg13_lv_nmos w=189u l=2u ng=63 m=1
+xmu0  in0   0    0 0 sg13_lv_nmos w=189u l=2u ng=63 m=1
 
 * ---- followers and their load ----
 xb0   vdd0  0 vbsf in0 out0 rot_buffer
