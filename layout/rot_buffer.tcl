@@ -2,7 +2,7 @@
 # rot_buffer.tcl: the output source follower in its isolated well, and its tail
 #--------------------------------------------------------------------------------------------------
 # Magic runs it in build/layout/rot_buffer. Every coordinate is in um, the follower's diffusion
-# centred on the origin. The follower Msf (4 x 7 um, L 0.3) sits in a deep n-well drawn at the kit's
+# centred on the origin. The follower Msf (4 x 6.25 um, L 0.35) sits in a deep n-well drawn at the kit's
 # least enclosure of its diffusion and of its p-well tap below it; the well's n-tap ring, the p-well
 # tap and Msf's sources are one metal1 net, OUT. The tail Mt (10 x 4 um, L 1) stands to the right,
 # turned, its sources on a substrate tap column beside the well; the substrate ring closes round both.
@@ -10,7 +10,7 @@
 
 # ---- parameters ----
 set top   rot_buffer
-set sf    {w 7 l 0.3 nf 4 botc 0 conn_gates 1 viasrc 100 viadrn 0 viagate 0}
+set sf    {w 6.25 l 0.35 nf 4 botc 0 conn_gates 1 viasrc 100 viadrn 0 viagate 0}
 set tl    {w 4 l 1 nf 10 botc 0 conn_gates 1 viasrc 100 viadrn 0 viagate 0}
 set encl  1.24     ;# deep n-well around any diffusion of the isolated p-well (nmosi.b)
 set ring  0.365    ;# the kit's n-well ring reaches this far inside the deep n-well
