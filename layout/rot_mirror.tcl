@@ -60,6 +60,19 @@ proc dev {type x y pars} {
     return [dict create strips $sx gates $gx gy [expr {$y + $w/2.0 + 0.22}] y $y w $w]
 }
 
+# A device in an isolated well is flattened into the top cell: Magic gives a subcell's device its own
+# body node, not the p-well painted round it. Its generator's labels go with it.
+proc inwell {} {
+    global ndev
+    select clear
+    select cell d$ndev
+    lassign [box values] x1 y1 x2 y2
+    flatten -doinplace d$ndev
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase labels
+    select clear
+}
+
 # ---- lines and trunks ----
 # A line is a metal3 wire at y for NET; the script records the x it must reach, and draws it from
 # the net's trunk to there at the end. A jog is metal2 from a terminal to a line, with via2 there.
@@ -121,13 +134,14 @@ proc tap {kind x1 x2 y key} {
 }
 
 # ---- isolated p-well: deep n-well in the box, the kit's n-well ring with its n-taps on metal1,
-# p-well inside the ring; the rectangle and two tap points go to CELL.wells ----
+# p-well inside the ring; the rectangle and two tap points go to CELL.wells (the n-tap point near
+# the ring's corner, where its metal1 carries no contact) ----
 proc isowell {x1 y1 x2 y2 xp yp} {
     global wells
     box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     sg13g2::deep_nwell_draw
     R pwell [expr {$x1+0.365}] [expr {$y1+0.365}] [expr {$x2-0.365}] [expr {$y2-0.365}]
-    lappend wells [list $x1 $y1 $x2 $y2 [expr {$x1-0.03}] [expr {($y1+$y2)/2.0}] $xp $yp]
+    lappend wells [list $x1 $y1 $x2 $y2 [expr {$x1-0.03}] [expr {$y1+0.05}] $xp $yp]
 }
 # the ring's n-tap metal1 at its bottom edge, tied down by a jog to line KEY
 proc ringtie {x y1 key} {
@@ -207,6 +221,7 @@ tap psub -0.4 22.0 $ytM M:tap
 # MSr: drain and gate on VDDA, source and body on SFR; p-tap strip on its left inside the well
 set xr 28.0
 set d [dev sg13_lv_nmos $xr $yM {w 2.8 l 0.3 nf 1}]
+inwell
 strips $d {M:VDDA M:SFR}; gate $d M:gVDDA
 set xpt [expr {$xr - 2.0}]
 bar psub $xpt [expr {$yM-1.4}] $xpt [expr {$yM+1.4}]
@@ -229,6 +244,7 @@ set xFl [expr {$xF - 27.05}]; set xFr [expr {$xF + 27.05}]
 set keys {}
 for {set k 0} {$k <= 10} {incr k} {lappend keys [expr {$k % 2 ? "F:VBN" : "F:VDDA"}]}
 set da [dev sg13_lv_nmos $xF $yFa {w 10 l 5 nf 10 conn_gates 1}]
+inwell
 strips $da $keys
 for {set k 0} {$k < 10} {incr k} {gate $da F:SNS $k}
 # the upper device: drawn upright, then turned about its diffusion centre; its strips reach the
@@ -238,7 +254,7 @@ select cell d$ndev
 upsidedown
 set b [box values]
 move to [lindex $b 0]um [g [expr {[lindex $b 1] + 2*$yFb - ([lindex $b 1]+[lindex $b 3])}]]um
-select clear
+inwell
 set ytopF [expr {$yFb + $hF/2.0 + 0.9}]
 line F:VDDAt VDDA [expr {$ytopF + 0.5}]
 line F:VBNt VBN [expr {$ytopF + 0.5 + $lp}]
@@ -317,7 +333,7 @@ foreach dy {-3 -1.5 0 1.5 3} {R via4 [expr {$xa-0.3}] [expr {$yP+$dy-0.1}] [expr
 
 # ---- substrate ring round the block, tied to the VSS tap lines of rows N and M ----
 set xr0 [expr {$xt - 1.5}]
-set xr1 [expr {[lindex $wF 2] + 2.5}]
+set xr1 [expr {max([lindex $wF 2], $xNr, $xPr) + 2.5}]
 set yr0 -2.5
 set yr1 [expr {$yt1 + 1.5}]
 # four bars, the sides' ends overlapping at the corners

@@ -79,11 +79,11 @@ C {lab_pin.sym} 880 -300 0 0 {name=lMSrg sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 -270 0 0 {name=lMSrs sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 920 -300 0 0 {name=lMSrb sig_type=std_logic lab=SFR}
 T {follower replica: Msf / 10} 960 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5u w=5u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5.8u w=5.5u spiceprefix=X}
 C {lab_pin.sym} 1200 -360 0 0 {name=lMSisoi sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -300 0 0 {name=lMSison sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -240 0 0 {name=lMSisos sig_type=std_logic lab=VSS}
-T {MSr's isolated p-well, as Msf's} 1230 -330 0 0 0.2 0.2 {}
+T {MSr's isolated p-well, as Msf's; w, l: the deep n-well as drawn} 1230 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MSt l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 0 {name=lMStd sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 880 -200 0 0 {name=lMStg sig_type=std_logic lab=VBSF}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 1380 -100 0 0 {name=lMSbg sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 1420 -70 0 0 {name=lMSbd sig_type=std_logic lab=VBSF}
 C {lab_pin.sym} 1420 -100 0 0 {name=lMSbb sig_type=std_logic lab=VDDA}
 T {boost into the tail diode} 1460 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 300 -100 0 0 {name=Dfiso model=isolbox l=26u w=60u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 300 -100 0 0 {name=Dfiso model=isolbox l=25.7u w=58.7u spiceprefix=X}
 C {lab_pin.sym} 300 -160 0 0 {name=lfi1 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 -100 0 0 {name=lfi2 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 -40 0 0 {name=lfi3 sig_type=std_logic lab=VSS}
 T {Mf's isolated p-well, n-well on VBN too: only its deep n-well junction loads VBN, where capacitance helps.
-w, l: two rows of ten fingers with their taps, estimated until drawn} 330 -130 0 0 0.2 0.2 {}
+w, l: the deep n-well as drawn round two rows of ten fingers and their taps} 330 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=Min l=2u w=9.375u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -330 0 0 {name=lin1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -520 -300 0 0 {name=lin2 sig_type=std_logic lab=IREF}
