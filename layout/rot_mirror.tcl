@@ -19,6 +19,7 @@ set rsm4  0.088    ;# metal4 sheet resistance, ohm/sq (kit's Magic extraction, t
 set wrn   2.6      ;# metal4 VSS rail over the NMOS row
 set wrp   9.0      ;# metal4 VDDA rail over the PMOS row
 set iref  50.0e-6  ;# reference current
+set em    1.4      ;# deep n-well beyond the active inside it (1.24 at least)
 
 # ---- drawing helpers ----
 proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
@@ -136,17 +137,24 @@ proc tap {kind x1 x2 y key} {
 # ---- isolated p-well: deep n-well in the box, the kit's n-well ring with its n-taps on metal1,
 # p-well inside the ring; the rectangle and two tap points go to CELL.wells (the n-tap point near
 # the ring's corner, where its metal1 carries no contact) ----
+# The kit's ring reaches 0.365 into the deep n-well; the ring of n-well over deep n-well must be 0.62
+# wide, so n-well is painted 0.8 in from the edge all round, and the p-well inside that.
 proc isowell {x1 y1 x2 y2 xp yp} {
     global wells
     box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     sg13g2::deep_nwell_draw
-    R pwell [expr {$x1+0.365}] [expr {$y1+0.365}] [expr {$x2-0.365}] [expr {$y2-0.365}]
+    R nwell $x1 $y1 $x2 [expr {$y1+0.8}]
+    R nwell $x1 [expr {$y2-0.8}] $x2 $y2
+    R nwell $x1 $y1 [expr {$x1+0.8}] $y2
+    R nwell [expr {$x2-0.8}] $y1 $x2 $y2
+    R pwell [expr {$x1+0.8}] [expr {$y1+0.8}] [expr {$x2-0.8}] [expr {$y2-0.8}]
     lappend wells [list $x1 $y1 $x2 $y2 [expr {$x1-0.03}] [expr {$y1+0.05}] $xp $yp]
 }
 # the ring's n-tap metal1 at its bottom edge, tied down by a jog to line KEY
 proc ringtie {x y1 key} {
     set y [expr {$y1 - 0.03}]
     R metal1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     V 1 $x $y
     jog $x $y $key
 }
@@ -227,13 +235,14 @@ set xpt [expr {$xr - 2.0}]
 bar psub $xpt [expr {$yM-1.4}] $xpt [expr {$yM+1.4}]
 V 1 $xpt [expr {$yM-1.1}]
 jog $xpt [expr {$yM-1.1}] M:SFR
-set wM [list [expr {$xpt-1.4}] [expr {$yM-2.7}] [expr {$xr+2.1}] [expr {$yM+3.1}]]
+set wM [list [expr {$xpt-0.25-$em}] [expr {$yM-1.4-$em}] [expr {$xr+0.49+$em}] [expr {$yM+1.4+$em}]]
 isowell {*}$wM $xpt $yM
-ringtie [expr {$xr+0.8}] [lindex $wM 1] M:SFR
+ringtie [expr {$xr+1.2}] [lindex $wM 1] M:SFR
 
 # ---- row F: the follower Mf in its isolated well ----
 # 200/5 as two devices of ten 10 um fingers, the upper one turned over, gates facing each other
-# across the SNS line; p-tap strips down both sides inside the well
+# across the SNS line, each gate jogged to it (the generator's joined gates break the metal2
+# spacing at L 5 um); p-tap strips down both sides inside the well
 set hF 10.55
 lassign [row F {VDDA VBN} "" [expr {2*$hF + 2.8}] {} 1.6] yF
 set yFa [expr {$yF - 1.4 - $hF/2.0}]
@@ -243,19 +252,19 @@ set xF 30.0
 set xFl [expr {$xF - 27.05}]; set xFr [expr {$xF + 27.05}]
 set keys {}
 for {set k 0} {$k <= 10} {incr k} {lappend keys [expr {$k % 2 ? "F:VBN" : "F:VDDA"}]}
-set da [dev sg13_lv_nmos $xF $yFa {w 10 l 5 nf 10 conn_gates 1}]
+set da [dev sg13_lv_nmos $xF $yFa {w 10 l 5 nf 10}]
 inwell
 strips $da $keys
 for {set k 0} {$k < 10} {incr k} {gate $da F:SNS $k}
 # the upper device: drawn upright, then turned about its diffusion centre; its strips reach the
 # lines above, which run left like the others
-set db [dev sg13_lv_nmos $xF $yFb {w 10 l 5 nf 10 conn_gates 1}]
+set db [dev sg13_lv_nmos $xF $yFb {w 10 l 5 nf 10}]
 select cell d$ndev
 upsidedown
 set b [box values]
 move to [lindex $b 0]um [g [expr {[lindex $b 1] + 2*$yFb - ([lindex $b 1]+[lindex $b 3])}]]um
 inwell
-set ytopF [expr {$yFb + $hF/2.0 + 0.9}]
+set ytopF [expr {$yFb + 5.0 + $em}]
 line F:VDDAt VDDA [expr {$ytopF + 0.5}]
 line F:VBNt VBN [expr {$ytopF + 0.5 + $lp}]
 set ycur [expr {$ytopF + 0.5 + 2*$lp + 1.2}]
@@ -266,9 +275,9 @@ foreach xpt [list [expr {$xFl - 1.0}] [expr {$xFr + 1.0}]] {
     V 1 $xpt [expr {$yFa-4.2}]
     jog $xpt [expr {$yFa-4.2}] F:VBN
 }
-set wF [list [expr {$xFl - 2.3}] [expr {$yFa - $hF/2.0 - 0.9}] [expr {$xFr + 2.3}] $ytopF]
+set wF [list [expr {$xFl - 1.25 - $em}] [expr {$yFa - 5.0 - $em}] [expr {$xFr + 1.25 + $em}] $ytopF]
 isowell {*}$wF [expr {$xFl - 1.0}] $yF
-ringtie [expr {$xFl - 2.0}] [lindex $wF 1] F:VBN
+ringtie [lindex [dict get $da gates] 0] [lindex $wF 1] F:VBN
 
 # ---- row P: the PMOS mirror Mpd/Mps, interleaved ABBA ----
 set prow {D Mpd Mps Mps Mpd Mpd Mps Mps Mpd Mpd Mps Mps Mpd Mpd Mps Mps Mpd D}

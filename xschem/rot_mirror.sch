@@ -79,7 +79,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=lMSrg sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 -270 0 0 {name=lMSrs sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 920 -300 0 0 {name=lMSrb sig_type=std_logic lab=SFR}
 T {follower replica: Msf / 10} 960 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5.8u w=5.5u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5.6u w=5.54u spiceprefix=X}
 C {lab_pin.sym} 1200 -360 0 0 {name=lMSisoi sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -300 0 0 {name=lMSison sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -240 0 0 {name=lMSisos sig_type=std_logic lab=VSS}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1380 -100 0 0 {name=lMSbg sig_type=std_logic lab=TRK}
 C {lab_pin.sym} 1420 -70 0 0 {name=lMSbd sig_type=std_logic lab=VBSF}
 C {lab_pin.sym} 1420 -100 0 0 {name=lMSbb sig_type=std_logic lab=VDDA}
 T {boost into the tail diode} 1460 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 300 -100 0 0 {name=Dfiso model=isolbox l=25.7u w=58.7u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 300 -100 0 0 {name=Dfiso model=isolbox l=26.15u w=59.4u spiceprefix=X}
 C {lab_pin.sym} 300 -160 0 0 {name=lfi1 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 -100 0 0 {name=lfi2 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 -40 0 0 {name=lfi3 sig_type=std_logic lab=VSS}
