@@ -160,8 +160,9 @@ proc ringtie {x y1 key} {
 }
 
 # ---- the rows' vertical plan ----
-# A row: NB lines below (strip nets), then the tap strip, then the devices (height H), then NA gate
-# lines. Returns the diffusion centre; lines are keyed ROW:NET (below) and ROW:gNET (above).
+# A row: the lines BELOW (its strips' nets), its tap strip under a line of TAPNET, the devices (height
+# H), then the lines ABOVE (its gates' nets). Returns the devices' diffusion centre and the tap's y;
+# lines are keyed ROW:NET (below) and ROW:gNET (above).
 set ycur 0.0
 proc row {name below tapnet h above {gap 1.2}} {
     global ycur lp
@@ -361,9 +362,11 @@ set ylab [expr {($yt0 + $yt1)/2.0}]
 set ports {VDDA VSS IREF VBN VBSF}
 set inner {}
 foreach n $nets {if {$n ni $ports} {lappend inner $n}}
+# VSS at the rail's feed of row N, so that the reference's and the input's sources sit at the port
 foreach n [concat $ports $inner] {
     set x [lindex $trunk($n) 0]
-    box [g $x]um [g $ylab]um [g $x]um [g $ylab]um
+    set y [expr {$n eq "VSS" ? $yN : $ylab}]
+    box [g $x]um [g $y]um [g $x]um [g $y]um
     label $n FreeSans 0 0 0 0 c metal5
     if {$n in $ports} {port make}
 }
@@ -371,12 +374,15 @@ foreach n [concat $ports $inner] {
 # ---- source rail drop of row N ----
 # Each finger's source current enters the metal4 rail at its strip; the rail is fed at the trunk.
 # A finger's source sits above the trunk by the sum, over the segments between, of each segment's
-# resistance times the current of all fingers beyond it. Printed: the largest, and the difference
-# of the mean source levels of the input diode against its copy and the reference, which moves
-# their currents by gm/I times it (about 25 /V in weak inversion).
-array set ifin {Min 1 Mn1 1 Mref 1 Mfs 1 Mb1 1 MSn 1}
-set ifin(Min) [expr {$iref/3}]; set ifin(Mn1) $ifin(Min); set ifin(Mref) $ifin(Min)
-set ifin(Mfs) 16e-6; set ifin(Mb1) 16e-6; set ifin(MSn) 16e-6
+# resistance times the current of all fingers beyond it. Printed: the largest, the difference of
+# the mean source levels of the input diode against its copy and the reference, and the reference's
+# level above the port (against the DAC units' ground); each moves a current by gm/I times it
+# (about 25 /V in weak inversion).
+# a finger's current: a third of IREF in the input, its copy and the reference; one unit's 16 uA in
+# each finger of the follower's bias, the tail reference and the floor
+set ifin(Min) [expr {$iref/3}]
+foreach n {Mn1 Mref} {set ifin($n) $ifin(Min)}
+foreach n {Mfs Mb1 MSn} {set ifin($n) 16e-6}
 set fing [lsort -real -index 1 $fing]
 set v 0.0
 set xl $xv
@@ -394,6 +400,7 @@ puts "rail_row_ohm = [format %.3f [expr {$rsm4 * ($xNr - $xv) / $wrn}]] (trunk t
 puts "rail_drop_mv = [format %.4f [expr {$v*1e3}]]"
 puts "rail_input_copy_uv = [format %.3f [expr {([mean $vs(Mn1)] - [mean $vs(Min)])*1e6}]]"
 puts "rail_input_ref_uv = [format %.3f [expr {([mean $vs(Mref)] - [mean $vs(Min)])*1e6}]]"
+puts "rail_ref_uv = [format %.3f [expr {[mean $vs(Mref)]*1e6}]] (the reference's sources above the VSS port)"
 puts "devices = $ndev"
 
 # ---- wells, for the extraction's isolbox ----
