@@ -74,10 +74,11 @@ proc stepped {from to at} {
     return $lines
 }
 
-# release: RST_N rises on this falling clock edge, and the clock's first rise follows 0.5 ns later
-proc setting {name phase data release stop step tag fullscale reference} {
+# release: RST_N rises on this falling clock edge, and the clock's first rise follows 0.5 ns later;
+# the clock gives PULSES rising edges, or runs to the end where PULSES is 0
+proc setting {name phase data release stop step tag fullscale reference {pulses 0}} {
     set lines [list "* $name: written by benches/$::bench.tcl for this run only" $::shared {*}$phase {*}$data]
-    lappend lines [format ".param release = %.4fn" $release] \
+    lappend lines [format ".param release = %.4fn" $release] [format ".param clkn = %d" $pulses] \
         ".control" \
         "set tag = $tag" \
         [format "set stop = %.3fn" $stop] \

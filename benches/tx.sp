@@ -22,8 +22,9 @@ xirf virs 0 iref iref_source
 * ---- drivers ----
 * the kit's buffer cells on their own supply; the phase and data sources are the run's
 vdrv vdrv 0 {vddd}
-* the clock held low in reset, its first rise 0.5 ns after release
-vclk  clk_src 0 pulse(0 {vddd} {release + 0.5n} 30p 30p 0.47n 1n)
+* the clock held low in reset, its first rise 0.5 ns after release; clkn pulses, or without end
+* where clkn is 0
+vclk  clk_src 0 pulse(0 {vddd} {release + 0.5n} 30p 30p 0.47n 1n {clkn})
 vrst  rst_src 0 pwl(0 0 {release} 0 {release + 30p} {vddd})
 xdclk clk     clk_src    vdrv 0 sg13g2_buf_4
 xdrst rst_n   rst_src    vdrv 0 sg13g2_buf_1

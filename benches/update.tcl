@@ -47,10 +47,14 @@ set stop    146.0
 # A 50 ps limit on the time step reads the same settling as 10 ps, in three quarters of the time.
 set step    50p
 set symbol  {"vidata i_data_src 0 {vddd}" "vqdata q_data_src 0 {vddd}"}
+# With the symbol and the code held, no decoder output moves after the edge that shows the new
+# weights: the clock stops after the next edge, at 20.5 ns (17 rises from 4.5 ns), and the rest of
+# the run has no switching to follow.
+set pulses  17
 set runs [dict create full {16 112} step [list $step_from $step_to]]
 dict for {name codes} $runs {
     lassign $codes from to
-    setting $name [stepped $from $to $change] $symbol $release $stop $step $from 0 0
+    setting $name [stepped $from $to $change] $symbol $release $stop $step $from 0 0 $pulses
 }
 
 puts [format "step_from = %d" $step_from]

@@ -17,8 +17,8 @@
 #   - without Magic's capacitance between a well's p-well and its ring where they are two nodes: that
 #     junction is the isolbox model's (Magic gives the ring none to the substrate).
 # The sign-off's match reads no isolbox in a schematic, so the netlist is matched here as well: netgen
-# with the kit's set-up, wiring capacitors left out and the isolbox a black box on both sides, must
-# report that the circuits match.
+# with the kit's set-up, wiring capacitors and shorted dummies left out and the isolbox a black box on
+# both sides, must report that the circuits match.
 # netgen leaves a black box's sizes alone, so the wells' sizes are compared with the schematic's here.
 # Each well is checked before it is used: deep n-well paint over the whole rectangle and no further
 # (its bounding box there is the rectangle), and both points (with all paint within 0.1 um of them) on one node of the netlist.
@@ -142,6 +142,8 @@ foreach line [split $text "\n"] {
         continue
     }
     if {[regexp -nocase {^\.ends} $line]} continue
+    # Magic's end-of-line notes ("$ **FLOATING" on a net with no device) are comments
+    regsub {\s+\$.*$} $line "" line
     if {[regexp -nocase {^\.} $line]} {fail "Magic's netlist has an unread line: $line"}
     lappend body $line
 }
@@ -241,11 +243,25 @@ puts "extract: $dir/$cell.ext.spice: [llength $iso] isolbox, $nc capacitors kept
 # ---- match against the schematic ----
 set setup [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
 if {![file readable $setup]} {fail "no netgen set-up for ihp-sg13g2 under PDK_ROOT"}
+# the netlist as matched: without the shorted dummies (drain, gate and source on one node), as the
+# sign-off's own match leaves them out
+set fh [open $dir/$cell.ext.spice]
+set lvs {}
+foreach line [split [read $fh] "\n"] {
+    set w [regexp -all -inline {\S+} $line]
+    if {[regexp {^X} [lindex $w 0]] && [regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $w 5]]
+        && [lindex $w 1] eq [lindex $w 2] && [lindex $w 2] eq [lindex $w 3]} continue
+    lappend lvs $line
+}
+close $fh
+set fh [open $cell.lvs.spice w]
+puts $fh [join $lvs "\n"]
+close $fh
 # the kit's set-up, and the wiring capacitors left out of the match
 set fh [open netgen_setup.tcl w]
 puts $fh "source [list $setup]\nignore class c"
 close $fh
-catch {exec netgen -batch lvs "$dir/$cell.ext.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
+catch {exec netgen -batch lvs "$cell.lvs.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
 if {![file readable $cell.lvs.txt]} {fail "netgen wrote no $cell.lvs.txt ($dir/ext/netgen.log)"}
 set fh [open $cell.lvs.txt]
 set rep [read $fh]

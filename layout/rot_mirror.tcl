@@ -229,14 +229,14 @@ foreach {x pars keys gkey} {
 tap psub -0.4 22.0 $ytM M:tap
 # MSr: drain and gate on VDDA, source and body on SFR; p-tap strip on its left inside the well
 set xr 28.0
-set d [dev sg13_lv_nmos $xr $yM {w 2.8 l 0.3 nf 1}]
+set d [dev sg13_lv_nmos $xr $yM {w 2.5 l 0.35 nf 1}]
 inwell
 strips $d {M:VDDA M:SFR}; gate $d M:gVDDA
 set xpt [expr {$xr - 2.0}]
 bar psub $xpt [expr {$yM-1.4}] $xpt [expr {$yM+1.4}]
 V 1 $xpt [expr {$yM-1.1}]
 jog $xpt [expr {$yM-1.1}] M:SFR
-set wM [list [expr {$xpt-0.25-$em}] [expr {$yM-1.4-$em}] [expr {$xr+0.49+$em}] [expr {$yM+1.4+$em}]]
+set wM [list [expr {$xpt-0.25-$em}] [expr {$yM-1.4-$em}] [expr {$xr+0.515+$em}] [expr {$yM+1.4+$em}]]
 isowell {*}$wM $xpt $yM
 ringtie [expr {$xr+1.2}] [lindex $wM 1] M:SFR
 

@@ -13,7 +13,9 @@ xbim  VDDA VSS VBSF OIM BBIM rot_buffer
 xbqp  VDDA VSS VBSF OQP BBQP rot_buffer
 xbqm  VDDA VSS VBSF OQM BBQM rot_buffer
 
-* ---- wire loads of nets not yet drawn, Metal3 at 0.2 fF/um ----
+* ---- wire loads of the nets between the drawn blocks, Metal3 at 0.2 fF/um ----
+* Each block is simulated from its extraction, with its own wiring; these nets join the blocks and
+* stay estimated until the analog half is drawn as one macro.
 * load nodes, core to loads and buffers, about 75 um each
 cwoip OIP VSS 15f
 cwoim OIM VSS 15f

@@ -73,13 +73,13 @@ C {lab_pin.sym} 520 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {tail diode: one of a tail's ten 4 um / 1 um fingers} 560 -30 0 0 0.2 0.2 {}
 T {Tail boost from a replica of the idle buffer and its mixer device (MS devices)} 860 -440 0 0 0.25 0.25 {}
 T {MSr on MSt, a tenth of an idle buffer, and MSx, a copy of the mixer device, see what the idle mixer side sees; while MSx carries more than MSn's one DAC unit, TRK sits near VDDA and MSb adds nothing. Where the PMOS is slow against the NMOS (fs, cold), TRK falls and MSb raises the tails until the idle side's V_SG is back.} 860 -415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSr l=0.3u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSr l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=lMSrd sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 880 -300 0 0 {name=lMSrg sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 -270 0 0 {name=lMSrs sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 920 -300 0 0 {name=lMSrb sig_type=std_logic lab=SFR}
 T {follower replica: Msf / 10} 960 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5.6u w=5.54u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1200 -300 0 0 {name=MSiso model=isolbox l=5.6u w=5.565u spiceprefix=X}
 C {lab_pin.sym} 1200 -360 0 0 {name=lMSisoi sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -300 0 0 {name=lMSison sig_type=std_logic lab=SFR}
 C {lab_pin.sym} 1200 -240 0 0 {name=lMSisos sig_type=std_logic lab=VSS}
