@@ -29,7 +29,7 @@ xdut vdda 0 oip oim oqp oqm rot_load
 .control
 set num_threads=1
 op
-* DAC full scale at tt (architecture): the full-scale drop is that current through the load
+* DAC full scale at tt, as planned: the full-scale drop is that current through the load
 let ifs = 1.01e-3
 let rip = (v(vdda) - v(oip))/i(vmip)
 let rim = (v(vdda) - v(oim))/i(vmim)

@@ -165,10 +165,12 @@ output. Through that time the output falls as low as 0.7 % of its final size on 
 ------------------------------
 
 The corners are the specification's: tt (1.20 V, 27 °C), ss_cold (1.08 V, −40 °C, worst-case passives),
-ss_hot (1.08 V, 85 °C, worst-case passives) and ff_hot (1.32 V, 85 °C, best-case passives). The drawn
-core (the two DACs, the switches and their drivers) is simulated from its extracted netlist
-(capacitance only); the mirror, the loads and the followers from their schematics; the decoder from its
-synthesised cells (power bench) or its RTL in co-simulation (tx bench). The table gives every row of
+ss_hot (1.08 V, 85 °C, worst-case passives) and ff_hot (1.32 V, 85 °C, best-case passives). Every leaf
+of the analog half is drawn and simulated from its extracted netlist (capacitance only): the core (the
+two DACs, the switches and their drivers), the mirror, the loads and the followers, the last two with
+their isolated wells as drawn (section 9); the nets between the blocks keep their wire-load estimates.
+The decoder is simulated from its synthesised cells (power bench) or its RTL in co-simulation (tx
+bench). The table gives every row of
 the specification at every corner where it applies, with its margin to the limit and its source.
 
 .. csv-table::

@@ -223,3 +223,131 @@ fix is still to come). Figures name the run that showed them.
     against 0.310 % and a gate spread of 10.1 ps against 9.1 ps, in 21 minutes of one core against
     27 (the two on differently loaded machines); it keeps 10 ps, because its transitions are measured
     within 50 ps of the clock.
+
+8. Fifth issue: the mirror, the loads and the followers drawn
+-------------------------------------------------------------
+
+41. **The extracted loads had no resistors.** The first bench run at tt stopped on a division by zero
+    in every sample: the extracted ``rot_load`` held only capacitors, and ``signoff extract`` said
+    that the resistor "has no EXTBlock (111/0), so it is no device". Cause: Magic writes the kit's
+    rppd without the tip and halo implant block, and a mask hint set on the top cell to add it is
+    written into the GDS of that session but lost when the ``.mag`` is saved (the property is kept
+    without its rectangles). Fix: the layout script flattens one generated rppd into a cell of its
+    own, writes that cell's GDS with the block as a mask hint (0.18 µm out from the poly, as the
+    kit's rule grows it) and reads it back with ``gds readonly true``, so Magic keeps the cell's
+    GDS as written; the row places six instances of it. LVS then matched four rppd, the two shorted
+    dummies dropped.
+42. **The VDDA strap's via2 array wrote no cuts.** Cause: the script painted each via2 as a 0.19 µm
+    square; Magic's contact layers are areas from which the GDS cuts are generated, and an area
+    smaller than a cut with its border gives none, so metal3 lay on metal2 unjoined. Fix: one via2
+    area over the overlap of the two metals; Magic cuts it into the kit's array (605 cuts).
+43. **The I/Q match missed the loads' share of the mismatch budget at one sample in 20.** The row
+    ``load_iq_match`` (at most 0.49 %, the loads' equal share in variance of the 0.2° mismatch line)
+    read 0.607 to 0.613 % at sample 19 of each corner with rppd 6 µm × 4.6 µm (27.6 µm² a load),
+    0.41 % or less at the other 19; the rms over the 20 samples was 0.25 %. Cause: the kit's rppd
+    matching (1.5 %·µm) gives about 1.5 %/√(area in µm²) a resistor, and about the same on the sum
+    of two against the sum of two; the drawing cannot move it, since the simulated mismatch follows
+    the device's area alone. A first doubling of the area (8.4 µm × 6.55 µm, 55 µm²) still read
+    0.605 %: Magic numbered the six resistors of the new row in another order, so each sample's
+    draws fell on other devices, and this order was the worst of the 360 ways of putting four of
+    the six draws on the four loads (0.44 % at the median of them). A size chosen for one
+    numbering is a lottery on the next. Fix: each load 11.6 µm × 9.15 µm (106 µm², 3.8 times the
+    first), the same 211 Ω (210.9 Ω at tt) and shape; the worst of the 20 samples over all 360
+    numberings is then 0.43 %. Whole run of ``signoff/load.toml``: SIGNOFF PASS, the row 0.343,
+    0.344, 0.345 and 0.343 % at tt, ss_cold, ss_hot and ff_hot (sample 17), rms 0.14 %; DRC and
+    LVS clean, the cell 1,894 µm² (from 886). Each output node carries about 4 fF more of the
+    model's body capacitance: the rotator's bandwidth at ss_hot went from 2.08 to 2.06 GHz (at
+    least 1.5), the load pole from 2.76 to 2.73 GHz, and at tt the phase rms from 0.1731 to
+    0.1732°, amplitude 0.213 dB and efficiency 0.707 unchanged (``signoff sim`` of the rotator's
+    ac at ss_hot and static at tt, schematic, no mismatch, before and after).
+44. **VBN shorted to VSS in the first extraction.** Magic's netlist had no VBN net: the reference's
+    gate, the follower's source and the substrate were one node. Cause: the substrate ring's right
+    side was placed from the follower's well alone, and the row of L 2 µm devices reaches further
+    right; the ring's metal1 crossed the gate contact of the last follower-bias finger. Fix: the
+    ring clears the widest row and both wells. Found by erasing one layer and one region at a time
+    and extracting again (one second a run).
+45. **The isolated devices had a body node of their own.** The follower's and the tail replica's
+    bulk came out as ``d26/sub`` and ``d25/sub``, not VBN and SFR. Cause: each generated device is a
+    subcell, and Magic gives a subcell's device the subcell's substrate, not the p-well painted round
+    it in the top cell. Fix: those devices are flattened into the top cell in place, with their
+    generator's labels erased.
+46. **The kit's deep n-well procedure alone fails the isolated-well rules.** ``nmosi.d`` (an
+    unbroken ring of n-well over deep n-well at least 0.62 µm wide; the procedure's ring reaches
+    0.365 µm inside) and ``nmosi.b`` (deep n-well at least 1.24 µm beyond the active inside it).
+    Fix: n-well painted 0.8 µm in from the deep n-well's edge all round, the p-well inside that, and
+    the deep n-well 1.4 µm beyond every active it holds.
+47. **Metal2 spacing inside the follower's generated devices.** With ``conn_gates 1`` at L 5 µm the
+    generator's gate bar on metal2 comes 0.1 µm from the strips' metal2 (``M2.b``). Fix: the gates
+    are left apart and each is jogged to the SNS line.
+48. **A well's n-tap point read no node.** The point was at the middle of the ring's side, where the
+    kit's metal1 is all contact, and a search for metal1 found none. Fix: the point sits near the
+    ring's corner, on bare metal1.
+49. **OUT shorted to VSS in the extraction.** Magic's netlist of the first drawing had the follower's
+    sources, its p-well tap and the tail's drains on VSS. Cause: the follower was the generator's
+    subcell, which holds no tap; Magic takes the body of such a subcell for the global substrate,
+    not for the p-well painted round it in the top cell. Fix: the follower is flattened into the top
+    cell, so its body is the painted p-well, tied by the tap to OUT; the lead's extraction then reads
+    the isolbox as OUT OUT VSS, as the schematic has it.
+50. **The follower's and the tail's drains floated.** Cause: the generator puts its "drain" vias on
+    the even strips and its "source" vias on the odd ones; asking for drain vias gave metal2 to the
+    strips drawn as sources, and the drain straps landed on bare metal1. Fix: ``viasrc 100 viadrn 0``,
+    the odd strips drawn as drains.
+51. **No metal1 found at the well's n-tap point.** The first ``rot_buffer.wells`` put the ring's
+    point at the middle of a side, where the kit's ring is one long contact tile; Magic's contact
+    tiles are not metal1, so the extraction found none. Fix: the point is the ring's corner, past the
+    end of its contacts.
+52. **Metal1 spacing at the gate pads** (KLayout M1.b, 12 places, then 1). Cause: a 0.3 µm gate strap
+    came within 0.18 µm of the strips' via pads, and the follower's gate via sat over its centre
+    strip's end. Fix: straps as wide as the generator's pads (0.2 µm), and the via 0.1 µm higher.
+53. **The gain droop missed its 1 % at ff_hot** (row ``sf_gain_droop``: -1.010 %, the gain higher at
+    full scale than idle). Cause: the idle follower's gate is at VDDA, so its V_DS is only its V_GS
+    (0.39 V at ff_hot), where its output conductance runs high (209 µS against a gm of 3.44 mS); at
+    full scale V_DS is 0.23 V larger and the conductance falls to 156 µS. The tail pulls the other
+    way (its conductance rises and its current falls as the level falls), so a longer tail or less
+    tail current made it worse in a schematic sweep, which chose the attempts. Figures from
+    ``signoff sim signoff/buffer.toml buffer --corner tt,ss_cold,ss_hot,ff_hot -j 1`` on the
+    extracted cell (tt, ss_cold, ss_hot, ff_hot, in %), and single rotator runs (``ac`` at
+    ss_hot, ``static`` at ff_hot and ss_cold, ``--samples 0 -j 1``):
+
+    - As drawn, L 0.3 µm, W 28 µm, well 10.14 x 5.5 µm: -0.483, -0.083, -0.262, **-1.010**.
+      Rotator: bandwidth 2.128 GHz; phase rms 0.153° (ff_hot), 0.228° (ss_cold); amplitude
+      0.206 dB, 0.223 dB; follower-tail margin 0.376 V, 0.098 V; idle mixer device 19.7 µA
+      (ss_cold).
+    - Attempt 1, L 0.4 µm, W 28 µm (V_GS as before at ss_hot), well 10.14 x 5.9 µm: -0.405,
+      -0.030, -0.135, **-0.888**; tail margin 0.084 V (ss_cold), 0.049 V (ss_hot). Met, but the
+      gate area grew by a third and the bandwidth fell to 2.020 GHz, and the V_GS at ss_cold fell
+      by 9 mV, the idle mixer device to 15.4 µA: the wrong way for the idle side at the skewed
+      corners. Rotator: phase rms 0.156°, 0.230°; amplitude 0.207 dB, 0.223 dB; follower-tail
+      margin 0.370 V, 0.107 V.
+    - Attempt 2, kept: L 0.35 µm, W 25 µm (the gate area within 4 % of before, V_GS 5 to 16 mV
+      higher), well 9.39 x 5.7 µm: -0.400, +0.003, -0.108, **-0.912**; tail margin 0.070 V
+      (ss_cold), 0.037 V (ss_hot); tail at most 372 µA (ff_hot); idle mixer device at least
+      22.6 µA (ss_cold). Rotator: bandwidth 2.057 GHz; phase rms 0.156°, 0.231°; amplitude
+      0.207 dB, 0.223 dB; follower-tail margin 0.359 V, 0.093 V.
+
+    Both attempts raise the rotator's phase rms by about 0.003°: the follower's negative droop had
+    partly cancelled the other compression shapes.
+54. **A hierarchical extraction loaded the follower with false capacitance.** The first netlist of
+    ``layout/extract.tcl`` held 986 fF from VBSF to OUT and 2.9 pF in all on the follower (the buffer
+    helper's ``signoff run`` of the buffer's configuration, its pex figure), against about 12 fF from
+    the sign-off's own extraction of the same layout. Cause: Magic extracted the block with its
+    devices as subcells, and counted the top cell's wires over a device's subcell as coupling to
+    it. Fix: the script flattens the block before extracting it, with the sign-off's settings, and
+    marks every MOS ``pre_layout=0``, as the sign-off does for its own netlists; the follower's OUT
+    then carries 11.6 fF of wiring.
+55. **The mirror's own match failed on its dummies.** netgen reported a mismatch for the drawn
+    mirror: its six shorted dummies stood in the netlist, and Magic's ``$ **FLOATING`` notes on
+    seven capacitor lines were read as elements. Fix: the script drops the notes, and matches a copy
+    without the devices whose drain, gate and source are one node, as the sign-off's own match
+    does; the netlist that is simulated keeps the dummies.
+56. **The tail boost's replica no longer matched the follower.** The follower moved to W 25 µm,
+    L 0.35 µm (note above); the replica MSr in the mirror, meant as a tenth of an idle follower, was
+    still 2.8 µm by 0.3 µm, so the follower's V_GS sat 5 to 16 mV above the replica's (the buffer
+    helper's runs). Fix: MSr 2.5 µm by 0.35 µm, its well 5.565 µm by 5.6 µm.
+57. **An update run spent most of its time on a clock that changes nothing.** Each update run ran
+    the clock to its end (146 ns), and the kit's clock buffer at transistor level switched every
+    0.5 ns, so a run took 10 minutes of one core at tt (``signoff sim`` of the update bench; this run and
+    the next on a machine shared with the block helpers' runs). With the symbol and the code held, no decoder output moves
+    after the edge that shows the new weights (16.5 ns). Fix: the clock stops after its edge at
+    20.5 ns; the same bench took 3.3 minutes and read 50.583 ns and 76.433 ns of settling against
+    50.58 ns and 76.471 ns (the loads drawn in the second run, the schematic in the first).

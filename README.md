@@ -9,9 +9,10 @@ efficiency stays between 71 % and 100 % (the conventional four-source rotator sw
 71 %). Technique: the low-power, element-scalable 60 GHz 4-element phased-array transceiver in 65 nm
 CMOS, Section III.A (phase-rotating quadrature mixer).
 
-State: fourth issue. Every block is transistors; the core (the two DACs and the eight switches with
-their gate circuits) is drawn in Magic and simulated from its extraction (capacitance only); the mirror,
-the loads and the buffers are simulated from their schematics. A real-number model of the analog half
+State: fifth issue. Every block is transistors, and every leaf of the analog half is drawn in Magic and
+simulated from its extraction (capacitance only): the core (the two DACs and the eight switches with
+their gate circuits), the mirror, the loads and the buffers, each signed off on its own. A real-number
+model of the analog half
 takes its parameters from block runs at each corner and is held to the transistors, and its yield sweep
 counts every mismatch of the static bench; the decoder goes through the kit's OpenROAD flow. Both
 feedback loops of the bias (the mirror and the tail boost) are shown stable, and phase updates are
@@ -39,11 +40,11 @@ The table gives each block, the view it is made from and what it is.
 
 | block | view | what it is |
 |---|---|---|
-| `rot_mirror` | `xschem/rot_mirror.sch` | IREF into an NMOS input diode (0.43 to 0.52 V over the corners and crossings, R4 and X1), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
+| `rot_mirror` | `xschem/rot_mirror.sch`, `layout/rot_mirror.tcl` (drawn) | IREF into an NMOS input diode (0.43 to 0.52 V over the corners and crossings, R4 and X1), returned by a PMOS mirror into the sense node; replica of the on switch over the reference (3.125 units); VBN driven by a body-tied W/L 200/5 follower; VBSF for the buffer tails, raised by a replica of the idle follower and mixer device where the idle side would starve |
 | `rot_dac` (x2) | `xschem/rot_dac.sch` | 63 units W 3 µm L 2 µm, each its own instance, in binary groups switched at the gate (VBN or VSS); one dummy |
 | `rot_switch` | `xschem/rot_switch.sch` | 8 NMOS switches (the units' cascodes) with skewed two-inverter drivers, rise before fall |
-| `rot_load` | `xschem/rot_load.sch` | 4 rppd, 6 µm x 4.6 µm, 211 Ω |
-| `rot_buffer` (x4) | `xschem/rot_buffer.sch` | NMOS source follower W 28 µm L 0.3 µm, body on source in the kit's isolated well; tail of ten W/L 4/1 fingers sized for 300 µA |
+| `rot_load` | `xschem/rot_load.sch`, `layout/rot_load.tcl` (drawn) | 4 rppd, 11.6 µm x 9.15 µm, 211 Ω, in one row D IP QP QM IM D |
+| `rot_buffer` (x4) | `xschem/rot_buffer.sch`, `layout/rot_buffer.tcl` (drawn) | NMOS source follower W 25 µm L 0.35 µm, body on source in the kit's isolated well, drawn tight; tail of ten W/L 4/1 fingers sized for 300 µA |
 | `rot_core` | `layout/rot_core.tcl` (drawn), `spice/rot_core.sp` (its schematic) | the two DACs (128 sites in a common-centroid interleave with a dummy ring) and the switch row with its drivers on the array's centre line |
 | `rot_analog`, `rotator` | `spice/` | the levels above the leaves; bench fixtures: `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
 | `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK (one cycle of data latency); a new code taken once in four edges and shown four edges later; in reset the weights follow the PHASE pins |
@@ -145,10 +146,10 @@ Icarus Verilog, Yosys, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a ru
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Set up and run the main job, every bench at every corner and the sign-off of the rotator and of the
-drawn core:
+Set up and run the main job, every bench at every corner and the sign-off of the rotator and of each
+drawn block:
 
-    make all layout && signoff run signoff/rotator.toml && signoff run signoff/core.toml
+    make all layout && for c in buffer core load mirror rotator; do signoff run signoff/$c.toml; done
 
 Run the tests (the project's own extraction code, `measure/`, and the PRBS generator):
 
@@ -158,8 +159,11 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 
 - `make sim BENCH=static CORNER=tt`: one bench at one corner while designing (`BENCH=update` for the
   phase updates).
-- `make layout`: the core drawn by `layout/rot_core.tcl` into `build/layout/rot_core.gds`; it prints the
-  computed source-rail drop.
+- `make layout`: every drawn block from its script in `layout/` (the core into `build/layout/`, the
+  others into `build/layout/CELL/`), each printing its computed rail drop; for the mirror and the
+  buffers, whose isolated wells Magic does not extract, `layout/extract.tcl` then writes the block's
+  netlist (Magic's flat extraction with one isolbox a drawn well) and matches it to the schematic with
+  netgen.
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
 - `make yield`: the model bench's block runs at the four corners, then the model over 1,000 fixed
   mismatch seeds on each corner's parameters (outside CI; its result is in the datasheet).
@@ -174,7 +178,8 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 
 ```
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
-layout/     rot_core.tcl (the drawn core, Magic Tcl) and the script of its picture
+layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl;
+            extract.tcl (the netlist of a block with isolated wells) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
@@ -186,10 +191,12 @@ model/      rot_model.sv (the real-number model), its bench model.tcl with the b
 flow/       the decoder's OpenROAD configuration, constraints and flow.tcl, which prints slack and DRC
 measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
             settling, model agreement and yield
-tests/      tests of the extraction code, the loop bench's loop-gain reading and the PRBS generator; faults/
+tests/      tests of the extraction code, the isolated wells' netlist, the headroom replicas, the loop
+            bench's loop-gain reading and the PRBS generator; faults/
             holds the planted faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
-signoff/    rotator.limits.toml (locked copy), rotator.toml, core.toml, pending
+signoff/    rotator.limits.toml (locked copy), rotator.toml, one configuration a drawn block (core.toml,
+            mirror.toml, load.toml, buffer.toml), pending
 doc/        datasheet.rst with plots/ and the script of its plots, failures.rst (design failures, cause
             and fix), design_review.rst (the review's findings and their runs), crossings.rst (generated),
             run_minutes.tcl (each bench's minutes of one core in a whole sign-off run)
