@@ -322,8 +322,23 @@ The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q a
 block without fill and belong to the chip, so they are not run on the decoder; every other rule of the
 deck is.
 
-9. Layout of the core
----------------------
+9. Layout
+---------
+
+Every leaf of the analog half is drawn by a short Magic Tcl script of its own in ``layout/`` with the
+kit's device generators, loops over the devices and no router; ``make layout`` draws all four. Each
+has a substrate ring with taps, every port labelled on metal in its top cell, and its rail drop
+computed by its script. Each is signed off on its own (a configuration of kind analog at the four
+corners, with one row on the block alone), and the rotator simulates each from its extraction
+(capacitance only). The mirror and the followers hold isolated wells, which the kit's Magic set-up
+does not extract: ``layout/extract.tcl`` writes their netlists, Magic's flat extraction with one
+isolbox a drawn well, its size that of the deep n-well as painted, and matches each to its schematic
+with netgen. The sign-off's own match refuses the isolbox in a schematic, so their LVS items stand
+open with a tool reason in ``signoff/pending`` and this match stands in for them.
+
+9.1 Core
+~~~~~~~~
+
 
 The core is drawn by a Magic Tcl script: 128 unit sites (63 of DAC A, 63 of DAC B and two dummies) in a
 common-centroid interleave inside a dummy ring, with the switch row and its drivers on the array's
@@ -342,6 +357,54 @@ computed drop of 0.721 mV across the array.
 
 .. image:: plots/rot_core_layout.png
    :width: 480
+
+9.2 Mirror
+~~~~~~~~~~
+
+Five rows, each with its own channels of metal3 lines running to metal5 trunks that carry the ports.
+The L 2 µm NMOS row holds the reference, the input diode and the input's copy as
+D Mn1 Min Mref Min Mref Mn1 Mref Mn1 Min D: a 3 × 3 magic square, so that the three have their
+centroid on the centre site and the input and its copy the same second moment; beside them
+D Mfs Mb1 Mfs MSn Mfs Mb1 Mfs D. The PMOS mirror is D + 4 × (Mpd Mps Mps Mpd) + D, sixteen fingers of
+W 10 µm, L 2 µm. The body-tied follower that drives VBN (W/L 200/5) is two devices of ten fingers
+with their gates facing across the sense line, inside its isolated well; the tail boost's replica MSr
+sits in a small well of its own; the on-switch replica, the tail diode, the tail replica and the loop
+capacitor form one row. Inner nets that the benches read (XREF, SNS, SFR, TRK and others) are
+labelled, so the extraction keeps their names.
+
+⟨MIRROR_TABLE⟩
+
+.. image:: plots/rot_mirror_layout.png
+   :width: 420
+
+9.3 Loads
+~~~~~~~~~
+
+One row, D RIP RQP RQM RIM D: the I pair on sites 1 and 4 and the Q pair on sites 2 and 3 share the
+row's centre, so a gradient along the row moves R_IP + R_IM and R_QP + R_QM alike, and the P side is
+the mirror of the M side; the dummies give the outer loads the inner ones' neighbours. Each load is a
+kit rppd 11.6 µm by 9.15 µm (211 Ω), its area set by the I/Q match (failure note 43). A metal2 and
+metal3 strap joins the top contacts to VDDA at its centre; each output has its own pad, all four
+alike.
+
+⟨LOAD_TABLE⟩
+
+.. image:: plots/rot_load_layout.png
+   :width: 420
+
+9.4 Followers
+~~~~~~~~~~~~~
+
+One cell, used four times. The follower (W 25 µm, L 0.35 µm, four fingers) sits in a deep n-well drawn
+at the kit's enclosures around it and its p-well tap, with the tap, its sources and the well's ring on
+OUT; the tail (ten fingers of 4 µm, L 1 µm) lies turned beside it, its sources on a VSS tap column. The
+drawn well (5.70 µm by 9.39 µm, 53.5 µm²) is half the area of the first cut's estimate (9 µm by
+12.5 µm), and the isolbox model puts about 19 fF on OUT where the estimate put about 27 fF.
+
+⟨BUFFER_TABLE⟩
+
+.. image:: plots/rot_buffer_layout.png
+   :width: 300
 
 10. How the technique was adapted to SG13G2
 -------------------------------------------

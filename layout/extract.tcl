@@ -213,6 +213,72 @@ foreach s [lsort -real -index 0 [lsort -real -index 1 $swells]] d [lsort -real -
     }
 }
 
+# ---- fingers ----
+# Magic writes each finger as a device of its own. Fingers in parallel (one model, gate, bulk and
+# length, and the same two diffusion nodes) become one device with ng fingers, their widths and
+# junctions summed, as the schematic draws it, so the simulator evaluates one model a device. A
+# device with all four terminals on one node (a dummy on a rail) does nothing and is left out.
+proc spice_value {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $text -> num suf]} {
+        fail "unread value '$text' in Magic's netlist"
+    }
+    set mult [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} \
+        [string tolower $suf]]
+    return [expr {$num * $mult}]
+}
+set kept {}
+set groups [dict create]
+set ndummy 0
+foreach line $body {
+    set w [regexp -all -inline {\S+} $line]
+    if {![regexp {^X} [lindex $w 0]] || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $w 5]]} {
+        lappend kept $line
+        continue
+    }
+    lassign [lrange $w 1 4] d g s b
+    if {$d eq $g && $g eq $s && $s eq $b} {incr ndummy; continue}
+    set p [dict create as 0 ad 0 ps 0 pd 0]
+    foreach kv [lrange $w 6 end] {
+        if {![regexp {^([a-z_]+)=(\S+)$} $kv -> k v]} {fail "unread device parameter '$kv': $line"}
+        dict set p $k $v
+    }
+    foreach k [dict keys $p] {
+        if {$k ni {w l as ad ps pd}} {fail "device parameter $k not expected from Magic: $line"}
+    }
+    if {![dict exists $p w] || ![dict exists $p l]} {fail "a device without w or l: $line"}
+    set key [list [lindex $w 5] $g $b [spice_value [dict get $p l]] [lsort [list $d $s]]]
+    set f [dict create]
+    foreach k {w as ad ps pd} {dict set f $k [spice_value [dict get $p $k]]}
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create name [lindex $w 0] d $d s $s l [dict get $p l] n 0 \
+            w 0 as 0 ad 0 ps 0 pd 0]
+        lappend kept [list DEVICE $key]
+    }
+    set gr [dict get $groups $key]
+    # a finger turned the other way has its drain junction on the group's source
+    if {$d ne [dict get $gr d]} {
+        lassign [list [dict get $f as] [dict get $f ad] [dict get $f ps] [dict get $f pd]] fas fad fps fpd
+        dict set f as $fad; dict set f ad $fas; dict set f ps $fpd; dict set f pd $fps
+    }
+    foreach k {w as ad ps pd} {dict set gr $k [expr {[dict get $gr $k] + [dict get $f $k]}]}
+    dict incr gr n
+    dict set groups $key $gr
+}
+set body {}
+set nfingers 0
+foreach line $kept {
+    if {[lindex $line 0] ne "DEVICE"} {lappend body $line; continue}
+    set key [lindex $line 1]
+    set gr [dict get $groups $key]
+    incr nfingers [dict get $gr n]
+    lappend body [format "%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu" \
+        [dict get $gr name] [dict get $gr d] [lindex $key 1] [dict get $gr s] [lindex $key 2] \
+        [lindex $key 0] [expr {[dict get $gr w]*1e6}] [dict get $gr l] [dict get $gr n] \
+        [expr {[dict get $gr ad]*1e12}] [expr {[dict get $gr pd]*1e6}] \
+        [expr {[dict get $gr as]*1e12}] [expr {[dict get $gr ps]*1e6}]]
+}
+puts "extract: $nfingers fingers as [dict size $groups] devices, $ndummy dummies on a rail left out"
+
 # ---- write ----
 set out [open $dir/$cell.ext.spice w]
 puts $out "* $cell: extracted by layout/extract.tcl (Magic's flat extraction with capacitance, plus one"
