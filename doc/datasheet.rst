@@ -26,30 +26,30 @@ The table gives the main figures at the typical corner.
    * - phase resolution
      - 2.8125° (128 codes)
      - by construction
-   * - rms phase error, 128 codes, extracted core, no mismatch
-     - 0.173°
-     - R9
+   * - rms phase error, 128 codes, every leaf extracted, no mismatch
+     - 0.175°
+     - R12
    * - amplitude variation over the codes
      - 0.213 dB peak to peak
-     - R9
+     - R12
    * - worst-code current efficiency
      - 0.7071
-     - R9
-   * - bandwidth, DAC node to the mixer gates (ss_hot, extracted)
-     - 2.08 GHz
-     - R9
+     - R12
+   * - bandwidth, DAC node to the mixer gates (ss_hot, every leaf extracted)
+     - 2.01 GHz
+     - R12
    * - EVM at 1 GS/s QPSK, eight settings
-     - 0.310 %
-     - R9
+     - 0.304 % at tt
+     - R12
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
-     - 5.55 mW
-     - R9
+     - 5.54 mW
+     - R12
    * - full-scale DAC current
-     - 1.059 mA (63 units of 16.8 µA)
-     - R9
-   * - drawn core (two DACs and the switch row)
-     - 12,452 µm²
-     - R9
+     - 1.056 mA (63 units of 16.8 µA)
+     - R12
+   * - drawn blocks: core, mirror, loads, one follower (four used)
+     - 12,452 µm², 8,458 µm², 1,894 µm², 235 µm²
+     - R12
 
 2. Pins
 -------
@@ -115,16 +115,16 @@ and the switch driver, counted from the clock at the flops. The tx bench co-simu
 kit's flop delay; the routed decoder's own clock tree adds about 0.23 ns at the typical library (flow
 run). Each of its eight settings starts from an operating point taken in reset, which already holds
 the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
-and VBN move by at most 16 pV (``start_drift_mv``, the worst of the four corners), a settled start.
+and VBN move by at most 22 pV (``start_drift_mv``, the worst of the four corners), a settled start.
 The table gives the timing at the four corners from the tx bench.
 
 .. csv-table::
    :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.313 ns", "0.316 ns", "0.235 ns", "R9"
-   "spread between the switch gates", "≤ 25 ps", "9.1 ps", "18.7 ps", "18.1 ps", "6.8 ps", "R9"
-   "settling to 1 % after t_d", "≤ 0.5 ns", "0.304 ns", "0.336 ns", "0.368 ns", "0.287 ns", "R9"
-   "excursion of the output at a transition", "shown", "65.7 mV (32 %)", "47.6 mV (23 %)", "47.4 mV (22 %)", "78.0 mV (38 %)", "R9"
+   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.314 ns", "0.316 ns", "0.235 ns", "R12"
+   "spread between the switch gates", "≤ 25 ps", "8.8 ps", "18.6 ps", "18.3 ps", "6.9 ps", "R12"
+   "settling to 1 % after t_d", "≤ 0.5 ns", "0.309 ns", "0.342 ns", "0.374 ns", "0.292 ns", "R12"
+   "excursion of the output at a transition", "shown", "63.8 mV (31 %)", "46.2 mV (22 %)", "46.3 mV (22 %)", "76.5 mV (37 %)", "R12"
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
@@ -139,27 +139,28 @@ once settles more slowly than the full change at every corner, though VBN dips l
 256 one-code steps of the table, the most is 38 units, in 16 steps that tie; the first of them, code 5
 to code 6 (WA 32 to 30 and WB 54 to 56), is measured beside the full change from code 16 (A at 0, B at
 63) to code 112 (A at 63, B at 0), which turns on 63. The update bench runs both with the symbol
-(1,1) held and times them from the clock edge that shows the new weights. The table gives them at the
-four corners, and section 12 plots both at tt.
+(1,1) held and times them from the clock edge that shows the new weights; the clock stops after the
+next edge, since with the symbol and the code held no decoder output moves after it (design failures,
+note 57). The table gives them at the four corners, and section 12 plots both at tt.
 
 .. csv-table::
    :header: figure, change, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "settling of the output to 0.5 %", "full", "≤ 100 ns", "50.6 ns", "72.4 ns", "74.3 ns", "56.3 ns", "R9"
-   "", "one code", "≤ 100 ns", "76.5 ns", "73.7 ns", "75.5 ns", "84.7 ns", "R9"
-   "VBN dip on the way", "full", "shown", "252 mV", "247 mV", "274 mV", "261 mV", "R9"
-   "", "one code", "shown", "140 mV", "167 mV", "172 mV", "134 mV", "R9"
-   "lowest output magnitude, share of the final", "full", "shown", "1.2 %", "0.7 %", "1.9 %", "3.2 %", "R9"
-   "", "one code", "shown", "31.8 %", "35.6 %", "38.6 %", "37.6 %", "R9"
-   "mixer-gate common mode, largest rise / fall", "full", "shown", "148 / 147 mV", "142 / 114 mV", "152 / 138 mV", "148 / 143 mV", "R9"
-   "", "one code", "shown", "70 / 31 mV", "72 / 12 mV", "70 / 25 mV", "64 / 30 mV", "R9"
+   "settling of the output to 0.5 %", "full", "≤ 100 ns", "51.4 ns", "73.2 ns", "75.3 ns", "57.6 ns", "R12"
+   "", "one code", "≤ 100 ns", "77.6 ns", "74.4 ns", "76.7 ns", "85.6 ns", "R12"
+   "VBN dip on the way", "full", "shown", "242 mV", "233 mV", "263 mV", "252 mV", "R12"
+   "", "one code", "shown", "136 mV", "159 mV", "166 mV", "130 mV", "R12"
+   "lowest output magnitude, share of the final", "full", "shown", "1.4 %", "0.7 %", "2.2 %", "3.6 %", "R12"
+   "", "one code", "shown", "32.7 %", "36.8 %", "39.5 %", "38.4 %", "R12"
+   "mixer-gate common mode, largest rise / fall", "full", "shown", "151 / 148 mV", "145 / 115 mV", "155 / 139 mV", "152 / 143 mV", "R12"
+   "", "one code", "shown", "70 / 32 mV", "73 / 13 mV", "71 / 25 mV", "64 / 30 mV", "R12"
 
 A phase update therefore needs a gap without data. The weights leave the decoder five to eight clock
-edges after the new code reaches the PHASE pins, and the output then takes up to 84.7 ns to settle to
-0.5 % (the single code step at ff_hot, the worst of the table). The user sends no data, or discards
-what is sent, for 93 symbols at 1 GS/s after a new code is applied: 8 for the decoder and 85 for the
+edges after the new code reaches the PHASE pins, and the output then takes up to 85.6 ns to settle to
+0.5 % (the worst of the table). The user sends no data, or discards
+what is sent, for 94 symbols at 1 GS/s after a new code is applied: 8 for the decoder and 86 for the
 output. Through that time the output falls as low as 0.7 % of its final size on a full change and
-32 % on a single step, and the mixer-gate common mode moves as the table gives.
+33 % on a single step, and the mixer-gate common mode moves as the table gives.
 
 4. Results at the four corners
 ------------------------------
@@ -176,48 +177,48 @@ the specification at every corner where it applies, with its margin to the limit
 .. csv-table::
    :header: row, limit, tt, ss_cold, ss_hot, ff_hot, least margin, source
 
-   "phase_rms (worst of 20 samples)", "≤ 1.5°", "0.231°", "0.290°", "0.244°", "0.207°", "1.21°", "extracted core, mismatch"
-   "phase_rms_tt (no mismatch)", "≤ 1.5°", "0.173°", "", "", "", "1.33°", "extracted core"
-   "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.218 dB", "0.206 dB", "0.58 dB", "extracted core"
-   "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.027", "extracted core"
-   "bandwidth", "≥ 1.5 GHz", "", "2.47 GHz", "2.08 GHz", "", "0.58 GHz", "extracted core"
-   "evm", "≤ 6 %", "0.310 %", "0.193 %", "0.249 %", "0.391 %", "5.61 %", "extracted core, decoder RTL"
-   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−8.58 / +6.27 mV", "−8.64 / +6.31 mV", "−8.54 / +6.25 mV", "−8.60 / +6.33 mV", "3.36 mV", "schematic (mirror, loads, followers) with the extracted core"
-   "power", "≤ 9 mW", "5.55 mW", "", "", "", "3.45 mW", "extracted core, decoder cells"
-   "mirror_stability (phase margin)", "≥ 45°", "70.0°", "90.3°", "77.1°", "70.7°", "25.0°", "schematic mirror on the extracted core's load"
-   "tail_loop_stability (phase margin, held at half its boost)", "≥ 45°", "112.8°", "106.1°", "109.0°", "117.1°", "61.1°", "schematic mirror on the extracted core's load"
-   "update_settling (worst phase update to 0.5 %)", "≤ 100 ns", "76.5 ns", "73.7 ns", "75.5 ns", "84.7 ns", "15.3 ns", "extracted core, decoder RTL"
-   "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.045°", "0.080°", "0.42°", "model against the extracted core"
+   "phase_rms (worst of 20 samples)", "≤ 1.5°", "0.220°", "0.281°", "0.234°", "0.197°", "1.219°", "every leaf extracted, mismatch"
+   "phase_rms_tt (no mismatch)", "≤ 1.5°", "0.175°", "", "", "", "1.325°", "every leaf extracted"
+   "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.219 dB", "0.207 dB", "0.577 dB", "every leaf extracted"
+   "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.0271", "every leaf extracted"
+   "bandwidth", "≥ 1.5 GHz", "", "2.40 GHz", "2.01 GHz", "", "0.51 GHz", "every leaf extracted"
+   "evm", "≤ 6 %", "0.304 %", "0.190 %", "0.238 %", "0.385 %", "5.615 %", "every leaf extracted, decoder RTL"
+   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.50/+9.28 mV", "−6.81/+8.93 mV", "−6.77/+8.91 mV", "2.72 mV", "every leaf extracted, mismatch"
+   "power", "≤ 9 mW", "5.54 mW", "", "", "", "3.46 mW", "every leaf extracted, decoder cells"
+   "mirror_stability (phase margin)", "≥ 45°", "70.0°", "89.6°", "76.9°", "71.0°", "25.0°", "every leaf extracted"
+   "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.046°", "0.080°", "0.420°", "model against every leaf extracted"
    "decoder (failures)", "0", "0 of 39,665", "", "", "", "", "RTL"
    "flow_setup (worst slack)", "≥ 0 ns", "0.021 ns", "", "", "", "0.021 ns", "routed decoder, slow and fast libraries"
    "flow_hold (worst slack)", "≥ 0 ns", "0.100 ns", "", "", "", "0.100 ns", "routed decoder, slow and fast libraries"
    "flow_drc (violations)", "0", "0", "", "", "", "", "routed decoder's GDS"
-   "phase_rms_stretch (printed only)", "≤ 0.8°", "0.231°", "0.290°", "0.244°", "0.207°", "0.51°", "extracted core, mismatch"
-   "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.47 GHz", "2.08 GHz", "", "missed by 0.92 GHz", "extracted core"
+   "tail_loop_stability (phase margin, held at half its boost)", "≥ 45°", "102.8°", "96.1°", "98.5°", "108.2°", "51.1°", "every leaf extracted"
+   "update_settling (worst phase update to 0.5 %)", "≤ 100 ns", "77.6 ns", "74.4 ns", "76.7 ns", "85.6 ns", "14.4 ns", "every leaf extracted, decoder RTL"
+   "phase_rms_stretch (printed only)", "≤ 0.8°", "0.220°", "0.281°", "0.234°", "0.197°", "0.519°", "every leaf extracted, mismatch"
+   "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.40 GHz", "2.01 GHz", "", "missed by 0.99 GHz", "every leaf extracted"
 
 The rows that gate nothing are printed at the end. Offset is held to \|mean\| + 3σ of the signed worst
-component, so its margin is 12 mV less the larger side. Every figure comes from R9.
+component, so its margin is 12 mV less the larger side. Every figure comes from R12.
 
 5. Headroom
 -----------
 
 The stack is closed at 1.08 V by letting the distribution switches act as the units' cascodes. The
 table gives the margins at full scale (DAC at 63 LSB), each V_DS − V_DSAT − 0.1 V, from the static
-bench without mismatch in R9 (R10 read the same).
+bench without mismatch in R12.
 
 .. csv-table::
    :header: figure, requirement, tt, ss_cold, ss_hot, ff_hot
 
    "unit margin (DAC node)", "≥ 0", "0.210 V", "0.083 V", "0.040 V", "0.340 V"
-   "on-switch margin", "≥ 0", "0.134 V", "0.213 V", "0.132 V", "0.061 V"
-   "follower tail margin", "≥ 0", "0.236 V", "0.098 V", "0.066 V", "0.376 V"
-   "load drop at full scale", "≤ 0.25 V", "0.223 V", "0.221 V", "0.230 V", "0.219 V"
-   "mixer pair, no-current side", "≥ 10 µA", "61.1 µA", "19.7 µA", "43.0 µA", "124.2 µA"
-   "reference input, VDDA − V(IREF) − 0.3 V", "≥ 0", "0.442 V", "0.311 V", "0.252 V", "0.578 V"
-   "DAC full scale", "", "1.059 mA", "0.965 mA", "0.988 mA", "1.143 mA"
-   "follower tails, full-scale / idle side", "≤ 0.5 mA", "313 / 330 µA", "261 / 281 µA", "271 / 287 µA", "360 / 373 µA"
+   "on-switch margin", "≥ 0", "0.134 V", "0.213 V", "0.131 V", "0.061 V"
+   "follower tail margin", "≥ 0", "0.226 V", "0.094 V", "0.052 V", "0.360 V"
+   "load drop at full scale", "≤ 0.25 V", "0.223 V", "0.221 V", "0.231 V", "0.219 V"
+   "mixer pair, no-current side", "≥ 10 µA", "71.2 µA", "22.3 µA", "52.3 µA", "146.4 µA"
+   "reference input, VDDA − V(IREF) − 0.3 V", "≥ 0", "0.443 V", "0.311 V", "0.252 V", "0.578 V"
+   "DAC full scale (on-switch replica)", "", "1.056 mA", "0.962 mA", "0.986 mA", "1.140 mA"
+   "follower tails, full-scale / idle side (replicas)", "≤ 0.5 mA", "311 / 328 µA", "258 / 279 µA", "269 / 286 µA", "358 / 372 µA"
    "reference drain − NA at code 0", "near 0", "−42 mV", "−22 mV", "−28 mV", "−164 mV"
-   "off-switch leakage", "≤ 1 µA", "5e-11 µA", "6e-14 µA", "9e-9 µA", "4e-10 µA"
+   "off-switch leakage", "≤ 1 µA", "5e-11 µA", "6e-14 µA", "9e-09 µA", "4e-10 µA"
 
 At ff_hot the mirror's replica cascode leaves saturation and the reference drain sits 0.164 V under
 the DAC node. Both DACs then carry about 8 % more than at tt, a scale error common to A and B that
@@ -243,34 +244,34 @@ mixer pair, and a fixed-seed run on the kit's mismatch models of 64 units, 8 fol
 level, a load's resistance and a switch's V_GS. It writes them to a parameter file in its run
 folder, runs the decoder's RTL into the model over all 512 states, runs the static sweep on
 transistors, and compares the two code by code. The table gives the parameters and the agreement at
-the four corners (R9).
+the four corners (R12).
 
 .. csv-table::
    :header: parameter, tt, ss_cold, ss_hot, ff_hot
 
-   "unit current I_u", "16.81 µA", "15.31 µA", "15.69 µA", "18.14 µA"
+   "unit current I_u", "16.78 µA", "15.28 µA", "15.66 µA", "18.11 µA"
    "unit slope λ", "0.205 /V", "0.300 /V", "0.230 /V", "0.149 /V"
-   "group 0 error e_0 (largest)", "+0.26 %", "0.00 %", "+0.86 %", "+7.6 %"
+   "group 0 error e_0 (largest)", "+0.26 %", "+0.00 %", "+0.86 %", "+7.63 %"
    "switch V_T,sw", "0.427 V", "0.507 V", "0.430 V", "0.351 V"
    "switch β_sw", "20.1 mA/V²", "23.8 mA/V²", "17.9 mA/V²", "18.2 mA/V²"
-   "load R_L", "210.6 Ω", "229.1 Ω", "232.3 Ω", "192.1 Ω"
-   "follower level at VDDA − 0.11 V", "0.651 V", "0.468 V", "0.516 V", "0.830 V"
-   "follower gain", "0.936", "0.938", "0.929", "0.932"
-   "follower curvature", "−0.0076 /V", "−0.0001 /V", "−0.0025 /V", "−0.0165 /V"
-   "unit σ (64 units, fixed seed)", "1.27 %", "1.60 %", "1.07 %", "1.05 %"
-   "follower level σ (8 followers)", "0.96 mV", "1.00 mV", "0.96 mV", "0.96 mV"
-   "load σ (64 loads)", "0.30 %", "0.30 %", "0.30 %", "0.30 %"
+   "load R_L", "210.9 Ω", "229.6 Ω", "233.6 Ω", "192.2 Ω"
+   "follower level at VDDA − 0.11 V", "0.640 V", "0.463 V", "0.503 V", "0.813 V"
+   "follower gain", "0.936", "0.937", "0.928", "0.933"
+   "follower curvature", "−0.0059 /V", "+0.0016 /V", "+0.0006 /V", "−0.0146 /V"
+   "unit σ (64 units, fixed seed)", "1.26 %", "1.60 %", "1.07 %", "1.05 %"
+   "follower level σ (8 followers)", "1.36 mV", "1.44 mV", "1.32 mV", "1.27 mV"
+   "load σ (64 loads)", "0.15 %", "0.15 %", "0.15 %", "0.15 %"
    "switch V_GS σ (64 switches, full scale)", "1.98 mV", "2.05 mV", "1.94 mV", "1.78 mV"
-   "model phase error, rms", "0.194°", "0.257°", "0.234°", "0.209°"
-   "extracted core phase error, rms", "0.173°", "0.228°", "0.197°", "0.153°"
-   "model_error_deg (rms of the difference)", "0.028°", "0.033°", "0.045°", "0.080°"
-   "worst single difference", "−0.040°", "+0.047°", "+0.068°", "+0.172°"
+   "model phase error, rms", "0.197°", "0.259°", "0.239°", "0.212°"
+   "transistor phase error, rms (every leaf extracted)", "0.175°", "0.231°", "0.201°", "0.156°"
+   "model_error_deg (rms of the difference)", "0.028°", "0.033°", "0.046°", "0.080°"
+   "worst single difference", "+0.041°", "−0.047°", "+0.070°", "+0.172°"
 
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +10.9 % against −11.1 % to −11.3 % for the others and
 the model's phase error to 1.60° rms at tt against 0.17° on the transistors, so the model bench's
-agreement row fails: R9's fault check read 1.68° of model error at tt and 1.35° to 1.84° over the four
+agreement row fails: R12's fault check read 1.35° to 1.84° of model error over the four
 corners.
 
 7. Yield
@@ -280,7 +281,14 @@ corners.
 fixed seeds on each corner's parameters. Each seed is a fresh draw of all 126 units, the four
 followers' levels, the four loads' resistances and the eight switches' V_GS, each with the σ from that
 corner's block run, so the yield counts every mismatch that the static bench's samples draw. The table
-gives the σ counted, the share of seeds that meet each row, and the worst seed (Y2).
+gives the σ counted, the share of seeds that meet each row, and the worst seed (Y2). Y2 ran on the
+circuits before this issue's drawn blocks and was not run again: with the drawn blocks, R12's model
+bench reads a load σ of 0.15 % (the loads' area is nearly four times the first cut's), smaller than
+Y2 counted, a follower level σ of 1.27 to 1.44 mV, larger than Y2's 0.96 to 1.00 mV (the extraction's
+follower is one device of four fingers, as the schematic draws it, and its draw falls otherwise than
+four fingers apart did in R11's 0.71 to 0.73 mV), and the unit and switch σ within 1 % of Y2's. The
+yield's margins in Y2, 1.15° and 0.48 dB, are large against the follower's share, but a run on the
+drawn blocks has not been made.
 
 .. csv-table::
    :header: corner, unit σ, follower σ, load σ, switch σ, seeds, phase row met, amplitude row met, phase rms mean / worst (seed), amplitude pp mean / worst (seed)
@@ -310,12 +318,12 @@ results.
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R9"
-   "worst hold slack", "0.100 ns", "R9"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R9"
-   "routing violations, antenna nets", "0, 0", "R9"
-   "standard cells (fill excluded), area", "588, 8,185 µm²", "R9"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R9"
+   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R12"
+   "worst hold slack", "0.100 ns", "R12"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R12"
+   "routing violations, antenna nets", "0, 0", "R12"
+   "standard cells (fill excluded), area", "588, 8,185 µm²", "R12"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R12"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -348,12 +356,12 @@ computed drop of 0.721 mV across the array.
 .. csv-table::
    :header: figure, value, run
 
-   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R9"
-   "DRC (the kit's deck)", "no violation", "R9"
-   "LVS", "match, 216 devices and 29 ports", "R9"
-   "full-scale match of DAC A and B, 20 samples a corner", "0.495 % worst (limit 1 %)", "R9"
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R12"
+   "DRC (the kit's deck)", "no violation", "R12"
+   "LVS", "match, 216 devices and 29 ports", "R12"
+   "full-scale match of DAC A and B, 20 samples at tt", "0.495 % worst (limit 1 %)", "R12"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
-   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R9"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R12"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -372,7 +380,21 @@ sits in a small well of its own; the on-switch replica, the tail diode, the tail
 capacitor form one row. Inner nets that the benches read (XREF, SNS, SFR, TRK and others) are
 labelled, so the extraction keeps their names.
 
-⟨MIRROR_TABLE⟩
+.. csv-table::
+   :header: figure, tt, ss_cold, ss_hot, ff_hot, run
+
+   "area", "8,458 µm²", "", "", "", "R12"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R12"
+   "LVS, the project's match (netgen)", "circuits match: 19 MOS (69 fingers, 6 dummies on rails) and 2 isolbox", "", "", "", "R12"
+   "wiring capacitance", "515 fF", "", "", "", "R12"
+   "isolated wells: follower, tail replica", "59.40 × 26.15 µm (estimate 60 × 26), 5.565 × 5.60 µm (estimate 5 × 5)", "", "", "", "R12"
+   "row fs_drop: one load under 63 units (≤ 0.25 V)", "0.223 V", "0.221 V", "0.230 V", "0.219 V", "R12"
+   "unit current", "16.78 µA", "15.28 µA", "15.66 µA", "18.11 µA", "R12"
+   "VBN", "0.479 V", "0.515 V", "0.522 V", "0.447 V", "R12"
+   "VDDA − V(IREF) (≥ 0.3 V)", "0.724 V", "0.565 V", "0.559 V", "0.881 V", "R12"
+   "VDDA current (budget 0.25 mA, open)", "0.287 mA", "0.264 mA", "0.268 mA", "0.306 mA", "R12"
+   "computed rail drop: NMOS row; input against its copy; input against the reference", "0.323 mV; 0.000 µV; 5.6 µV", "", "", "", "R12"
 
 .. image:: plots/rot_mirror_layout.png
    :width: 420
@@ -383,11 +405,20 @@ labelled, so the extraction keeps their names.
 One row, D RIP RQP RQM RIM D: the I pair on sites 1 and 4 and the Q pair on sites 2 and 3 share the
 row's centre, so a gradient along the row moves R_IP + R_IM and R_QP + R_QM alike, and the P side is
 the mirror of the M side; the dummies give the outer loads the inner ones' neighbours. Each load is a
-kit rppd 11.6 µm by 9.15 µm (211 Ω), its area set by the I/Q match (failure note 43). A metal2 and
+kit rppd 11.6 µm by 9.15 µm (211 Ω), its area set by the I/Q match (design failures, note 43). A metal2 and
 metal3 strap joins the top contacts to VDDA at its centre; each output has its own pad, all four
 alike.
 
-⟨LOAD_TABLE⟩
+.. csv-table::
+   :header: figure, tt, ss_cold, ss_hot, ff_hot, run
+
+   "area", "1,894 µm²", "", "", "", "R12"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
+   "LVS", "match, 4 devices and 6 ports (2 dummies dropped)", "", "", "", "R12"
+   "wiring capacitance", "97.5 fF", "", "", "", "R12"
+   "row load_iq_match: R_IP + R_IM against R_QP + R_QM, worst of 20 samples (≤ 0.49 %)", "0.343 %", "0.344 %", "0.345 %", "0.343 %", "R12"
+   "load R_L (model bench)", "210.9 Ω", "229.6 Ω", "233.6 Ω", "192.2 Ω", "R12"
+   "computed VDDA strap drop, both DACs at full scale on one side; the strap's own I/Q error", "0.193 mV; 0.045 %", "", "", "", "R12"
 
 .. image:: plots/rot_load_layout.png
    :width: 420
@@ -399,9 +430,24 @@ One cell, used four times. The follower (W 25 µm, L 0.35 µm, four fingers) sit
 at the kit's enclosures around it and its p-well tap, with the tap, its sources and the well's ring on
 OUT; the tail (ten fingers of 4 µm, L 1 µm) lies turned beside it, its sources on a VSS tap column. The
 drawn well (5.70 µm by 9.39 µm, 53.5 µm²) is half the area of the first cut's estimate (9 µm by
-12.5 µm), and the isolbox model puts about 19 fF on OUT where the estimate put about 27 fF.
+12.5 µm), and the isolbox model puts 18 to 21 fF on OUT where the estimate put 26 to 29 fF (W1). The
+follower's W and L moved from 28/0.3 to 25/0.35 to meet the gain-droop row at ff_hot (design
+failures, note 53).
 
-⟨BUFFER_TABLE⟩
+.. csv-table::
+   :header: figure, tt, ss_cold, ss_hot, ff_hot, run
+
+   "area", "235 µm²", "", "", "", "R12"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R12"
+   "LVS, the project's match (netgen)", "circuits match: 2 MOS (14 fingers) and 1 isolbox", "", "", "", "R12"
+   "wiring capacitance", "21.4 fF", "", "", "", "R12"
+   "isolbox on OUT at 85 °C, OUT 0.39 to 0.75 V: drawn well, first cut's estimate", "20.6 to 18.4 fF, 29.1 to 25.9 fF", "", "", "", "W1"
+   "row sf_gain_droop: 1 − g_fs/g_idle (±1 %)", "−0.400 %", "0.000 %", "−0.110 %", "−0.911 %", "R12"
+   "OUT idle / at full scale", "0.743 / 0.520 V", "0.566 / 0.337 V", "0.605 / 0.377 V", "0.915 / 0.701 V", "R12"
+   "tail current idle (≤ 0.5 mA)", "328 µA", "279 µA", "286 µA", "372 µA", "R12"
+   "tail margin at full scale (≥ 0)", "0.211 V", "0.071 V", "0.038 V", "0.350 V", "R12"
+   "computed tail source drop at 300 µA", "0.125 mV", "", "", "", "R12"
 
 .. image:: plots/rot_buffer_layout.png
    :width: 300
@@ -442,34 +488,37 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R10**: ``bash .ci/run`` on a clean clone of commit 523cdf6, this issue's last commit before the
-  documents quoted it (2026-12-21), on 8 cores doing nothing else: 242 passed, SIGNOFF PASS for the
-  core and the rotator, every figure equal to R9's; exit 0 after 3,592 s.
-- **R9**: ``bash .ci/run`` on a clean clone of commit 958b7f5 with an empty HOME and the shared
-  documents beside it (2026-12-21), on 8 cores doing nothing else: ``make all layout``, ``make test``
-  (242 passed), ``signoff run signoff/core.toml`` (SIGNOFF PASS, with the planted layout fault
-  caught), then ``signoff run signoff/rotator.toml`` (SIGNOFF PASS: every row met at every corner,
-  the project's two rows too, the three planted faults caught); exit 0 after 3,820 s. Its power bench
-  read 5.55 mW (VDDA 3.69, VDDD 1.74, IREF 0.12; the mixer fixture's 0.82 mW and the input drivers'
-  0.37 mW not counted).
-- **R8**: the same on commit 442eb1c, the previous issue's final commit (2026-12-20): SIGNOFF PASS for
-  the core and the rotator, every row met and every planted fault caught, exit 0 after 6,827 s on a
-  machine that also ran this issue's design benches.
-- **Y2**: ``make yield`` on the circuits of R9, with the load and switch mismatch in the model
-  (2026-12-20): the model bench at the four corners, then 1,000 seeds a corner.
-- **Y1**: ``make yield`` on the same circuits before the load and switch mismatch were in the model:
-  the model bench at the four corners, then 1,000 seeds a corner.
-- **X3**: ``make -j4 crossings`` on the circuits of R9 (2026-12-21), recorded in the crossings table
-  (Crossed corners, section 1): every row, the tail loop's among them, is met at the nine crossings,
-  and the 3 GHz stretch row is missed at all of them.
+- **R12**: ``bash .ci/run`` on a clean clone of commit 457ed90, this issue's last commit before
+  the documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8
+  cores doing nothing else: ``make all layout`` (every block drawn, the mirror's and the followers'
+  netlists matched to their schematics by netgen), ``make test`` (258 passed), then each
+  configuration in ``signoff/``: buffer and mirror SIGNOFF OPEN (their LVS items, which the sign-off
+  cannot match for the isolbox, the only open ones), core and load SIGNOFF PASS, the rotator SIGNOFF
+  PASS (every row met at every corner, the project's two rows too, the three planted faults caught);
+  exit 0 after 3,622 s. Its power bench read 5.54 mW (VDDA 3.68, VDDD 1.74; the mixer fixture and the input drivers not counted).
+- **R11**: the same on commit 1ee2a4d, before the extraction joined the mirror's and the followers'
+  fingers and the transient benches stopped listing the schematic DACs: the same verdicts, exit 0
+  after 4,292 s.
+- **W1**: one ngspice ac run of the kit's isolbox model alone at 85 °C (typical diodes), the
+  followers' drawn well (5.70 µm by 9.39 µm) against the first cut's estimate (9 µm by 12.5 µm), with
+  OUT at 0.39, 0.6 and 0.75 V.
+- **Y2**: ``make yield`` on the circuits before this issue (the mirror, loads and followers simulated
+  from their schematics, the follower W/L 28/0.3, the loads 6 µm by 4.6 µm), with the load and switch
+  mismatch in the model (2026-12-20): the model bench at the four corners, then 1,000 seeds a corner.
+  Not run again on the drawn blocks.
+- **Y1**: ``make yield`` on the same circuits before the load and switch mismatch were in the model.
+- **X3**: ``make -j4 crossings`` on the circuits before this issue (2026-12-21), recorded in the
+  crossings table (Crossed corners, section 1): every row, the tail loop's among them, is met at the
+  nine crossings, and the 3 GHz stretch row is missed at all of them. Not run again on the drawn
+  blocks.
 - **R4**: the second issue's CI run, for the extracted capacitances of the drawn core, which has not
   changed since.
 
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` (``make plots``) from R9's model, ac and tx benches; the
-layout picture from the drawn core.
+The plots are made by ``doc/plots.tcl`` (``make plots``) from R12's model, ac, tx and update benches;
+the layout pictures (section 9) from the drawn blocks.
 
 .. image:: plots/phase_amplitude.png
    :width: 560

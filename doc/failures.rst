@@ -351,3 +351,21 @@ fix is still to come). Figures name the run that showed them.
     after the edge that shows the new weights (16.5 ns). Fix: the clock stops after its edge at
     20.5 ns; the same bench took 3.3 minutes and read 50.583 ns and 76.433 ns of settling against
     50.58 ns and 76.471 ns (the loads drawn in the second run, the schematic in the first).
+58. **The sign-off passed 60 minutes once every leaf was drawn.** R11, the first whole run with every
+    leaf extracted, took 4,292 s: its runs added to 476 minutes of one core against 405 in the
+    previous issue's last run, with each static run 3.2 minutes against 2.4 and each transmit corner
+    32 minutes against 24, though the update runs fell from 48 to 12 minutes. Cause: the extracted
+    mirror and followers wrote each finger as a device of its own (69 fingers for the mirror's 19
+    devices, 14 for each follower's 2) and six shorted dummies, so the models were evaluated more
+    often; and the static sweep's time follows how its Newton iterations fall, not the netlist's
+    size alone: the same static deck at tt by hand took 2.4 minutes, and 3.2 with the mirror's
+    wiring capacitors left out (two runs side by side on an otherwise idle machine). Fix, in part: the extraction joins parallel fingers
+    into one device with ng fingers, as the schematic draws them, and leaves the rail dummies out
+    (a static run at tt 6 % faster; phase rms 0.17543° against 0.17545°, amplitude 0.21334 dB
+    against 0.21336 dB). A transmit run at 20 ps in place of 10 ps was
+    9 % faster and was not taken. R12, with the fingers joined, took 3,622 s (397 minutes of one
+    core, a static run 2.5 minutes). The time stands open in ``signoff/pending``. The joined netlist
+    moved one figure by more than a few tenths of a percent: the bandwidth at ss_hot read 2.01 GHz
+    in R12 against 1.94 GHz in R11, with the same operating point (tail and DAC currents equal to
+    the last digit); the kit's model gives the joined followers less capacitance than the same
+    fingers apart, and which of the two it means for a drawn multi-finger device was not settled.

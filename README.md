@@ -51,93 +51,106 @@ The table gives each block, the view it is made from and what it is.
 
 ## 2. Results
 
-The core (`rot_core`) is simulated from its extraction (capacitance only: 142.3 fF on NA and 141.6 fF on
-NB in R4's netlist, the layout unchanged since); the mirror, the loads and the buffers from their
-schematics; the decoder from its synthesised cells (power bench) or its RTL in co-simulation (tx bench).
-The datasheet gives every figure with its margin, the model's parameters, the yield, the headroom and
-the decoder's flow. Runs:
+Every leaf of the analog half is simulated from its extraction (capacitance only): the core from the
+sign-off's own, the loads likewise, and the mirror and the buffers from `layout/extract.tcl`'s, which
+adds their drawn isolated wells; the nets between the blocks keep their wire-load estimates in
+`rot_analog`. The decoder is simulated from its synthesised cells (power bench) or its RTL in
+co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
+model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
-- **R10**: `bash .ci/run` on a clean clone of commit 523cdf6, this issue's last commit before the
+- **R12**: `bash .ci/run` on a clean clone of commit 457ed90, this issue's last commit before the
   documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8 cores
-  running nothing else: 242 passed, `SIGNOFF PASS` for the core and the rotator, every figure equal to
-  R9's; exit 0 after 3,592 s.
-- **R9**: `bash .ci/run` on a clean clone of commit 958b7f5 with an empty HOME and the shared documents
-  beside it (2026-12-21), on 8 cores running nothing else: `make all layout` (rail drop 0.721 mV),
-  `make test` (242 passed), `signoff run signoff/core.toml` (`SIGNOFF PASS`, the planted layout fault
-  caught), then `signoff run signoff/rotator.toml` (`SIGNOFF PASS`: every row met at every corner, the
-  project's two rows too, and the three planted faults caught); exit 0 after 3,820 s.
-- **R8**: the same on commit 442eb1c, the previous issue's final commit (2026-12-20): `SIGNOFF PASS` for
-  the core and the rotator, every row met and every planted fault caught; exit 0 after 6,827 s, on a
-  machine that also ran this issue's design benches.
-- **Y2**: `make yield` on the circuits of R9, with the load and switch mismatch in the model: the model
-  bench's block runs at the four corners, then 1,000 fixed seeds a corner; every seed meets the phase
-  and amplitude rows at every corner.
+  running nothing else: `make all layout` (every block drawn; the mirror's and buffers' netlists
+  matched to their schematics by netgen), `make test` (258 passed), then each configuration:
+  `buffer` and `mirror` `SIGNOFF OPEN` (their LVS items, for the isolbox, the only open ones),
+  `core` and `load` `SIGNOFF PASS`, `rotator` `SIGNOFF PASS` (every row met at every corner, the
+  project's two rows too, and the three planted faults caught); exit 0 after 3,622 s.
+- **R11**: the same on commit 1ee2a4d, before the extracted mirror's and buffers' fingers were joined
+  and the transient benches stopped listing the schematic DACs: the same verdicts, exit 0 after
+  4,292 s.
 - **R4**, **X1**: the second issue's CI run and its first crossing run, for the drawn core's extracted
   capacitances and the input diode's level, which have not changed since.
-- **X3**: `make -j4 crossings` on the circuits of R9, recorded in the crossings table (Crossed corners,
-  section 1): every row, the tail loop's among them, is met at the nine crossings, and the 3 GHz
-  stretch row is missed at all of them.
+- **W1**: one ngspice run of the kit's isolbox model alone at 85 °C (typical diodes), the followers'
+  drawn well against the first cut's estimate, OUT at 0.39, 0.6 and 0.75 V.
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
-samples a corner, the worst sample or the mean ± 3σ of the signed worst). Every figure comes from R9.
-The rows `tail_loop_stability` and `update_settling` are the project's own, held in `signoff/rotator.toml`
-until they are locked.
+samples a corner, the worst sample or the mean ± 3σ of the signed worst), every leaf extracted. Every
+figure comes from R12. The rows `tail_loop_stability` and `update_settling` are the project's own, held
+in `signoff/rotator.toml` until they are locked.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| `phase_rms` | ≤ 1.5° | 0.231° | 0.290° | 0.244° | 0.207° | extracted core |
-| `phase_rms_tt` | ≤ 1.5° | 0.173° | | | | extracted core |
-| `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.218 dB | 0.206 dB | extracted core |
-| `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | extracted core |
-| `bandwidth` | ≥ 1.5 GHz | | 2.47 GHz | 2.08 GHz | | extracted core |
-| `evm` | ≤ 6 % | 0.310 % | 0.193 % | 0.249 % | 0.391 % | extracted core, decoder RTL |
-| `offset` | ±12 mV | −8.58/+6.27 mV | −8.64/+6.31 mV | −8.54/+6.25 mV | −8.60/+6.33 mV | schematic with the extracted core |
-| `power` | ≤ 9 mW | 5.55 mW | | | | extracted core, decoder cells |
-| `mirror_stability` | ≥ 45° | 70.0° | 90.3° | 77.1° | 70.7° | schematic mirror, extracted load |
-| `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.045° | 0.080° | model against the extracted core |
-| `decoder` | 0 | 0 of 39,665 checks | | | | RTL |
-| `flow_setup`, `flow_hold` | ≥ 0 ns | 0.021 ns, 0.100 ns | | | | routed decoder, slow and fast libraries |
-| `flow_drc` | 0 | 0 | | | | routed decoder's GDS |
-| `tail_loop_stability` | ≥ 45° | 112.8° | 106.1° | 109.0° | 117.1° | schematic mirror, extracted load |
-| `update_settling` | ≤ 100 ns | 76.5 ns | 73.7 ns | 75.5 ns | 84.7 ns | extracted core, decoder RTL |
-| stretch `phase_rms_stretch` | ≤ 0.8° | 0.231° | 0.290° | 0.244° | 0.207° | met |
-| stretch `bandwidth_stretch` | ≥ 3 GHz | | 2.47 GHz | 2.08 GHz | | missed |
+| `phase_rms` | ≤ 1.5° | 0.220° | 0.281° | 0.234° | 0.197° | every leaf extracted, mismatch |
+| `phase_rms_tt` | ≤ 1.5° | 0.175° |  |  |  | every leaf extracted |
+| `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.219 dB | 0.207 dB | every leaf extracted |
+| `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | every leaf extracted |
+| `bandwidth` | ≥ 1.5 GHz |  | 2.40 GHz | 2.01 GHz |  | every leaf extracted |
+| `evm` | ≤ 6 % | 0.304 % | 0.190 % | 0.238 % | 0.385 % | every leaf extracted, decoder RTL |
+| `offset` | ±12 mV | −6.90/+9.04 mV | −7.50/+9.28 mV | −6.81/+8.93 mV | −6.77/+8.91 mV | every leaf extracted, mismatch |
+| `power` | ≤ 9 mW | 5.54 mW |  |  |  | every leaf extracted, decoder cells |
+| `mirror_stability` | ≥ 45° | 70.0° | 89.6° | 76.9° | 71.0° | every leaf extracted |
+| `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.046° | 0.080° | model against every leaf extracted |
+| `decoder` | 0 | 0 of 39,665 |  |  |  | RTL |
+| `flow_setup` | ≥ 0 ns | 0.021 ns |  |  |  | routed decoder, slow and fast libraries |
+| `flow_hold` | ≥ 0 ns | 0.100 ns |  |  |  | routed decoder, slow and fast libraries |
+| `flow_drc` | 0 | 0 |  |  |  | routed decoder's GDS |
+| `tail_loop_stability` | ≥ 45° | 102.8° | 96.1° | 98.5° | 108.2° | every leaf extracted |
+| `update_settling` | ≤ 100 ns | 77.6 ns | 74.4 ns | 76.7 ns | 85.6 ns | every leaf extracted, decoder RTL |
+| stretch `phase_rms_stretch` | ≤ 0.8° | 0.220° | 0.281° | 0.234° | 0.197° | met |
+| stretch `bandwidth_stretch` | ≥ 3 GHz |  | 2.40 GHz | 2.01 GHz |  | missed |
 
-The drawn core's own configuration (`signoff/core.toml`, R9) finds no DRC violation, matches LVS (216
-devices, 29 ports), holds the two DACs' full scales within 0.495 % of each other over 20 samples a corner
-(limit 1 %) and catches the planted layout fault. The rotator's three planted faults are aimed at
-`phase_rms_tt` (the load's length: 2.73° at tt), `model_agreement` (a DAC group's length: 1.35° to
-1.84° over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R9 caught all three.
+Each drawn block's own configuration (R12) holds it to one row on the block alone:
+
+| block | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | verdict |
+|---|---|---|---|---|---|---|---|---|
+| `rot_core` (`signoff/core.toml`) | clean | match, 216 devices, 29 ports | `fs_mismatch` ≤ 1 %, 20 samples at tt | 0.495 % | | | | `SIGNOFF PASS`, the planted layout fault caught |
+| `rot_mirror` (`signoff/mirror.toml`) | clean | open (tool); netgen: match | `fs_drop` ≤ 0.25 V | 0.223 V | 0.221 V | 0.230 V | 0.219 V | `SIGNOFF OPEN` |
+| `rot_load` (`signoff/load.toml`) | clean | match, 4 devices, 6 ports | `load_iq_match` ≤ 0.49 %, worst of 20 | 0.343 % | 0.344 % | 0.345 % | 0.343 % | `SIGNOFF PASS` |
+| `rot_buffer` (`signoff/buffer.toml`) | clean | open (tool); netgen: match | `sf_gain_droop` within ±1 % | −0.400 % | 0.000 % | −0.110 % | −0.911 % | `SIGNOFF OPEN` |
+
+The sign-off's LVS refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device
+of the kit"), so the mirror's and the buffer's LVS items stand open with a `tool:` reason; in their place
+`make layout` matches each block's own netlist to its schematic with netgen and the kit's set-up and
+checks each drawn well's size and taps. The rotator's three planted faults are aimed at `phase_rms_tt`
+(the drawn load RQM made 30 % long: 2.87° at tt), `model_agreement` (a DAC group's length: 1.35° to 1.84°
+over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R12 caught all three.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs), the decoder's supply power
-against its 1.5 mW budget (the power row itself is met) and the whole sign-off's time, which meets
-the 60 minutes aimed at in R10 but not in R9.
+against its 1.5 mW budget and the mirror's against its 0.25 mA (the power row itself is met), the
+isolbox LVS items (tool), and the whole
+sign-off's time, 60.4 minutes against the 60 aimed at.
 
-CI time. R10 took 59.9 minutes on 8 cores and R9, on the same code, 63.7, against 95 to 114 minutes
-for the runs before this issue's changes and the 60 minutes aimed at. The runs of R10 add to 405
-minutes of one core (51 minutes on 8 cores at best), so the schedule is nearly full. The update
-bench's four runs start last, because signoff starts the locked rows' runs first and
-`update_settling` is still the project's own row; they end after the static runs with half the cores
-idle, and the faults' four minutes follow. The table gives each bench's minutes of one core in R10,
-from its run folders by `doc/run_minutes.tcl` (minutes from each run's start to its last log line,
-with one run a core).
+CI time. R12 took 60.4 minutes on 8 cores, and R11, before the extracted fingers were joined,
+71.5. The block configurations take about 2.5 minutes before the rotator's. The table gives each
+bench's minutes of one core in R12, from its run folders by `doc/run_minutes.tcl` (minutes from each
+run's start to its last log line, with one run a core).
 
-| bench | runs | minutes of one core | longest run |
-|---|---|---|---|
-| static | 84 | 200.5 | 7.8 |
-| tx | 4 | 91.4 | 23.8 |
-| update | 4 | 47.8 | 12.1 |
-| power | 1 | 32.1 | 32.1 |
-| model | 4 | 10.8 | 3.2 |
-| flow | 1 | 8.7 | 8.7 |
-| faults (model, static, decoder) | 6 | 10.6 | 2.5 |
-| loop, ac, decoder | 7 | 1.5 | 0.3 |
-| core configuration | 20 | 1.3 | 0.1 |
+| configuration | bench | runs | minutes of one core | longest run |
+|---|---|---|---|---|
+| rotator | static | 84 | 206.5 | 3.6 |
+| rotator | tx | 4 | 106.0 | 27.4 |
+| rotator | power | 1 | 37.5 | 37.5 |
+| rotator | update | 4 | 11.7 | 3.0 |
+| rotator | model | 4 | 10.9 | 3.1 |
+| rotator | model (dac_unit_length) | 4 | 10.7 | 3.1 |
+| rotator | flow | 1 | 8.4 | 8.4 |
+| rotator | static (load_length) | 1 | 2.2 | 2.2 |
+| core | core | 20 | 1.2 | 0.1 |
+| rotator | loop | 4 | 1.1 | 0.3 |
+| load | load | 80 | 0.8 | 0.0 |
+| rotator | ac | 2 | 0.2 | 0.1 |
+| rotator | decoder (sign_boundary) | 1 | 0.1 | 0.1 |
+| rotator | decoder | 1 | 0.0 | 0.0 |
+| buffer | buffer | 4 | 0.0 | 0.0 |
+| mirror | mirror | 4 | 0.0 | 0.0 |
+| all | | | 397.4 | |
 
-A static run costs 2.4 minutes for 512 states, mostly the transistor models' evaluation (design
-failure 39), and a transmit setting 3 minutes for 47 ns of co-simulation; the power run, which took an
-hour before its pre-roll was cut, now takes 32 minutes.
+With the extracted fingers apart (R11), drawing the leaves made the static and transmit runs about a
+third dearer; with them joined (R12) a static run takes 2.5 minutes and a transmit corner 27, against
+2.4 and 24 with the schematic mirror and followers in the previous issue's last run. The update runs,
+whose clock now stops once the new weights show, went from 48 to 12 minutes of one core (design
+failures, notes 57 and 58). The run still ends 0.4 minutes past the 60 aimed at.
 
 ## 3. Commands
 
@@ -184,7 +197,8 @@ spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
             with its drivers tx.tcl (eight phase settings) and update.tcl (phase updates), which share
-            transient.tcl, one ngspice run at a time; power.sp, core.sp, the decoder benches (truth table,
+            transient.tcl, one ngspice run at a time; power.sp; the drawn blocks' own benches core.sp,
+            mirror.sp, load.sp, buffer.sp; the headroom replicas; the decoder benches (truth table,
             the decoder driving the model, reset), prbs.py (the PRBS7 and PRBS9 data)
 model/      rot_model.sv (the real-number model), its bench model.tcl with the block runs blocks.sp, the
             model's testbench and the yield sweep yield.tcl
