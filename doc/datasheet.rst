@@ -112,8 +112,8 @@ construction; section 8 gives its timing.
 
 The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
 and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with the
-kit's flop delay; the routed decoder's own clock tree adds about 0.23 ns at the typical library (flow
-run). Each of its eight settings starts from an operating point taken in reset, which already holds
+kit's flop delay; the routed decoder's own clock tree adds its insertion delay ahead of that, which
+R12's flow times at the slow and fast libraries only, so no typical figure is quoted. Each of its eight settings starts from an operating point taken in reset, which already holds
 the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
 and VBN move by at most 22 pV (``start_drift_mv``, the worst of the four corners), a settled start.
 The table gives the timing at the four corners from the tx bench.
@@ -270,8 +270,8 @@ the four corners (R12).
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +10.9 % against −11.1 % to −11.3 % for the others and
-the model's phase error to 1.60° rms at tt against 0.17° on the transistors, so the model bench's
-agreement row fails: R12's fault check read 1.35° to 1.84° of model error over the four
+the model's phase error to 1.60° rms at tt against 0.18° on the transistors (R12's fault run at tt),
+so the model bench's agreement row fails: R12's fault check read 1.35° to 1.84° of model error over the four
 corners.
 
 7. Yield
