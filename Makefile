@@ -86,7 +86,7 @@ build/crossings/%.log:
 # writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
 # pictures in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := $(filter-out rot_core extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+BLOCKS  := $(filter-out rot_core extract draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core
 
 layout: layout-rot_core $(BLOCKS:%=layout-%)

@@ -21,14 +21,8 @@ set rsm1  0.110    ;# metal1 sheet resistance, ohm/sq (kit's Magic extraction, t
 set rcnt  17.0     ;# one diffusion contact, ohm (same)
 set wcol  0.8      ;# metal1 of the VSS tap column beside the tail
 
-# ---- drawing helpers ----
-proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+# ---- drawing helpers (g, R, VW, HW, pin and subring are shared) ----
+source [file join [file dirname [info script]] draw.tcl]
 # via1 joins metal1 and metal2; sx by sy of cut area, 0.05 of pad around it
 proc V {x y {sx 0.2} {sy 0.2}} {
     set hx [expr {$sx/2.0}]; set hy [expr {$sy/2.0}]
@@ -36,9 +30,6 @@ proc V {x y {sx 0.2} {sy 0.2}} {
     R metal2 [expr {$x-$hx-0.05}] [expr {$y-$hy-0.05}] [expr {$x+$hx+0.05}] [expr {$y+$hy+0.05}]
     R via1 [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
 }
-proc VW {n x y1 y2 {w 0.3}} {R metal$n [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2}
-proc HW {n y x1 x2 {w 0.3}} {R metal$n $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]}
-proc pin {name layer x y} {global pins; set pins($name) [list $layer $x $y]}
 # p-type tap strip: diffusion 0.3 high (or wide), contacts and metal1 along it
 proc ptap {x1 y1 x2 y2} {
     R psubdiff $x1 $y1 $x2 $y2

@@ -21,14 +21,8 @@ set wrail 2.6      ;# metal4 VSS rail over each unit row
 set wsp   1.5      ;# metal5 VSS spine
 set wstar 3.8      ;# metal4 star strap across the switch row
 
-# ---- drawing helpers ----
-proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+# ---- drawing helpers (g, R, VW, HW, pin and subring are shared) ----
+source [file join [file dirname [info script]] draw.tcl]
 # via n joins metal n and metal n+1; sx by sy of cut area, 0.05 of pad around it
 proc V {n x y {sx 0.2} {sy 0.2}} {
     set hx [expr {$sx/2.0}]; set hy [expr {$sy/2.0}]
@@ -36,14 +30,8 @@ proc V {n x y {sx 0.2} {sy 0.2}} {
     R metal[expr {$n+1}] [expr {$x-$hx-0.05}] [expr {$y-$hy-0.05}] [expr {$x+$hx+0.05}] [expr {$y+$hy+0.05}]
     R via$n [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
 }
-# vertical wire on metal n of width w
-proc VW {n x y1 y2 {w 0.3}} {R metal$n [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2}
-# horizontal wire on metal n of width w
-proc HW {n y x1 x2 {w 0.3}} {R metal$n $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]}
 # metal2 jog from a device terminal at (x, y0) to a metal3 line at y1
 proc jog {x y0 y1} {VW 2 $x $y0 $y1 0.3; V 2 $x $y1}
-# port labels are kept and made at the end, in the schematic's port order
-proc pin {name layer x y} {global pins; set pins($name) [list $layer $x $y]}
 
 # ---- one kit device, its diffusion centre at (x, y); flip turns it upside down ----
 # Returns {strip x list, gate x list, gate pad y, w, y, small}. The generator centres its cell
@@ -484,16 +472,7 @@ for {set x [expr {$xvssl-0.5}]} {$x < $xvssr} {set x [expr {$x + 10.0}]} {
 # substrate ring
 set xr0 [expr {$xvddl - 2.5}]
 set xr1 [expr {$xvddr + 2.5}]
-foreach {x1 y1 x2 y2} [list $xr0 $ybot $xr1 $ybot $xr0 $ytop $xr1 $ytop $xr0 $ybot $xr0 $ytop $xr1 $ybot $xr1 $ytop] {
-    R psubdiff [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
-    R metal1 [expr {$x1-0.15}] [expr {$y1-0.15}] [expr {$x2+0.15}] [expr {$y2+0.15}]
-}
-foreach {x1 y1 x2 y2} [list $xr0 $ybot $xr1 $ybot $xr0 $ytop $xr1 $ytop] {
-    R psubdiffcont [expr {$x1+0.3}] [expr {$y1-0.08}] [expr {$x2-0.3}] [expr {$y2+0.08}]
-}
-foreach {x1 y1 x2 y2} [list $xr0 $ybot $xr0 $ytop $xr1 $ybot $xr1 $ytop] {
-    R psubdiffcont [expr {$x1-0.08}] [expr {$y1+0.3}] [expr {$x2+0.08}] [expr {$y2-0.3}]
-}
+subring $xr0 $ybot $xr1 $ytop 0.15
 
 # ---- ports, in the schematic's order ----
 pin VDDD metal4 $xvddl [expr {($ybot+$ytop)/2.0}]

@@ -25,20 +25,8 @@ set yc    [expr {$rl/2.0 + 0.24}]  ;# contact centre above and below the body's 
                                   ;# (generator: the contact from l/2 + 0.055 to l/2 + 0.425)
 set hp    [expr {$rw/2.0 - 0.1}]   ;# half width of the output pads and of the strap's ends
 
-# ---- drawing helpers ----
-proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# vertical wire on metal n of width w
-proc VW {n x y1 y2 {w 0.3}} {R metal$n [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2}
-# horizontal wire on metal n of width w
-proc HW {n y x1 x2 {w 0.3}} {R metal$n $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]}
-# port labels are kept and made at the end, in the schematic's order
-proc pin {name layer x y} {global pins; set pins($name) [list $layer $x $y]}
+# ---- drawing helpers (g, R, VW, HW, pin and subring are shared) ----
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---- the resistor cell: one kit rppd with its EXTBlock ----
 # 'bar 0': single contacts, as the kit's deck wants them; no guard ring of its own (the row has
@@ -123,16 +111,7 @@ R via2 [expr {$sx0+0.3}] [expr {$sy0+0.7}] [expr {$sx1-0.3}] [expr {$sy1-0.3}]
 pin VDDA metal3 $xmid [expr {($sy0+$sy1)/2.0}]
 
 # ---- substrate ring (VSS) ----
-foreach {x1 y1 x2 y2} [list $gx0 $gy0 $gx1 $gy0 $gx0 $gy1 $gx1 $gy1 $gx0 $gy0 $gx0 $gy1 $gx1 $gy0 $gx1 $gy1] {
-    R psubdiff [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
-    R metal1 [expr {$x1-0.5}] [expr {$y1-0.5}] [expr {$x2+0.5}] [expr {$y2+0.5}]
-}
-foreach {x1 y1 x2 y2} [list $gx0 $gy0 $gx1 $gy0 $gx0 $gy1 $gx1 $gy1] {
-    R psubdiffcont [expr {$x1+0.3}] [expr {$y1-0.08}] [expr {$x2-0.3}] [expr {$y2+0.08}]
-}
-foreach {x1 y1 x2 y2} [list $gx0 $gy0 $gx0 $gy1 $gx1 $gy0 $gx1 $gy1] {
-    R psubdiffcont [expr {$x1-0.08}] [expr {$y1+0.3}] [expr {$x2+0.08}] [expr {$y2-0.3}]
-}
+subring $gx0 $gy0 $gx1 $gy1 0.5
 pin VSS metal1 $xmid $gy0
 
 # ---- ports, in the schematic's order ----

@@ -21,21 +21,13 @@ set wrp   9.0      ;# metal4 VDDA rail over the PMOS row
 set iref  50.0e-6  ;# reference current
 set em    1.4      ;# deep n-well beyond the active inside it (1.24 at least)
 
-# ---- drawing helpers ----
-proc g {v} {return [format %.3f [expr {round($v/0.005)*0.005}]]}
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+# ---- drawing helpers (g, R, VW, HW, pin and subring are shared) ----
+source [file join [file dirname [info script]] draw.tcl]
 # via n (metal n to n+1) with a 0.2 cut and 0.05 of each metal around it
 proc V {n x y} {
     foreach m [list metal$n metal[expr {$n+1}]] {R $m [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]}
     R via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
-proc VW {n x y1 y2 w} {R metal$n [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2}
-proc HW {n y x1 x2 w} {R metal$n $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]}
 
 proc upto {n} {set r {}; for {set i 0} {$i < $n} {incr i} {lappend r $i}; return $r}
 

@@ -192,7 +192,8 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 ```
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
 layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl;
-            extract.tcl (the netlist of a block with isolated wells) and the script of the pictures
+            draw.tcl (the drawing helpers they share); extract.tcl (the netlist of a block with
+            isolated wells) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
