@@ -369,3 +369,21 @@ fix is still to come). Figures name the run that showed them.
     in R12 against 1.94 GHz in R11, with the same operating point (tail and DAC currents equal to
     the last digit); the kit's model gives the joined followers less capacitance than the same
     fingers apart, and which of the two it means for a drawn multi-finger device was not settled.
+59. **The landing's sign-off ran past its hour.** CI ran the last issue's final commit in 4,070 s,
+    against 3,622 s for R12 here: the runs are throughput-bound, so a slower machine loses the
+    margin. Where the static sweep's time goes (copies of one sample's deck run by hand with
+    ``rusage``, two at a time on a machine shared with other runs): a one-code step that no
+    Newton iteration fails takes 25 to 50 iterations, and one in about twenty, a binary carry in a
+    DAC, fails and falls back to dynamic gmin stepping, about 230 more; a state with nothing
+    changed takes 2. The default sparse solver spent 34 s of a 178 s run factoring the matrix, and
+    the core's 90 dummies, all four terminals on VSS, a fifth of the model evaluations. Tried and not
+    kept: sweeping the symbols in a Gray order that runs backwards in every other code, so that no
+    step flips two data bits (32 % faster at tt and 8 % at ss_cold, but 3 % slower at ff_hot and
+    42 % at ss_hot, one sample each), and with it each step in two halves, bits turned on first
+    (15 % faster at tt, 2 to 3 % slower at ff_hot and ss_hot). Fix: the KLU solver for the rotator's benches (factoring 34 s → 4.7 s; the same
+    static deck 178 s → 135 s, and 108 s without the dummies), the core simulated from the
+    project's own extraction of the same layout with the rail dummies left out (each DAC unit still
+    a device of its own), and the decoder's flow on four threads (its DEF, slack and DRC equal to
+    one thread's). The static figures of the 20 samples at tt moved by at most 0.08 %
+    (``signoff sim`` with KLU against R12), the bandwidth at ss_hot by 0.02 % (2.0095 against
+    2.0099 GHz, from the capacitors that the two extractions split differently).
