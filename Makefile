@@ -83,13 +83,13 @@ build/crossings/%.log:
 # The drawn blocks: Magic runs layout/CELL.tcl, the core in build/layout and every other block in
 # build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
 # source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
-# writes the block's own extracted netlist (Magic's extraction has no isolbox device); the core's
-# own netlist, for the rotator's benches, comes from extract-rot_core; then the pictures in doc/plots.
+# writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
+# pictures in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS  := $(filter-out rot_core extract draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
-.PHONY: layout-rot_core extract-rot_core
+.PHONY: layout-rot_core
 
-layout: layout-rot_core extract-rot_core $(BLOCKS:%=layout-%)
+layout: layout-rot_core $(BLOCKS:%=layout-%)
 
 layout-rot_core:
 	@mkdir -p build/layout
@@ -98,13 +98,6 @@ layout-rot_core:
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
-
-# The core's netlist as the rotator simulates it: Magic's flat extraction with every DAC unit its own
-# device and the dummies on a rail left out, matched to the schematic (the core's own sign-off
-# extracts and matches the layout itself, so its faults rebuild only layout-rot_core).
-extract-rot_core: layout-rot_core
-	tclsh layout/extract.tcl -apart build/layout rot_core spice/rot_core.sp \
-	  build/netlist/rot_dac.spice build/netlist/rot_switch.spice
 
 layout-%:
 	rm -rf build/layout/$*

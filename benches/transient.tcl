@@ -23,38 +23,20 @@ foreach need [list $deck $prbs $cells $header $netlist] {
 
 # ---- the core as simulated ----
 # The netlist's own rot_core (drawn and extracted) when it holds one, else the schematic level. The
-# switch gates' 50 % crossings give t_d. Switch k steers NA (k < 4) or NB into OIP, OIM, OQP or OQM
-# (k mod 4); in the extracted core each switch is found by those two nets, whatever its gate net is
-# named, and in the schematic its gate is xsw.gk.
+# switch gates' 50 % crossings give t_d: in the drawn core's flat extracted netlist the switch
+# block's net G0 is xsw_g0, in the schematic xsw.g0.
 set text [string tolower [slurp $netlist]]
 set core ".include [file join $root spice/rot_core.sp]"
-set gates {}
-foreach k {0 1 2 3 4 5 6 7} {lappend gates xdut.xcore.xsw.g$k}
+set gate xdut.xcore.xsw.g
 if {[regexp -lineanchor -indices {^\.subckt\s+rot_core\M} $text start]} {
     if {![regexp -lineanchor -indices -start [lindex $start 1] {^\s*\.ends} $text end]} {
         fail "the netlist's rot_core has no .ends"
     }
-    set body [string map {"\n+" " "} [string range $text [lindex $start 0] [lindex $end 0]]]
-    set found [dict create]
-    foreach line [split $body "\n"] {
-        set w [regexp -all -inline {\S+} $line]
-        if {![regexp {^x} [lindex $w 0]] || [lindex $w 5] ne "sg13_lv_nmos"} continue
-        lassign [lrange $w 1 3] d g s
-        foreach {a b} [list $d $s $s $d] {
-            set i [lsearch -exact {oip oim oqp oqm} $a]
-            set j [lsearch -exact {na nb} $b]
-            if {$i >= 0 && $j >= 0} {dict lappend found [expr {$i + 4*$j}] $g}
-        }
-    }
-    set gates {}
-    foreach k {0 1 2 3 4 5 6 7} {
-        set g [expr {[dict exists $found $k] ? [lsort -unique [dict get $found $k]] : {}}]
-        if {[llength $g] != 1} {
-            fail "the netlist's rot_core has [llength $g] gate nets for switch $k (NA or NB into an output): [join $g]"
-        }
-        lappend gates xdut.xcore.$g
+    if {![regexp {\mxsw_g0\M} [string range $text [lindex $start 0] [lindex $end 0]]]} {
+        fail "the netlist's rot_core has no switch gate net xsw_g0"
     }
     set core "* rot_core: the extracted one in the netlist above"
+    set gate xdut.xcore.xsw_g
 }
 unset text
 
@@ -103,7 +85,7 @@ proc setting {name phase data release stop step tag fullscale reference {pulses 
         "set step = $step" \
         "set fullscale = $fullscale" \
         "set reference = $reference" \
-        {*}[lmap k {0 1 2 3 4 5 6 7} {format "set gate%d = %s" $k [lindex $::gates $k]}] \
+        "set gate = $::gate" \
         ".endc"
     file mkdir [file join $::dir $name]
     spill [file join $::dir $name setting.inc] "[join $lines \n]\n"

@@ -78,14 +78,14 @@ end
 * ---- waveforms for measure.tx ----
 let vi = v(bbip) - v(bbim)
 let vq = v(bbqp) - v(bbqm)
-let g0 = v({$gate0})
-let g1 = v({$gate1})
-let g2 = v({$gate2})
-let g3 = v({$gate3})
-let g4 = v({$gate4})
-let g5 = v({$gate5})
-let g6 = v({$gate6})
-let g7 = v({$gate7})
+let g0 = v({$gate}0)
+let g1 = v({$gate}1)
+let g2 = v({$gate}2)
+let g3 = v({$gate}3)
+let g4 = v({$gate}4)
+let g5 = v({$gate}5)
+let g6 = v({$gate}6)
+let g7 = v({$gate}7)
 let tag_code = 0 * time + $tag
 let vbn = v(xdut.vbn)
 let cmi = (v(bbip) + v(bbim)) / 2

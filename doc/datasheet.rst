@@ -342,11 +342,7 @@ corners, with one row on the block alone), and the rotator simulates each from i
 does not extract: ``layout/extract.tcl`` writes their netlists, Magic's flat extraction with one
 isolbox a drawn well, its size that of the deep n-well as painted, and matches each to its schematic
 with netgen. The sign-off's own match refuses the isolbox in a schematic, so their LVS items stand
-open with a tool reason in ``signoff/pending`` and this match stands in for them. The rotator's
-benches simulate the core from the same script's netlist: Magic's flat extraction of the layout
-that the core's own sign-off extracts and matches, each DAC unit a device of its own, without the 90
-dummies that have all four terminals on VSS (they carry no current and no charge), and matched to
-the schematic with netgen.
+open with a tool reason in ``signoff/pending`` and this match stands in for them.
 
 9.1 Core
 ~~~~~~~~

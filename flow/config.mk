@@ -43,5 +43,5 @@ export FILL_CELLS               = sg13g2_fill_1 sg13g2_fill_2
 # ---- machine ----
 # Four threads: the flow starts after the last static run has started, when cores come free, and it
 # is the sign-off's last run to end; placement and routing come out the same with one thread or four
-# (slack, cell count, area and DRC compared). KLayout's DRC stays on one.
+# (slack, cell count, area and DRC compared).
 export NUM_CORES                = 4

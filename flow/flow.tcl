@@ -60,10 +60,11 @@ set routed  [metric $logs/5_2_route.json detailedroute__route__drc_errors]
 set antenna [metric $logs/5_2_route.json detailedroute__antenna__violating__nets]
 
 # ---- KLayout DRC ----
-# Density is judged on the chip after fill, not on a block; one thread.
+# Density is judged on the chip after fill, not on a block. The deck in four parts at once: the DRC
+# is the sign-off's last step, when the other runs have ended (0 violations as with one part).
 set deck $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set failed [catch {exec $::env(PYTHON_EXE) $deck --path=$results/6_final.gds --topcell=rot_decoder \
-                     --run_dir=drc --mp=1 --density_thr=1 --no_density >& drc.log}]
+                     --run_dir=drc --mp=4 --density_thr=1 --no_density >& drc.log}]
 set rdb drc/6_final_rot_decoder_full.lyrdb
 if {![file exists $rdb]} { fail "KLayout's DRC wrote no [file join $run $rdb] ([file join $run drc.log])" }
 set fd [open $rdb]

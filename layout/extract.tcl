@@ -1,22 +1,16 @@
 #--------------------------------------------------------------------------------------------------
 # extract.tcl: a drawn block's extracted netlist, with its isolated wells
 #--------------------------------------------------------------------------------------------------
-# usage: tclsh layout/extract.tcl [-apart] DIR CELL [SCHEMATIC ...]
+# usage: tclsh layout/extract.tcl DIR CELL
 #
 # Magic's SG13G2 set-up extracts no isolbox: an NMOS in a deep n-well comes out with its p-well as a
 # node of its own and nothing for the well's junctions. This script writes DIR/CELL.ext.spice, the
-# netlist that the sign-off simulates and matches for such a block, and for the core, whose many
-# dummies on a rail it leaves out:
+# netlist that the sign-off simulates and matches for such a block:
 #   - Magic's flat extraction of the block, DIR/CELL.mag flattened, with capacitance (no resistance) and
 #     the sign-off's own settings, its subcircuit header in the port order of the schematic
 #     build/netlist/CELL.spice, and pre_layout=0 on every MOS (the extraction holds their fringe and
 #     overlap capacitance);
-#   - SCHEMATIC, the files that define CELL and the subcircuits under it (build/netlist/CELL.spice
-#     where none is given);
-#   - with -apart, devices in parallel kept as Magic writes them (the core's DAC units, each of which
-#     draws its own mismatch); without it, fingers in parallel joined into one device;
-#   - one isolbox a well of DIR/CELL.wells, where the block has that file (written by its layout
-#     script, a line a well:
+#   - one isolbox a well of DIR/CELL.wells (written by the block's layout script, a line a well:
 #     x1 y1 x2 y2 xn yn xp yp, in um), its w and l the sides of the deep n-well as painted, its pins
 #     the nodes that Magic finds at (xp, yp) on the p-well tap, at (xn, yn) on the ring's n-tap, and
 #     the substrate port VSS;
@@ -32,18 +26,12 @@
 
 proc fail {msg} {puts stderr "extract: $msg"; exit 1}
 
-set usage "usage: tclsh layout/extract.tcl \[-apart\] DIR CELL \[SCHEMATIC ...\]"
-set apart 0
-if {[lindex $argv 0] eq "-apart"} {set apart 1; set argv [lrange $argv 1 end]}
-if {[llength $argv] < 2 || [string index [lindex $argv 0] 0] eq "-"} {fail $usage}
+if {[llength $argv] != 2} {fail "usage: tclsh layout/extract.tcl DIR CELL"}
+lassign $argv dir cell
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir  [file normalize [lindex $argv 0]]
-set cell [lindex $argv 1]
-set schs [lrange $argv 2 end]
-if {[llength $schs] == 0} {set schs [list [file join $root build netlist $cell.spice]]}
-set schs [lmap f $schs {file normalize $f}]
-set haswells [file exists $dir/$cell.wells]
-foreach f [concat [list $dir/$cell.mag] [expr {$haswells ? [list $dir/$cell.wells] : {}}] $schs] {
+set dir  [file normalize $dir]
+set sch  [file join $root build netlist $cell.spice]
+foreach f [list $dir/$cell.mag $dir/$cell.wells $sch] {
     if {![file readable $f]} {fail "$f is missing (make netlist, make layout)"}
 }
 if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
@@ -52,43 +40,32 @@ if {![file readable $rc]} {fail "no ihp-sg13g2 Magic set-up under PDK_ROOT"}
 
 # ---- the wells ----
 set wells {}
-if {$haswells} {
-    set fh [open $dir/$cell.wells]
-    set n 0
-    while {[gets $fh line] >= 0} {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 8} {fail "$cell.wells line $n: want x1 y1 x2 y2 xn yn xp yp, got '$line'"}
-        foreach v $line {
-            if {![string is double -strict $v]} {fail "$cell.wells line $n: '$v' is not a number"}
-        }
-        lassign $line x1 y1 x2 y2
-        if {$x2 - $x1 < 3.0 || $y2 - $y1 < 3.0} {fail "$cell.wells line $n: a deep n-well under 3 um a side"}
-        lappend wells $line
-    }
-    close $fh
-    if {[llength $wells] == 0} {fail "$cell.wells names no well"}
-}
-
-# ---- the schematic: its files in one, and its ports ----
-set stext ""
-foreach f $schs {
-    set fh [open $f]
-    foreach line [split [read $fh] "\n"] {
-        if {![regexp -nocase {^\s*\.end\s*$} $line]} {append stext $line "\n"}
-    }
-    close $fh
-}
-set stext [string map {"\n+" " "} $stext]
-set ports {}
+set fh [open $dir/$cell.wells]
 set n 0
-foreach line [split $stext "\n"] {
-    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {set ports [string trim $rest]; incr n}
+while {[gets $fh line] >= 0} {
+    incr n
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {[llength $line] != 8} {fail "$cell.wells line $n: want x1 y1 x2 y2 xn yn xp yp, got '$line'"}
+    foreach v $line {
+        if {![string is double -strict $v]} {fail "$cell.wells line $n: '$v' is not a number"}
+    }
+    lassign $line x1 y1 x2 y2
+    if {$x2 - $x1 < 3.0 || $y2 - $y1 < 3.0} {fail "$cell.wells line $n: a deep n-well under 3 um a side"}
+    lappend wells $line
 }
-if {$n == 0} {fail "no .subckt $cell in [join $schs {, }]"}
-if {$n > 1} {fail "$n definitions of .subckt $cell in [join $schs {, }]"}
-if {$haswells && [lsearch -exact $ports VSS] < 0} {fail "the schematic of $cell has no VSS port for the wells' substrate pin"}
+close $fh
+if {[llength $wells] == 0} {fail "$cell.wells names no well"}
+
+# ---- the schematic's ports ----
+set ports {}
+set fh [open $sch]
+while {[gets $fh line] >= 0} {
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {set ports $rest; break}
+}
+close $fh
+if {$ports eq ""} {fail "$sch has no .subckt $cell"}
+if {[lsearch -exact $ports VSS] < 0} {fail "the schematic of $cell has no VSS port for the wells' substrate pin"}
 
 # ---- Magic: check the wells, read their nodes, extract ----
 # Magic loads the block, flattens it, and extracts it with the sign-off's own settings for a flat
@@ -144,7 +121,7 @@ if {[catch {exec magic -dnull -noconsole -rcfile $rc extract_magic.tcl < /dev/nu
     && ![file exists flat.spice]} {
     fail "Magic stopped ($dir/ext/extract.log): $err"
 }
-foreach f [expr {$haswells ? {wells_nodes.txt flat.spice} : {flat.spice}}] {
+foreach f [list wells_nodes.txt flat.spice] {
     if {![file readable $f] || [file size $f] == 0} {fail "Magic wrote no $f ($dir/ext/extract.log)"}
 }
 
@@ -214,6 +191,9 @@ foreach w $wells l $lines {
 
 # ---- the schematic's wells: the same sizes, within 1 % ----
 set swells {}
+set fh [open $sch]
+set stext [string map {"\n+" " "} [read $fh]]
+close $fh
 foreach line [split $stext "\n"] {
     if {[regexp -nocase {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+isolbox\s+(.*)$} $line -> pars]} {
         if {![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)u} $pars -> sl] || ![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)u} $pars -> sw]} {
@@ -257,7 +237,6 @@ foreach line $body {
     }
     lassign [lrange $w 1 4] d g s b
     if {$d eq $g && $g eq $s && $s eq $b} {incr ndummy; continue}
-    if {$apart} {lappend kept $line; continue}
     set p [dict create as 0 ad 0 ps 0 pd 0]
     foreach kv [lrange $w 6 end] {
         if {![regexp {^([a-z_]+)=(\S+)$} $kv -> k v]} {fail "unread device parameter '$kv': $line"}
@@ -298,16 +277,12 @@ foreach line $kept {
         [expr {[dict get $gr ad]*1e12}] [expr {[dict get $gr pd]*1e6}] \
         [expr {[dict get $gr as]*1e12}] [expr {[dict get $gr ps]*1e6}]]
 }
-if {$apart} {
-    puts "extract: parallel devices kept apart, $ndummy dummies on a rail left out"
-} else {
-    puts "extract: $nfingers fingers as [dict size $groups] devices, $ndummy dummies on a rail left out"
-}
+puts "extract: $nfingers fingers as [dict size $groups] devices, $ndummy dummies on a rail left out"
 
 # ---- write ----
 set out [open $dir/$cell.ext.spice w]
 puts $out "* $cell: extracted by layout/extract.tcl (Magic's flat extraction with capacitance, plus one"
-puts $out "* isolbox a drawn isolated well, without the dummies on a rail); generated, do not edit"
+puts $out "* isolbox a drawn isolated well); generated, do not edit"
 puts $out ".subckt $cell $ports"
 set nc 0
 set nd 0
@@ -352,16 +327,7 @@ close $fh
 set fh [open netgen_setup.tcl w]
 puts $fh "source [list $setup]\nignore class c"
 close $fh
-# and the schematic as matched, without its shorted dummies likewise
-set fh [open $cell.sch.spice w]
-foreach line [split $stext "\n"] {
-    set w [regexp -all -inline {\S+} $line]
-    if {[regexp -nocase {^X} [lindex $w 0]] && [regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $w 5]]
-        && [lindex $w 1] eq [lindex $w 2] && [lindex $w 2] eq [lindex $w 3]} continue
-    puts $fh $line
-}
-close $fh
-catch {exec netgen -batch lvs "$cell.lvs.spice $cell" "$cell.sch.spice $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
+catch {exec netgen -batch lvs "$cell.lvs.spice $cell" "$sch $cell" netgen_setup.tcl $cell.lvs.txt < /dev/null >& netgen.log}
 if {![file readable $cell.lvs.txt]} {fail "netgen wrote no $cell.lvs.txt ($dir/ext/netgen.log)"}
 set fh [open $cell.lvs.txt]
 set rep [read $fh]

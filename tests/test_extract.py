@@ -127,35 +127,3 @@ def test_well_moved(tmp_path):
     (cell / "isot.wells").write_text("-6 -4 8 11 -6.03 4 0.85 0\n")
     status, _, err = extract(tmp_path, cell, "isot")
     assert status == 1 and "deep n-well painted there spans" in err
-
-
-def test_no_wells_file_and_apart(tmp_path):
-    """Without CELL.wells the block is extracted with no isolbox (the core's case), with -apart its
-    devices are kept as Magic writes them, and a schematic dummy on a rail is left out of the match."""
-    cell = tree(tmp_path)
-    draw(cell)
-    (cell / "isot.wells").unlink()
-    sch = tmp_path / "build" / "netlist" / "isot.spice"
-    sch.write_text(".subckt isot D G S B VSS NW\nXM D G S B sg13_lv_nmos w=7u l=0.3u ng=1 m=1\n"
-                   "XMD VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends\n")
-    status, out, err = extract(tmp_path, "-apart", cell, "isot")
-    assert status == 0, err
-    text = (cell / "isot.ext.spice").read_text()
-    assert "isolbox" not in text.split("generated, do not edit")[1]
-    assert "parallel devices kept apart" in out and "matches the schematic" in out
-
-
-def test_schematic_files_given(tmp_path):
-    """The schematic may come in several files; the one cell must be defined once among them."""
-    cell = tree(tmp_path)
-    draw(cell)
-    net = tmp_path / "build" / "netlist"
-    (net / "top.spice").write_text(".subckt isot D G S B VSS NW\nXD D G S B VSS NW inner\n.ends\n.end\n")
-    (net / "inner.spice").write_text(SCHEMATIC.format(l=16, w=14).replace(".subckt isot", ".subckt inner"))
-    status, out, err = extract(tmp_path, cell, "isot", net / "top.spice", net / "inner.spice")
-    assert status == 0, err
-    assert "matches the schematic" in out
-    status, _, err = extract(tmp_path, cell, "isot", net / "top.spice", net / "top.spice")
-    assert status == 1 and "2 definitions of .subckt isot" in err
-    status, _, err = extract(tmp_path, cell, "isot", net / "inner.spice")
-    assert status == 1 and "no .subckt isot" in err

@@ -51,11 +51,9 @@ The table gives each block, the view it is made from and what it is.
 
 ## 2. Results
 
-Every leaf of the analog half is simulated from its extraction (capacitance only): the loads from the
-sign-off's own; the mirror and the buffers from `layout/extract.tcl`'s, which adds their drawn isolated
-wells; and the core from `layout/extract.tcl`'s too, Magic's flat extraction of the layout that the
-core's own sign-off matches, each DAC unit a device of its own and the 90 dummies with all four
-terminals on VSS left out (a fifth of every bench's model evaluations); the nets between the blocks keep their wire-load estimates in
+Every leaf of the analog half is simulated from its extraction (capacitance only): the core from the
+sign-off's own, the loads likewise, and the mirror and the buffers from `layout/extract.tcl`'s, which
+adds their drawn isolated wells; the nets between the blocks keep their wire-load estimates in
 `rot_analog`. The decoder is simulated from its synthesised cells (power bench) or its RTL in
 co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
 model's parameters, the yield, the headroom and the decoder's flow. Runs:
@@ -178,8 +176,7 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
   others into `build/layout/CELL/`), each printing its computed rail drop; for the mirror and the
   buffers, whose isolated wells Magic does not extract, `layout/extract.tcl` then writes the block's
   netlist (Magic's flat extraction with one isolbox a drawn well) and matches it to the schematic with
-  netgen; for the core (`make extract-rot_core`) it writes the netlist that the rotator's benches
-  simulate, each DAC unit a device of its own and the dummies on VSS left out, matched likewise.
+  netgen.
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
 - `make yield`: the model bench's block runs at the four corners, then the model over 1,000 fixed
   mismatch seeds on each corner's parameters (outside CI; its result is in the datasheet).
