@@ -28,28 +28,28 @@ The table gives the main figures at the typical corner.
      - by construction
    * - rms phase error, 128 codes, every leaf extracted, no mismatch
      - 0.175°
-     - R12
+     - R14
    * - amplitude variation over the codes
      - 0.213 dB peak to peak
-     - R12
+     - R14
    * - worst-code current efficiency
      - 0.7071
-     - R12
+     - R14
    * - bandwidth, DAC node to the mixer gates (ss_hot, every leaf extracted)
      - 2.01 GHz
-     - R12
+     - R14
    * - EVM at 1 GS/s QPSK, eight settings
      - 0.304 % at tt
-     - R12
+     - R14
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
      - 5.54 mW
-     - R12
+     - R14
    * - full-scale DAC current
      - 1.056 mA (63 units of 16.8 µA)
-     - R12
+     - R14
    * - drawn blocks: core, mirror, loads, one follower (four used)
      - 12,452 µm², 8,458 µm², 1,894 µm², 235 µm²
-     - R12
+     - R14
 
 2. Pins
 -------
@@ -113,18 +113,18 @@ construction; section 8 gives its timing.
 The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
 and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with the
 kit's flop delay; the routed decoder's own clock tree adds its insertion delay ahead of that, which
-R12's flow times at the slow and fast libraries only, so no typical figure is quoted. Each of its eight settings starts from an operating point taken in reset, which already holds
+R14's flow times at the slow and fast libraries only, so no typical figure is quoted. Each of its eight settings starts from an operating point taken in reset, which already holds
 the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
-and VBN move by at most 22 pV (``start_drift_mv``, the worst of the four corners), a settled start.
+and VBN move by at most 10 pV (``start_drift_mv``, the worst of the four corners), a settled start.
 The table gives the timing at the four corners from the tx bench.
 
 .. csv-table::
    :header: figure, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.314 ns", "0.316 ns", "0.235 ns", "R12"
-   "spread between the switch gates", "≤ 25 ps", "8.8 ps", "18.6 ps", "18.3 ps", "6.9 ps", "R12"
-   "settling to 1 % after t_d", "≤ 0.5 ns", "0.309 ns", "0.342 ns", "0.374 ns", "0.292 ns", "R12"
-   "excursion of the output at a transition", "shown", "63.8 mV (31 %)", "46.2 mV (22 %)", "46.3 mV (22 %)", "76.5 mV (37 %)", "R12"
+   "t_d, clock at the flops to the switch gates' 50 %", "≤ 0.35 ns", "0.263 ns", "0.313 ns", "0.316 ns", "0.235 ns", "R14"
+   "spread between the switch gates", "≤ 25 ps", "9.9 ps", "18.6 ps", "18.5 ps", "6.7 ps", "R14"
+   "settling to 1 % after t_d", "≤ 0.5 ns", "0.310 ns", "0.342 ns", "0.375 ns", "0.292 ns", "R14"
+   "excursion of the output at a transition", "shown", "63.8 mV (31 %)", "46.2 mV (22 %)", "46.3 mV (22 %)", "76.5 mV (37 %)", "R14"
 
 Reset is asynchronous. While RST_N is low the weights follow the table at the PHASE pins and the
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
@@ -146,14 +146,14 @@ note 57). The table gives them at the four corners, and section 12 plots both at
 .. csv-table::
    :header: figure, change, budget, tt, ss_cold, ss_hot, ff_hot, run
 
-   "settling of the output to 0.5 %", "full", "≤ 100 ns", "51.4 ns", "73.2 ns", "75.3 ns", "57.6 ns", "R12"
-   "", "one code", "≤ 100 ns", "77.6 ns", "74.4 ns", "76.7 ns", "85.6 ns", "R12"
-   "VBN dip on the way", "full", "shown", "242 mV", "233 mV", "263 mV", "252 mV", "R12"
-   "", "one code", "shown", "136 mV", "159 mV", "166 mV", "130 mV", "R12"
-   "lowest output magnitude, share of the final", "full", "shown", "1.4 %", "0.7 %", "2.2 %", "3.6 %", "R12"
-   "", "one code", "shown", "32.7 %", "36.8 %", "39.5 %", "38.4 %", "R12"
-   "mixer-gate common mode, largest rise / fall", "full", "shown", "151 / 148 mV", "145 / 115 mV", "155 / 139 mV", "152 / 143 mV", "R12"
-   "", "one code", "shown", "70 / 32 mV", "73 / 13 mV", "71 / 25 mV", "64 / 30 mV", "R12"
+   "settling of the output to 0.5 %", "full", "≤ 100 ns", "51.4 ns", "73.2 ns", "75.3 ns", "57.6 ns", "R14"
+   "", "one code", "≤ 100 ns", "77.6 ns", "74.4 ns", "76.7 ns", "85.6 ns", "R14"
+   "VBN dip on the way", "full", "shown", "242 mV", "233 mV", "263 mV", "252 mV", "R14"
+   "", "one code", "shown", "136 mV", "159 mV", "166 mV", "130 mV", "R14"
+   "lowest output magnitude, share of the final", "full", "shown", "1.4 %", "0.7 %", "2.2 %", "3.6 %", "R14"
+   "", "one code", "shown", "32.7 %", "36.8 %", "39.5 %", "38.4 %", "R14"
+   "mixer-gate common mode, largest rise / fall", "full", "shown", "151 / 148 mV", "145 / 115 mV", "155 / 139 mV", "152 / 143 mV", "R14"
+   "", "one code", "shown", "70 / 32 mV", "73 / 13 mV", "71 / 25 mV", "64 / 30 mV", "R14"
 
 A phase update therefore needs a gap without data. The weights leave the decoder five to eight clock
 edges after the new code reaches the PHASE pins, and the output then takes up to 85.6 ns to settle to
@@ -183,7 +183,7 @@ the specification at every corner where it applies, with its margin to the limit
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.0271", "every leaf extracted"
    "bandwidth", "≥ 1.5 GHz", "", "2.40 GHz", "2.01 GHz", "", "0.51 GHz", "every leaf extracted"
    "evm", "≤ 6 %", "0.304 %", "0.190 %", "0.238 %", "0.385 %", "5.615 %", "every leaf extracted, decoder RTL"
-   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.50/+9.28 mV", "−6.81/+8.93 mV", "−6.77/+8.91 mV", "2.72 mV", "every leaf extracted, mismatch"
+   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.49/+9.28 mV", "−6.81/+8.93 mV", "−6.77/+8.91 mV", "2.72 mV", "every leaf extracted, mismatch"
    "power", "≤ 9 mW", "5.54 mW", "", "", "", "3.46 mW", "every leaf extracted, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "89.6°", "76.9°", "71.0°", "25.0°", "every leaf extracted"
    "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.046°", "0.080°", "0.420°", "model against every leaf extracted"
@@ -197,14 +197,14 @@ the specification at every corner where it applies, with its margin to the limit
    "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.40 GHz", "2.01 GHz", "", "missed by 0.99 GHz", "every leaf extracted"
 
 The rows that gate nothing are printed at the end. Offset is held to \|mean\| + 3σ of the signed worst
-component, so its margin is 12 mV less the larger side. Every figure comes from R12.
+component, so its margin is 12 mV less the larger side. Every figure comes from R14.
 
 5. Headroom
 -----------
 
 The stack is closed at 1.08 V by letting the distribution switches act as the units' cascodes. The
 table gives the margins at full scale (DAC at 63 LSB), each V_DS − V_DSAT − 0.1 V, from the static
-bench without mismatch in R12.
+bench without mismatch in R14.
 
 .. csv-table::
    :header: figure, requirement, tt, ss_cold, ss_hot, ff_hot
@@ -244,7 +244,7 @@ mixer pair, and a fixed-seed run on the kit's mismatch models of 64 units, 8 fol
 level, a load's resistance and a switch's V_GS. It writes them to a parameter file in its run
 folder, runs the decoder's RTL into the model over all 512 states, runs the static sweep on
 transistors, and compares the two code by code. The table gives the parameters and the agreement at
-the four corners (R12).
+the four corners (R14).
 
 .. csv-table::
    :header: parameter, tt, ss_cold, ss_hot, ff_hot
@@ -270,8 +270,8 @@ the four corners (R12).
 The group errors fall as 1/2^g, the mark of a fixed error current in each group's gate switching
 rather than of the units. The planted slip in a DAC, the MSB group drawn at L = 1.5 µm in the leaf
 schematic, moves the MSB group's error to +10.9 % against −11.1 % to −11.3 % for the others and
-the model's phase error to 1.60° rms at tt against 0.18° on the transistors (R12's fault run at tt),
-so the model bench's agreement row fails: R12's fault check read 1.35° to 1.84° of model error over the four
+the model's phase error to 1.60° rms at tt against 0.18° on the transistors (R14's fault run at tt),
+so the model bench's agreement row fails: R14's fault check read 1.35° to 1.84° of model error over the four
 corners.
 
 7. Yield
@@ -282,7 +282,7 @@ fixed seeds on each corner's parameters. Each seed is a fresh draw of all 126 un
 followers' levels, the four loads' resistances and the eight switches' V_GS, each with the σ from that
 corner's block run, so the yield counts every mismatch that the static bench's samples draw. The table
 gives the σ counted, the share of seeds that meet each row, and the worst seed (Y2). Y2 ran on the
-circuits before this issue's drawn blocks and was not run again: with the drawn blocks, R12's model
+circuits before this issue's drawn blocks and was not run again: with the drawn blocks, R14's model
 bench reads a load σ of 0.15 % (the loads' area is nearly four times the first cut's), smaller than
 Y2 counted, a follower level σ of 1.27 to 1.44 mV, larger than Y2's 0.96 to 1.00 mV (the extraction's
 follower is one device of four fingers, as the schematic draws it, and its draw falls otherwise than
@@ -318,12 +318,12 @@ results.
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R12"
-   "worst hold slack", "0.100 ns", "R12"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R12"
-   "routing violations, antenna nets", "0, 0", "R12"
-   "standard cells (fill excluded), area", "588, 8,185 µm²", "R12"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R12"
+   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R14"
+   "worst hold slack", "0.100 ns", "R14"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R14"
+   "routing violations, antenna nets", "0, 0", "R14"
+   "standard cells (fill excluded), area", "588, 8,185 µm²", "R14"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R14"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -356,12 +356,12 @@ computed drop of 0.721 mV across the array.
 .. csv-table::
    :header: figure, value, run
 
-   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R12"
-   "DRC (the kit's deck)", "no violation", "R12"
-   "LVS", "match, 216 devices and 29 ports", "R12"
-   "full-scale match of DAC A and B, 20 samples at tt", "0.495 % worst (limit 1 %)", "R12"
+   "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R14"
+   "DRC (the kit's deck)", "no violation", "R14"
+   "LVS", "match, 216 devices and 29 ports", "R14"
+   "full-scale match of DAC A and B, 20 samples at tt", "0.495 % worst (limit 1 %)", "R14"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
-   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R12"
+   "computed source-rail drop", "0.721 mV (limit 1 mV)", "R14"
 
 .. image:: plots/rot_core_layout.png
    :width: 480
@@ -383,18 +383,18 @@ labelled, so the extraction keeps their names.
 .. csv-table::
    :header: figure, tt, ss_cold, ss_hot, ff_hot, run
 
-   "area", "8,458 µm²", "", "", "", "R12"
-   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
-   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R12"
-   "LVS, the project's match (netgen)", "circuits match: 19 MOS (69 fingers, 6 dummies on rails) and 2 isolbox", "", "", "", "R12"
-   "wiring capacitance", "515 fF", "", "", "", "R12"
-   "isolated wells: follower, tail replica", "59.40 × 26.15 µm (estimate 60 × 26), 5.565 × 5.60 µm (estimate 5 × 5)", "", "", "", "R12"
-   "row fs_drop: one load under 63 units (≤ 0.25 V)", "0.223 V", "0.221 V", "0.230 V", "0.219 V", "R12"
-   "unit current", "16.78 µA", "15.28 µA", "15.66 µA", "18.11 µA", "R12"
-   "VBN", "0.479 V", "0.515 V", "0.522 V", "0.447 V", "R12"
-   "VDDA − V(IREF) (≥ 0.3 V)", "0.724 V", "0.565 V", "0.559 V", "0.881 V", "R12"
-   "VDDA current (budget 0.25 mA, open)", "0.287 mA", "0.264 mA", "0.268 mA", "0.306 mA", "R12"
-   "computed rail drop: NMOS row; input against its copy; input against the reference", "0.323 mV; 0.000 µV; 5.6 µV", "", "", "", "R12"
+   "area", "8,458 µm²", "", "", "", "R14"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R14"
+   "LVS, the project's match (netgen)", "circuits match: 19 MOS (69 fingers, 6 dummies on rails) and 2 isolbox", "", "", "", "R14"
+   "wiring capacitance", "515 fF", "", "", "", "R14"
+   "isolated wells: follower, tail replica", "59.40 × 26.15 µm (estimate 60 × 26), 5.565 × 5.60 µm (estimate 5 × 5)", "", "", "", "R14"
+   "row fs_drop: one load under 63 units (≤ 0.25 V)", "0.223 V", "0.221 V", "0.230 V", "0.219 V", "R14"
+   "unit current", "16.78 µA", "15.28 µA", "15.66 µA", "18.11 µA", "R14"
+   "VBN", "0.479 V", "0.515 V", "0.522 V", "0.447 V", "R14"
+   "VDDA − V(IREF) (≥ 0.3 V)", "0.724 V", "0.565 V", "0.559 V", "0.881 V", "R14"
+   "VDDA current (budget 0.25 mA, open)", "0.287 mA", "0.264 mA", "0.268 mA", "0.306 mA", "R14"
+   "computed rail drop: NMOS row; input against its copy; input against the reference", "0.323 mV; 0.000 µV; 5.6 µV", "", "", "", "R14"
 
 .. image:: plots/rot_mirror_layout.png
    :width: 420
@@ -412,13 +412,13 @@ alike.
 .. csv-table::
    :header: figure, tt, ss_cold, ss_hot, ff_hot, run
 
-   "area", "1,894 µm²", "", "", "", "R12"
-   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
-   "LVS", "match, 4 devices and 6 ports (2 dummies dropped)", "", "", "", "R12"
-   "wiring capacitance", "97.5 fF", "", "", "", "R12"
-   "row load_iq_match: R_IP + R_IM against R_QP + R_QM, worst of 20 samples (≤ 0.49 %)", "0.343 %", "0.344 %", "0.345 %", "0.343 %", "R12"
-   "load R_L (model bench)", "210.9 Ω", "229.6 Ω", "233.6 Ω", "192.2 Ω", "R12"
-   "computed VDDA strap drop, both DACs at full scale on one side; the strap's own I/Q error", "0.193 mV; 0.045 %", "", "", "", "R12"
+   "area", "1,894 µm²", "", "", "", "R14"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "LVS", "match, 4 devices and 6 ports (2 dummies dropped)", "", "", "", "R14"
+   "wiring capacitance", "97.5 fF", "", "", "", "R14"
+   "row load_iq_match: R_IP + R_IM against R_QP + R_QM, worst of 20 samples (≤ 0.49 %)", "0.343 %", "0.344 %", "0.345 %", "0.343 %", "R14"
+   "load R_L (model bench)", "210.9 Ω", "229.6 Ω", "233.6 Ω", "192.2 Ω", "R14"
+   "computed VDDA strap drop, both DACs at full scale on one side; the strap's own I/Q error", "0.193 mV; 0.045 %", "", "", "", "R14"
 
 .. image:: plots/rot_load_layout.png
    :width: 420
@@ -437,17 +437,17 @@ failures, note 53).
 .. csv-table::
    :header: figure, tt, ss_cold, ss_hot, ff_hot, run
 
-   "area", "235 µm²", "", "", "", "R12"
-   "DRC (the kit's deck)", "no violation", "", "", "", "R12"
-   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R12"
-   "LVS, the project's match (netgen)", "circuits match: 2 MOS (14 fingers) and 1 isolbox", "", "", "", "R12"
-   "wiring capacitance", "21.4 fF", "", "", "", "R12"
+   "area", "235 µm²", "", "", "", "R14"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R14"
+   "LVS, the project's match (netgen)", "circuits match: 2 MOS (14 fingers) and 1 isolbox", "", "", "", "R14"
+   "wiring capacitance", "21.4 fF", "", "", "", "R14"
    "isolbox on OUT at 85 °C, OUT 0.39 to 0.75 V: drawn well, first cut's estimate", "20.6 to 18.4 fF, 29.1 to 25.9 fF", "", "", "", "W1"
-   "row sf_gain_droop: 1 − g_fs/g_idle (±1 %)", "−0.400 %", "0.000 %", "−0.110 %", "−0.911 %", "R12"
-   "OUT idle / at full scale", "0.743 / 0.520 V", "0.566 / 0.337 V", "0.605 / 0.377 V", "0.915 / 0.701 V", "R12"
-   "tail current idle (≤ 0.5 mA)", "328 µA", "279 µA", "286 µA", "372 µA", "R12"
-   "tail margin at full scale (≥ 0)", "0.211 V", "0.071 V", "0.038 V", "0.350 V", "R12"
-   "computed tail source drop at 300 µA", "0.125 mV", "", "", "", "R12"
+   "row sf_gain_droop: 1 − g_fs/g_idle (±1 %)", "−0.400 %", "0.000 %", "−0.110 %", "−0.911 %", "R14"
+   "OUT idle / at full scale", "0.743 / 0.520 V", "0.566 / 0.337 V", "0.605 / 0.377 V", "0.915 / 0.701 V", "R14"
+   "tail current idle (≤ 0.5 mA)", "328 µA", "279 µA", "286 µA", "372 µA", "R14"
+   "tail margin at full scale (≥ 0)", "0.211 V", "0.071 V", "0.038 V", "0.350 V", "R14"
+   "computed tail source drop at 300 µA", "0.125 mV", "", "", "", "R14"
 
 .. image:: plots/rot_buffer_layout.png
    :width: 300
@@ -488,8 +488,20 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R12**: ``bash .ci/run`` on a clean clone of commit 457ed90, this issue's last commit before
+- **R14**: ``bash .ci/run`` on a clean clone of commit 9ff2b8f, this issue's last commit before
   the documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8
+  cores doing nothing else: ``make all layout`` (every block drawn, the mirror's and the followers'
+  netlists matched to their schematics by netgen), ``make test`` (258 passed), then each
+  configuration in ``signoff/``: buffer and mirror SIGNOFF OPEN (their LVS items, which the sign-off
+  cannot match for the isolbox, the only open ones), core and load SIGNOFF PASS, the rotator SIGNOFF
+  PASS (every row met at every corner, the project's two rows too, the three planted faults caught);
+  exit 0 after 3,378 s. Its power bench read 5.54 mW (VDDA 3.68, VDDD 1.74; the mixer fixture and the input drivers not counted).
+- **R13**: the same on commit f7dc538, with the core simulated from the project's own extraction
+  without its rail dummies: every row met (spec 2,484 s), but the planted DAC fault ended the model
+  runs with an error, the sign-off holding that netlist to the fault's schematic (design failures,
+  note 59); exit 1 after 2,763 s.
+- **R12**: ``bash .ci/run`` on a clean clone of commit 457ed90, before the rotator's benches
+  solved with KLU, with an empty HOME and the shared documents beside it (2026-12-21), on 8
   cores doing nothing else: ``make all layout`` (every block drawn, the mirror's and the followers'
   netlists matched to their schematics by netgen), ``make test`` (258 passed), then each
   configuration in ``signoff/``: buffer and mirror SIGNOFF OPEN (their LVS items, which the sign-off
@@ -517,7 +529,7 @@ The figures above come from these runs.
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` (``make plots``) from R12's model, ac, tx and update benches;
+The plots are made by ``doc/plots.tcl`` (``make plots``) from R14's model, ac, tx and update benches;
 the layout pictures (section 9) from the drawn blocks.
 
 .. image:: plots/phase_amplitude.png

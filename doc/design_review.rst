@@ -177,7 +177,8 @@ while designing, named by their command. "Serious" is the review's word; the oth
    * - F5
      - the whole sign-off took 95 to 101 minutes against CI's limit of 120
      - serious
-     - the locked rows start the power and transmit runs first; the transmit and update benches and
-       the flow run one process at a time, one core each; F2's shorter runs
-     - the times of R9 (63.7 minutes) and R10 (59.9 minutes), and the README's table of each bench's
-       minutes
+     - the locked rows start the power and transmit runs first; the transmit and update benches run
+       one process at a time, one core each; F2's shorter runs; the rotator's benches solve with
+       KLU; the flow, the last run to end, routes on four threads and runs its DRC in four parts
+     - the times of R9 (63.7 minutes), R10 (59.9), R12 (60.4) and R14 (56.3), and the README's table
+       of each bench's minutes

@@ -372,18 +372,27 @@ fix is still to come). Figures name the run that showed them.
 59. **The landing's sign-off ran past its hour.** CI ran the last issue's final commit in 4,070 s,
     against 3,622 s for R12 here: the runs are throughput-bound, so a slower machine loses the
     margin. Where the static sweep's time goes (copies of one sample's deck run by hand with
-    ``rusage``, two at a time on a machine shared with other runs): a one-code step that no
-    Newton iteration fails takes 25 to 50 iterations, and one in about twenty, a binary carry in a
-    DAC, fails and falls back to dynamic gmin stepping, about 230 more; a state with nothing
-    changed takes 2. The default sparse solver spent 34 s of a 178 s run factoring the matrix, and
-    the core's 90 dummies, all four terminals on VSS, a fifth of the model evaluations. Tried and not
-    kept: sweeping the symbols in a Gray order that runs backwards in every other code, so that no
-    step flips two data bits (32 % faster at tt and 8 % at ss_cold, but 3 % slower at ff_hot and
-    42 % at ss_hot, one sample each), and with it each step in two halves, bits turned on first
-    (15 % faster at tt, 2 to 3 % slower at ff_hot and ss_hot). Fix: the KLU solver for the rotator's benches (factoring 34 s → 4.7 s; the same
-    static deck 178 s → 135 s, and 108 s without the dummies), the core simulated from the
-    project's own extraction of the same layout with the rail dummies left out (each DAC unit still
-    a device of its own), and the decoder's flow on four threads (its DEF, slack and DRC equal to
-    one thread's). The static figures of the 20 samples at tt moved by at most 0.08 %
-    (``signoff sim`` with KLU against R12), the bandwidth at ss_hot by 0.02 % (2.0095 against
-    2.0099 GHz, from the capacitors that the two extractions split differently).
+    ``rusage``, two to four at a time): a one-code step that no Newton iteration fails takes 25 to
+    50 iterations, and about one in twenty, a binary carry in a DAC, fails and falls back to
+    dynamic gmin stepping, about 230 more; a state with nothing changed takes 2. ngspice's default
+    sparse solver spent 34 s of a 178 s run factoring the matrix, and the core's 90 dummies, all
+    four terminals on VSS, took a fifth of the model evaluations. Tried and not kept: sweeping the
+    symbols in a Gray order that runs backwards in every other code, so that no step flips two data
+    bits (32 % faster at tt and 8 % at ss_cold, but 3 % slower at ff_hot and 42 % at ss_hot, one
+    sample each), with each step in two halves, bits turned on first (15 % faster at tt, 2 to 3 %
+    slower at ff_hot and ss_hot), and an iteration limit of 25 or 100 a point (no change worth
+    keeping). Simulating the core from the project's own extraction without the rail dummies (R13)
+    cut a static run by another fifth, but the sign-off then holds that netlist to the schematic, so
+    the planted DAC fault, which changes the schematic alone, ended the model runs with an error in
+    place of a failed row; the core is simulated from the sign-off's extraction again. Fix: the KLU
+    solver for the rotator's benches (the factoring of that run 34 s → 4.7 s), with rshunt at
+    1 TΩ, because KLU stops on the singular matrix that the PSP model's internal noise node of a
+    device that is off leaves, and the transient benches' operating points then failed every
+    fallback (each of the 32 transmit settings' operating points converged with it); the decoder's
+    flow on four threads (its DEF, slack and DRC equal to one thread's) and its DRC in four parts;
+    and a transient run whose operating point fails every fallback now fails its bench. R14, the
+    whole CI run of that commit, took 3,378 s against R12's 3,622 s, every figure the same to the
+    digits that the documents quote but for the switch gates' spread (8.8 → 9.9 ps at tt) and a
+    few in the last digit; its minutes of one core fell from 397 to 379, the power bench's from 37.5
+    to 28.3, while the static runs' fell only from 206.5 to 197.4 and the transmit runs' not at all
+    (R13, without the dummies: 154 and 84). The time stands in ``signoff/pending``.

@@ -58,13 +58,18 @@ adds their drawn isolated wells; the nets between the blocks keep their wire-loa
 co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
 model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
-- **R12**: `bash .ci/run` on a clean clone of commit 457ed90, this issue's last commit before the
+- **R14**: `bash .ci/run` on a clean clone of commit 9ff2b8f, this issue's last commit before the
   documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8 cores
   running nothing else: `make all layout` (every block drawn; the mirror's and buffers' netlists
   matched to their schematics by netgen), `make test` (258 passed), then each configuration:
   `buffer` and `mirror` `SIGNOFF OPEN` (their LVS items, for the isolbox, the only open ones),
   `core` and `load` `SIGNOFF PASS`, `rotator` `SIGNOFF PASS` (every row met at every corner, the
-  project's two rows too, and the three planted faults caught); exit 0 after 3,622 s.
+  project's two rows too, and the three planted faults caught); exit 0 after 3,378 s.
+- **R13**: the same on commit f7dc538, with the core simulated from the project's own extraction
+  without its rail dummies: every row met, but the planted DAC fault ended its runs with an error
+  (design failures, note 59); exit 1 after 2,763 s.
+- **R12**: the same on commit 457ed90, before the rotator's benches solved with KLU: the same
+  verdicts, exit 0 after 3,622 s.
 - **R11**: the same on commit 1ee2a4d, before the extracted mirror's and buffers' fingers were joined
   and the transient benches stopped listing the schematic DACs: the same verdicts, exit 0 after
   4,292 s.
@@ -75,7 +80,7 @@ model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
 samples a corner, the worst sample or the mean ± 3σ of the signed worst), every leaf extracted. Every
-figure comes from R12. The rows `tail_loop_stability` and `update_settling` are the project's own, held
+figure comes from R14. The rows `tail_loop_stability` and `update_settling` are the project's own, held
 in `signoff/rotator.toml` until they are locked.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
@@ -86,7 +91,7 @@ in `signoff/rotator.toml` until they are locked.
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | every leaf extracted |
 | `bandwidth` | ≥ 1.5 GHz |  | 2.40 GHz | 2.01 GHz |  | every leaf extracted |
 | `evm` | ≤ 6 % | 0.304 % | 0.190 % | 0.238 % | 0.385 % | every leaf extracted, decoder RTL |
-| `offset` | ±12 mV | −6.90/+9.04 mV | −7.50/+9.28 mV | −6.81/+8.93 mV | −6.77/+8.91 mV | every leaf extracted, mismatch |
+| `offset` | ±12 mV | −6.90/+9.04 mV | −7.49/+9.28 mV | −6.81/+8.93 mV | −6.77/+8.91 mV | every leaf extracted, mismatch |
 | `power` | ≤ 9 mW | 5.54 mW |  |  |  | every leaf extracted, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 89.6° | 76.9° | 71.0° | every leaf extracted |
 | `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.046° | 0.080° | model against every leaf extracted |
@@ -99,7 +104,7 @@ in `signoff/rotator.toml` until they are locked.
 | stretch `phase_rms_stretch` | ≤ 0.8° | 0.220° | 0.281° | 0.234° | 0.197° | met |
 | stretch `bandwidth_stretch` | ≥ 3 GHz |  | 2.40 GHz | 2.01 GHz |  | missed |
 
-Each drawn block's own configuration (R12) holds it to one row on the block alone:
+Each drawn block's own configuration (R14) holds it to one row on the block alone:
 
 | block | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -113,44 +118,47 @@ of the kit"), so the mirror's and the buffer's LVS items stand open with a `tool
 `make layout` matches each block's own netlist to its schematic with netgen and the kit's set-up and
 checks each drawn well's size and taps. The rotator's three planted faults are aimed at `phase_rms_tt`
 (the drawn load RQM made 30 % long: 2.87° at tt), `model_agreement` (a DAC group's length: 1.35° to 1.84°
-over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R12 caught all three.
+over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R14 caught all three.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs), the decoder's supply power
 against its 1.5 mW budget and the mirror's against its 0.25 mA (the power row itself is met), the
 isolbox LVS items (tool), and the whole
-sign-off's time, 60.4 minutes against the 60 aimed at.
+sign-off's time, 56.3 minutes here against the 60 aimed at, with too little margin for a slower
+machine.
 
-CI time. R12 took 60.4 minutes on 8 cores, and R11, before the extracted fingers were joined,
-71.5. The block configurations take about 2.5 minutes before the rotator's. The table gives each
-bench's minutes of one core in R12, from its run folders by `doc/run_minutes.tcl` (minutes from each
-run's start to its last log line, with one run a core).
+CI time. R14 took 56.3 minutes on 8 cores (R12 60.4, R11 71.5); the landing's CI took 67.8 minutes
+for the previous issue's final commit. The block configurations take about 2 minutes before the
+rotator's. The table gives each bench's minutes of one core in R14, from its run folders by
+`doc/run_minutes.tcl` (minutes from each run's start to its last log line, with one run a core).
 
 | configuration | bench | runs | minutes of one core | longest run |
 |---|---|---|---|---|
-| rotator | static | 84 | 206.5 | 3.6 |
-| rotator | tx | 4 | 106.0 | 27.4 |
-| rotator | power | 1 | 37.5 | 37.5 |
-| rotator | update | 4 | 11.7 | 3.0 |
-| rotator | model | 4 | 10.9 | 3.1 |
-| rotator | model (dac_unit_length) | 4 | 10.7 | 3.1 |
-| rotator | flow | 1 | 8.4 | 8.4 |
-| rotator | static (load_length) | 1 | 2.2 | 2.2 |
-| core | core | 20 | 1.2 | 0.1 |
-| rotator | loop | 4 | 1.1 | 0.3 |
-| load | load | 80 | 0.8 | 0.0 |
-| rotator | ac | 2 | 0.2 | 0.1 |
+| rotator | static | 84 | 197.4 | 3.7 |
+| rotator | tx | 4 | 106.6 | 27.8 |
+| rotator | power | 1 | 28.3 | 28.3 |
+| rotator | update | 4 | 12.6 | 3.2 |
+| rotator | model | 4 | 11.8 | 3.4 |
+| rotator | model (dac_unit_length) | 4 | 8.3 | 2.4 |
+| rotator | flow | 1 | 7.0 | 7.0 |
+| core | core | 20 | 1.6 | 0.1 |
+| rotator | static (load_length) | 1 | 1.6 | 1.6 |
+| load | load | 80 | 1.5 | 0.1 |
+| rotator | loop | 4 | 1.4 | 0.4 |
+| rotator | ac | 2 | 0.3 | 0.2 |
+| mirror | mirror | 4 | 0.1 | 0.0 |
 | rotator | decoder (sign_boundary) | 1 | 0.1 | 0.1 |
 | rotator | decoder | 1 | 0.0 | 0.0 |
 | buffer | buffer | 4 | 0.0 | 0.0 |
-| mirror | mirror | 4 | 0.0 | 0.0 |
-| all | | | 397.4 | |
+| all | | | 378.6 | |
 
-With the extracted fingers apart (R11), drawing the leaves made the static and transmit runs about a
-third dearer; with them joined (R12) a static run takes 2.5 minutes and a transmit corner 27, against
-2.4 and 24 with the schematic mirror and followers in the previous issue's last run. The update runs,
-whose clock now stops once the new weights show, went from 48 to 12 minutes of one core (design
-failures, notes 57 and 58). The run still ends 0.4 minutes past the 60 aimed at.
+The rotator's benches now solve with KLU (design failures, note 59): the power bench fell from 37.5 to
+28.3 minutes of one core, the static runs from 206.5 to 197.4 minutes, and the decoder's flow, on four
+threads with its DRC in four parts, from 8.4 to 7.0; the transmit runs took as long as before. On
+hand-run copies of one static deck, KLU cut the matrix factoring from 34 s to 4.7 s, but a whole
+run's static and transmit minutes moved less. With the core simulated without its 90 rail dummies
+(R13) the static runs took 154 minutes and the transmit runs 84, but that netlist broke the planted
+DAC fault, so it was not kept. The run ends 3.7 minutes inside the 60 aimed at.
 
 ## 3. Commands
 
