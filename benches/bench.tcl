@@ -28,3 +28,12 @@ proc spill {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# The first line of an ngspice log that voids its run, or "": an error, a step that would not
+# converge, an aborted analysis, or "Transient op started" (every operating point fallback failed, and
+# the run would start from a transient that leaves latches where they fell).
+proc ngspice_fault {log} {
+    set bad {(?im)^\s*(error|fatal)\y.*$|timestep too small|simulation\(s\) aborted|already run|transient op started}
+    if {[regexp $bad $log hit]} { return [string trim $hit] }
+    return ""
+}

@@ -98,12 +98,8 @@ proc simulate {name} {
     set path [file join $folder tx.log]
     set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b '$::deck' > tx.log 2>&1"} err]
     set log [expr {[file exists $path] ? [slurp $path] : ""}]
-    # "Transient op started": every operating point fallback failed, and the run would start from
-    # a transient that leaves the decoder's latches where they fell
-    set bad {(?im)^\s*(error|fatal)\y.*$|timestep too small|simulation\(s\) aborted|already run|transient op started}
-    if {[regexp $bad $log hit]} {
-        fail "ngspice failed in $name: [string trim $hit] (see $path)"
-    }
+    set hit [ngspice_fault $log]
+    if {$hit ne ""} { fail "ngspice failed in $name: $hit (see $path)" }
     if {$status} { fail "ngspice failed in $name: $err (see $path)" }
     return $log
 }

@@ -61,7 +61,8 @@ set antenna [metric $logs/5_2_route.json detailedroute__antenna__violating__nets
 
 # ---- KLayout DRC ----
 # Density is judged on the chip after fill, not on a block. The deck in four parts at once: the DRC
-# is the sign-off's last step, when the other runs have ended (0 violations as with one part).
+# runs at the end of the sign-off, while its last other runs are finishing (0 violations as with one
+# part).
 set deck $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set failed [catch {exec $::env(PYTHON_EXE) $deck --path=$results/6_final.gds --topcell=rot_decoder \
                      --run_dir=drc --mp=4 --density_thr=1 --no_density >& drc.log}]

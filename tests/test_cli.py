@@ -70,3 +70,27 @@ def test_committed_table_reads_and_meets_its_budget():
     pa = static.phase_and_amplitude(vec, "table")
     rms = float((pa["residual"] ** 2).mean() ** 0.5)
     assert 0 < rms <= 0.2
+
+
+def oplog(path):
+    return subprocess.run(["tclsh", str(ROOT / "benches" / "oplog.tcl"), str(path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("line", ["Warning: Transient op started", "doAnalyses: TRAN:  Timestep too small",
+                                  "Error: no such vector p_vdda", "simulation(s) aborted"])
+def test_oplog_fails_a_void_run(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: power.sp\nInitial Transient Solution\n{line}\npower_mw = 5.5\n")
+    run = oplog(log)
+    assert run.returncode != 0 and run.stdout == "" and line.split(":")[-1].strip() in run.stderr
+
+
+def test_oplog_passes_a_clean_run_and_fails_a_missing_or_empty_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: power.sp\nInitial Transient Solution\npower_mw = 5.5\n")
+    ok = oplog(log)
+    assert ok.returncode == 0 and parse_figures(ok.stdout) == {"op_checked": 1}
+    assert oplog(tmp_path / "none.log").returncode != 0
+    (tmp_path / "empty.log").write_text("")
+    assert oplog(tmp_path / "empty.log").returncode != 0
