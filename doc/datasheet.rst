@@ -115,7 +115,7 @@ and the switch driver, counted from the clock at the flops. The tx bench co-simu
 kit's flop delay; the routed decoder's own clock tree adds its insertion delay ahead of that, which
 R14's flow times at the slow and fast libraries only, so no typical figure is quoted. Each of its eight settings starts from an operating point taken in reset, which already holds
 the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
-and VBN move by at most 10 pV (``start_drift_mv``, the worst of the four corners), a settled start.
+and VBN move by at most 10 pV in R14 (``start_drift_mv``, the worst of the four corners), a settled start.
 The table gives the timing at the four corners from the tx bench.
 
 .. csv-table::
@@ -282,7 +282,7 @@ fixed seeds on each corner's parameters. Each seed is a fresh draw of all 126 un
 followers' levels, the four loads' resistances and the eight switches' V_GS, each with the σ from that
 corner's block run, so the yield counts every mismatch that the static bench's samples draw. The table
 gives the σ counted, the share of seeds that meet each row, and the worst seed (Y2). Y2 ran on the
-circuits before this issue's drawn blocks and was not run again: with the drawn blocks, R14's model
+circuits before the mirror, loads and followers were drawn and was not run again: with the drawn blocks, R14's model
 bench reads a load σ of 0.15 % (the loads' area is nearly four times the first cut's), smaller than
 Y2 counted, a follower level σ of 1.27 to 1.44 mV, larger than Y2's 0.96 to 1.00 mV (the extraction's
 follower is one device of four fingers, as the schematic draws it, and its draw falls otherwise than
@@ -488,7 +488,7 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
-- **R14**: ``bash .ci/run`` on a clean clone of commit 9ff2b8f, this issue's last commit before
+- **R14**: ``bash .ci/run`` on a clean clone of commit 9ff2b8f, the drawn leaves' last commit before
   the documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8
   cores doing nothing else: ``make all layout`` (every block drawn, the mirror's and the followers'
   netlists matched to their schematics by netgen), ``make test`` (258 passed), then each
@@ -514,16 +514,16 @@ The figures above come from these runs.
 - **W1**: one ngspice ac run of the kit's isolbox model alone at 85 °C (typical diodes), the
   followers' drawn well (5.70 µm by 9.39 µm) against the first cut's estimate (9 µm by 12.5 µm), with
   OUT at 0.39, 0.6 and 0.75 V.
-- **Y2**: ``make yield`` on the circuits before this issue (the mirror, loads and followers simulated
+- **Y2**: ``make yield`` on the circuits before the mirror, loads and followers were drawn (the mirror, loads and followers simulated
   from their schematics, the follower W/L 28/0.3, the loads 6 µm by 4.6 µm), with the load and switch
   mismatch in the model (2026-12-20): the model bench at the four corners, then 1,000 seeds a corner.
   Not run again on the drawn blocks.
 - **Y1**: ``make yield`` on the same circuits before the load and switch mismatch were in the model.
-- **X3**: ``make -j4 crossings`` on the circuits before this issue (2026-12-21), recorded in the
+- **X3**: ``make -j4 crossings`` on the circuits before the mirror, loads and followers were drawn (2026-12-21), recorded in the
   crossings table (Crossed corners, section 1): every row, the tail loop's among them, is met at the
   nine crossings, and the 3 GHz stretch row is missed at all of them. Not run again on the drawn
   blocks.
-- **R4**: the second issue's CI run, for the extracted capacitances of the drawn core, which has not
+- **R4**: the CI run of the corners and the drawn core, for the extracted capacitances of the drawn core, which has not
   changed since.
 
 12. Plots

@@ -4,8 +4,9 @@ The project's review table
 The table below has one row for each finding of the design review (sections A to D on the plan, E on
 the first cut, F on the drawn core, the model and the flow): the case that failed or would have failed,
 its severity, the fix or the reason for none, and the test or run that covers it. Runs are named as in
-the datasheet's list of runs, where R4 is the second issue's whole CI run, R8 the third's and R9 the
-fourth's; R1 was the first issue's. X3 is the crossing run (``make crossings``, recorded in the
+the datasheet's list of runs, where R1 is the whole CI run of the first cut, R4 that of the corners
+and the drawn core, R8 that of the model and the decoder's flow, and R9 that of the phase updates and
+the yield. X3 is the crossing run (``make crossings``, recorded in the
 crossing table), Y2 the yield sweep with every mismatch, and D-runs are single benches at one corner
 while designing, named by their command. "Serious" is the review's word; the other findings are marked
 "finding" or "cost".

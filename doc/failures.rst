@@ -4,8 +4,8 @@ Design failures: cause and fix
 Each design failure met while building the rotator, with its cause and its fix (or its state, where the
 fix is still to come). Figures name the run that showed them.
 
-1. First issue: first cut of the whole circuit
-----------------------------------------------
+1. First cut of the whole circuit
+--------------------------------
 
 1. **Unit current 61 % high in the first mirror trial.** A scratch run at tt gave 1.63 mA of DAC
    full scale against 1.01 mA planned. Cause: the reference device was one 9.4 µm finger and the
@@ -36,7 +36,7 @@ fix is still to come). Figures name the run that showed them.
    compliance, a window that follows VDD, while any V_GS shift follows V_T the other way. State:
    the follower (long L, low V_T) keeps the window at tt, ss_cold and ss_hot; at ff_hot the
    replica runs in triode and the reference drain sits about 0.1 V under NA (printed as
-   ``xref_minus_na_v``), a common-scale error of about 1 %. To close in the second issue.
+   ``xref_minus_na_v``), a common-scale error of about 1 %. To close with the corners.
 
 2. Decoder (helper's notes)
 ---------------------------
@@ -77,8 +77,8 @@ fix is still to come). Figures name the run that showed them.
     understate C(OIx) by about 20 fF (the on switch's cascode term). Fix: quote gm/C and the
     NA-to-load-node transfer, with the cascode term in the capacitance table.
 
-4. Second issue: corners, review repairs and the drawn core
------------------------------------------------------------
+4. Corners, review repairs and the drawn core
+---------------------------------------------
 
 16. **The reference input could not be fed by a PMOS mirror** (review E1). With IREF as the loop's
     sense node it sat at VBN plus the follower's V_GS: with the kit's W/L 40/1 PMOS mirror fixture,
@@ -142,8 +142,8 @@ fix is still to come). Figures name the run that showed them.
     earlier drawing. Fix: ``make layout`` deletes the folder's cells, GDS and extraction files
     before Magic runs.
 
-6. Third issue: the model, the decoder's flow and the last budgets
-------------------------------------------------------------------
+6. The model, the decoder's flow and the last budgets
+-----------------------------------------------------
 
 28. **The decoder's outputs stayed unknown with RST_N low from time 0.** The new reset test
     (a decoder whose reset is held from the start, its clock idle) read 546 failures (decoder bench,
@@ -196,8 +196,8 @@ fix is still to come). Figures name the run that showed them.
     reset (303 cells against 140). The power row is met (5.55 mW against 9 mW, and the 6 mW plan);
     the budget stands open in ``signoff/pending``.
 
-7. Fourth issue: sign-off time, phase updates, the tail loop and the yield
---------------------------------------------------------------------------
+7. Sign-off time, phase updates, the tail loop and the yield
+------------------------------------------------------------
 
 37. **The tail loop's fixture search was first an operating point a step** (scratch runs of the loop
     bench: 1.8 s a point, 181 s for 101 points), and ngspice keeps only the last value of a device's
@@ -224,8 +224,8 @@ fix is still to come). Figures name the run that showed them.
     27 (the two on differently loaded machines); it keeps 10 ps, because its transitions are measured
     within 50 ps of the clock.
 
-8. Fifth issue: the mirror, the loads and the followers drawn
--------------------------------------------------------------
+8. The mirror, the loads and the followers drawn
+------------------------------------------------
 
 41. **The extracted loads had no resistors.** The first bench run at tt stopped on a division by zero
     in every sample: the extracted ``rot_load`` held only capacitors, and ``signoff extract`` said
@@ -286,7 +286,7 @@ fix is still to come). Figures name the run that showed them.
     sources, its p-well tap and the tail's drains on VSS. Cause: the follower was the generator's
     subcell, which holds no tap; Magic takes the body of such a subcell for the global substrate,
     not for the p-well painted round it in the top cell. Fix: the follower is flattened into the top
-    cell, so its body is the painted p-well, tied by the tap to OUT; the lead's extraction then reads
+    cell, so its body is the painted p-well, tied by the tap to OUT; the sign-off's extraction then reads
     the isolbox as OUT OUT VSS, as the schematic has it.
 50. **The follower's and the tail's drains floated.** Cause: the generator puts its "drain" vias on
     the even strips and its "source" vias on the odd ones; asking for drain vias gave metal2 to the
@@ -353,7 +353,7 @@ fix is still to come). Figures name the run that showed them.
     50.58 ns and 76.471 ns (the loads drawn in the second run, the schematic in the first).
 58. **The sign-off passed 60 minutes once every leaf was drawn.** R11, the first whole run with every
     leaf extracted, took 4,292 s: its runs added to 476 minutes of one core against 405 in the
-    previous issue's last run, with each static run 3.2 minutes against 2.4 and each transmit corner
+    last run before the blocks were drawn (R9), with each static run 3.2 minutes against 2.4 and each transmit corner
     32 minutes against 24, though the update runs fell from 48 to 12 minutes. Cause: the extracted
     mirror and followers wrote each finger as a device of its own (69 fingers for the mirror's 19
     devices, 14 for each follower's 2) and six shorted dummies, so the models were evaluated more
@@ -369,7 +369,7 @@ fix is still to come). Figures name the run that showed them.
     in R12 against 1.94 GHz in R11, with the same operating point (tail and DAC currents equal to
     the last digit); the kit's model gives the joined followers less capacitance than the same
     fingers apart, and which of the two it means for a drawn multi-finger device was not settled.
-59. **The landing's sign-off ran past its hour.** CI ran the last issue's final commit in 4,070 s,
+59. **The landing's sign-off ran past its hour.** CI ran the final commit of the drawn blocks' stage (9c58222) in 4,070 s,
     against 3,622 s for R12 here: the runs are throughput-bound, so a slower machine loses the
     margin. Where the static sweep's time goes (copies of one sample's deck run by hand with
     ``rusage``, two to four at a time): a one-code step that no Newton iteration fails takes 25 to

@@ -9,7 +9,7 @@ efficiency stays between 71 % and 100 % (the conventional four-source rotator sw
 71 %). Technique: the low-power, element-scalable 60 GHz 4-element phased-array transceiver in 65 nm
 CMOS, Section III.A (phase-rotating quadrature mixer).
 
-State: fifth issue. Every block is transistors, and every leaf of the analog half is drawn in Magic and
+State: every block is transistors, and every leaf of the analog half is drawn in Magic and
 simulated from its extraction (capacitance only): the core (the two DACs and the eight switches with
 their gate circuits), the mirror, the loads and the buffers, each signed off on its own. A real-number
 model of the analog half
@@ -58,7 +58,7 @@ adds their drawn isolated wells; the nets between the blocks keep their wire-loa
 co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
 model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
-- **R14**: `bash .ci/run` on a clean clone of commit 9ff2b8f, this issue's last commit before the
+- **R14**: `bash .ci/run` on a clean clone of commit 9ff2b8f, the drawn leaves' last commit before the
   documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8 cores
   running nothing else: `make all layout` (every block drawn; the mirror's and buffers' netlists
   matched to their schematics by netgen), `make test` (258 passed), then each configuration:
@@ -73,7 +73,7 @@ model's parameters, the yield, the headroom and the decoder's flow. Runs:
 - **R11**: the same on commit 1ee2a4d, before the extracted mirror's and buffers' fingers were joined
   and the transient benches stopped listing the schematic DACs: the same verdicts, exit 0 after
   4,292 s.
-- **R4**, **X1**: the second issue's CI run and its first crossing run, for the drawn core's extracted
+- **R4**, **X1**: R4 the CI run of the corners and the drawn core, X1 its first crossing run, for the drawn core's extracted
   capacitances and the input diode's level, which have not changed since.
 - **W1**: one ngspice run of the kit's isolbox model alone at 85 °C (typical diodes), the followers'
   drawn well against the first cut's estimate, OUT at 0.39, 0.6 and 0.75 V.
@@ -128,7 +128,7 @@ sign-off's time, 56.3 minutes here against the 60 aimed at, with too little marg
 machine.
 
 CI time. R14 took 56.3 minutes on 8 cores (R12 60.4, R11 71.5); the landing's CI took 67.8 minutes
-for the previous issue's final commit. The block configurations take about 2 minutes before the
+for the final commit of the phase updates and the yield. The block configurations take about 2 minutes before the
 rotator's. The table gives each bench's minutes of one core in R14, from its run folders by
 `doc/run_minutes.tcl` (minutes from each run's start to its last log line, with one run a core).
 
