@@ -86,10 +86,22 @@ build/crossings/%.log:
 # writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
 # pictures in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := $(filter-out rot_core extract draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
-.PHONY: layout-rot_core
+BLOCKS  := $(filter-out rot_core rot_analog extract draw wires,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+.PHONY: layout-rot_core layout-rot_analog
 
-layout: layout-rot_core $(BLOCKS:%=layout-%)
+layout: layout-rot_analog
+
+# the macro: the leaves placed and joined (build/layout/rot_analog), then its flat netlist with the
+# isolated wells matched to spice/rot_analog.sp, then its joining wires' capacitance
+layout-rot_analog: layout-rot_core $(BLOCKS:%=layout-%)
+	rm -rf build/layout/rot_analog
+	@mkdir -p build/layout/rot_analog
+	cd build/layout/rot_analog && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rot_analog.tcl \
+	  > magic.log 2>&1 < /dev/null
+	@test -s build/layout/rot_analog/rot_analog.gds || { echo "layout: Magic wrote no rot_analog.gds (build/layout/rot_analog/magic.log)" >&2; exit 1; }
+	@sed -n -E 's/^(wire_len|ring_drop|bbox|area|wells|pins_)/rot_analog: &/p' build/layout/rot_analog/magic.log
+	tclsh layout/extract.tcl build/layout/rot_analog rot_analog
+	tclsh layout/wires.tcl build/layout/rot_analog rot_analog
 
 layout-rot_core:
 	@mkdir -p build/layout
@@ -113,7 +125,7 @@ PLOT_RUN ?= build/signoff/rotator/spec
 
 plots: layout
 	klayout -zz -r layout/layout_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
-	for c in $(BLOCKS); do klayout -zz -r layout/layout_png.py -rd gds=build/layout/$$c/$$c.gds \
+	for c in $(BLOCKS) rot_analog; do klayout -zz -r layout/layout_png.py -rd gds=build/layout/$$c/$$c.gds \
 	  -rd png=doc/plots/$${c}_layout.png || exit 1; done
 	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----

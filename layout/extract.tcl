@@ -7,9 +7,11 @@
 # node of its own and nothing for the well's junctions. This script writes DIR/CELL.ext.spice, the
 # netlist that the sign-off simulates and matches for such a block:
 #   - Magic's flat extraction of the block, DIR/CELL.mag flattened, with capacitance (no resistance) and
-#     the sign-off's own settings, its subcircuit header in the port order of the schematic
-#     build/netlist/CELL.spice, and pre_layout=0 on every MOS (the extraction holds their fringe and
-#     overlap capacitance);
+#     the sign-off's own settings, its subcircuit header in the port order of the schematic, and
+#     pre_layout=0 on every MOS (the extraction holds their fringe and overlap capacitance);
+#   - the schematic: a leaf's xschem netlist build/netlist/CELL.spice, or, for a level drawn from its
+#     leaves (the macro), spice/CELL.sp with every subcircuit it calls from spice/NAME.sp or
+#     build/netlist/NAME.spice, gathered into DIR/ext/CELL.sch.spice;
 #   - one isolbox a well of DIR/CELL.wells (written by the block's layout script, a line a well:
 #     x1 y1 x2 y2 xn yn xp yp, in um), its w and l the sides of the deep n-well as painted, its pins
 #     the nodes that Magic finds at (xp, yp) on the p-well tap, at (xn, yn) on the ring's n-tap, and
@@ -22,6 +24,9 @@
 # netgen leaves a black box's sizes alone, so the wells' sizes are compared with the schematic's here.
 # Each well is checked before it is used: deep n-well paint over the whole rectangle and no further
 # (its bounding box there is the rectangle), and both points (with all paint within 0.1 um of them) on one node of the netlist.
+# A leaf's fingers in parallel are joined into one device, as its schematic draws them; a level
+# drawn from leaves keeps every drawn device its own (the DAC units each keep their own mismatch),
+# and netgen joins parallel devices for the match.
 # Anything missing or unread stops the script with an error and exit 1.
 
 proc fail {msg} {puts stderr "extract: $msg"; exit 1}
@@ -31,8 +36,75 @@ lassign $argv dir cell
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir  [file normalize $dir]
 set sch  [file join $root build netlist $cell.spice]
+set leaf [file readable $sch]
+if {!$leaf} {set sch [file join $root spice $cell.sp]}
 foreach f [list $dir/$cell.mag $dir/$cell.wells $sch] {
     if {![file readable $f]} {fail "$f is missing (make netlist, make layout)"}
+}
+file delete -force $dir/ext
+file mkdir $dir/ext
+
+# ---- the schematic: every subcircuit under CELL, in one file ----
+# subs: name -> its lines, continuation lines joined
+proc readsubs {file} {
+    global subs
+    set fh [open $file]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set name ""
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> n]} {set name $n; set subs($name) [list $line]; continue}
+        if {$name eq ""} continue
+        lappend subs($name) $line
+        if {[regexp -nocase {^\.ends} $line]} {set name ""}
+    }
+}
+# the subcircuit a card of subcircuit NAME calls: its last token before the first parameter
+proc callee {line} {
+    set w {}
+    foreach t [lrange [regexp -all -inline {\S+} $line] 1 end] {if {[string first = $t] >= 0} break; lappend w $t}
+    return [lindex $w end]
+}
+readsubs $sch
+if {![info exists subs($cell)]} {fail "$sch has no .subckt $cell"}
+set todo [list $cell]
+set done {}
+while {[llength $todo]} {
+    set todo [lassign $todo n]
+    if {$n in $done} continue
+    lappend done $n
+    foreach line $subs($n) {
+        if {![regexp {^[Xx]} $line]} continue
+        set c [callee $line]
+        if {$c eq "isolbox" || [string match sg13_* $c] || $c in {rppd rsil rhigh}} continue
+        if {![info exists subs($c)]} {
+            foreach f [list [file join $root spice $c.sp] [file join $root build netlist $c.spice]] {
+                if {[file readable $f]} {readsubs $f; break}
+            }
+        }
+        if {![info exists subs($c)]} {fail "the schematic of $cell calls $c, found in neither spice/ nor build/netlist/"}
+        lappend todo $c
+    }
+}
+# a shorted dummy: a MOS with drain, gate and source on one node, or a resistor with both ends on one
+proc dummy {line} {
+    set w [regexp -all -inline {\S+} $line]
+    if {![regexp {^[Xx]} [lindex $w 0]]} {return 0}
+    if {[regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $w 5]]} {
+        return [expr {[lindex $w 1] eq [lindex $w 2] && [lindex $w 2] eq [lindex $w 3]}]
+    }
+    if {[lindex $w 4] in {rppd rsil rhigh}} {return [expr {[lindex $w 1] eq [lindex $w 2]}]}
+    return 0
+}
+# the gathered schematic, as matched: without its shorted dummies, as the sign-off's match leaves
+# them out (the layout's are left out below)
+if {!$leaf} {
+    set sch $dir/ext/$cell.sch.spice
+    set fh [open $sch w]
+    puts $fh "* $cell: its schematic and every subcircuit under it, gathered by layout/extract.tcl,"
+    puts $fh "* without shorted dummies"
+    foreach n $done {foreach line $subs($n) {if {![dummy $line]} {puts $fh $line}}}
+    close $fh
 }
 if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
 set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -70,13 +142,14 @@ if {[lsearch -exact $ports VSS] < 0} {fail "the schematic of $cell has no VSS po
 # ---- Magic: check the wells, read their nodes, extract ----
 # Magic loads the block, flattens it, and extracts it with the sign-off's own settings for a flat
 # netlist: a hierarchical extraction adds coupling between a device's subcell and the wires drawn over
-# it in the top cell. Work in DIR/ext.
-file delete -force $dir/ext
-file mkdir $dir/ext
+# it in the top cell. Work in DIR/ext. A level drawn from leaves finds them beside its folder.
 set ms [open $dir/ext/extract_magic.tcl w]
+set search [list $dir]
+foreach d [glob -nocomplain -type d [file join [file dirname $dir] *]] {lappend search $d}
+lappend search [file dirname $dir]
 puts $ms "crashbackups stop
 drc off
-path search [list $dir]
+path search [list [join $search :]]
 load $cell
 select top cell
 flatten flat
@@ -190,18 +263,23 @@ foreach w $wells l $lines {
 }
 
 # ---- the schematic's wells: the same sizes, within 1 % ----
-set swells {}
-set fh [open $sch]
-set stext [string map {"\n+" " "} [read $fh]]
-close $fh
-foreach line [split $stext "\n"] {
-    if {[regexp -nocase {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+isolbox\s+(.*)$} $line -> pars]} {
-        if {![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)u} $pars -> sl] || ![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)u} $pars -> sw]} {
-            fail "the schematic's isolbox line has no l and w in um: $line"
+# every isolbox under the cell, once for each instance of the subcircuit that holds it
+proc isowells {n} {
+    global subs
+    set r {}
+    foreach line $subs($n) {
+        if {[regexp -nocase {^\s*X\S*\s+\S+\s+\S+\s+\S+\s+isolbox\s+(.*)$} $line -> pars]} {
+            if {![regexp -nocase {(?:^|\s)l=([0-9.eE+-]+)u} $pars -> sl] || ![regexp -nocase {(?:^|\s)w=([0-9.eE+-]+)u} $pars -> sw]} {
+                fail "the schematic's isolbox line has no l and w in um: $line"
+            }
+            lappend r [list $sl $sw]
+        } elseif {[regexp {^[Xx]} $line] && [info exists subs([callee $line])]} {
+            set r [concat $r [isowells [callee $line]]]
         }
-        lappend swells [list $sl $sw]
     }
+    return $r
 }
+set swells [isowells $cell]
 set dwells {}
 foreach line $iso {regexp {l=([0-9.]+)u w=([0-9.]+)u} $line -> dl dw; lappend dwells [list $dl $dw]}
 if {[llength $swells] != [llength $dwells]} {
@@ -237,6 +315,7 @@ foreach line $body {
     }
     lassign [lrange $w 1 4] d g s b
     if {$d eq $g && $g eq $s && $s eq $b} {incr ndummy; continue}
+    if {!$leaf} {lappend kept $line; continue}
     set p [dict create as 0 ad 0 ps 0 pd 0]
     foreach kv [lrange $w 6 end] {
         if {![regexp {^([a-z_]+)=(\S+)$} $kv -> k v]} {fail "unread device parameter '$kv': $line"}
@@ -277,7 +356,11 @@ foreach line $kept {
         [expr {[dict get $gr ad]*1e12}] [expr {[dict get $gr pd]*1e6}] \
         [expr {[dict get $gr as]*1e12}] [expr {[dict get $gr ps]*1e6}]]
 }
-puts "extract: $nfingers fingers as [dict size $groups] devices, $ndummy dummies on a rail left out"
+if {$leaf} {
+    puts "extract: $nfingers fingers as [dict size $groups] devices, $ndummy dummies on a rail left out"
+} else {
+    puts "extract: every drawn device kept as its own, $ndummy dummies on a rail left out"
+}
 
 # ---- write ----
 set out [open $dir/$cell.ext.spice w]
@@ -309,14 +392,12 @@ puts "extract: $dir/$cell.ext.spice: [llength $iso] isolbox, $nc capacitors kept
 # ---- match against the schematic ----
 set setup [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
 if {![file readable $setup]} {fail "no netgen set-up for ihp-sg13g2 under PDK_ROOT"}
-# the netlist as matched: without the shorted dummies (drain, gate and source on one node), as the
-# sign-off's own match leaves them out
+# the netlist as matched: without the shorted dummies (drain, gate and source on one node, or a
+# resistor's two ends), as the sign-off's own match leaves them out
 set fh [open $dir/$cell.ext.spice]
 set lvs {}
 foreach line [split [read $fh] "\n"] {
-    set w [regexp -all -inline {\S+} $line]
-    if {[regexp {^X} [lindex $w 0]] && [regexp {^sg13_(lv|hv)_(nmos|pmos)$} [lindex $w 5]]
-        && [lindex $w 1] eq [lindex $w 2] && [lindex $w 2] eq [lindex $w 3]} continue
+    if {[dummy $line]} continue
     lappend lvs $line
 }
 close $fh
