@@ -83,8 +83,10 @@ build/crossings/%.log:
 # The drawn blocks: Magic runs layout/CELL.tcl, the core in build/layout and every other block in
 # build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
 # source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
-# writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
-# pictures in doc/plots.
+# writes the block's own extracted netlist (Magic's extraction has no isolbox device). The macro
+# rot_analog comes last, from the leaves as built: its flat netlist with the wells, matched to
+# spice/rot_analog.sp, and its joining wires' capacitance (layout/wires.tcl writes
+# rot_analog.wires.sp, generated). Then the pictures in doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS  := $(filter-out rot_core rot_analog extract draw wires,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core layout-rot_analog

@@ -211,7 +211,8 @@ proc rtap {net side x w} {
 
 # ---- bottom channel ----
 set ycb [expr {[lindex $lb(rot_core) 1] - 1.5}]     ;# where the sources turn down on metal4
-set tracks {NA NB DA0 DA1 DA2 DA3 DA4 DA5 DB0 DB1 DB2 DB3 DB4 DB5 S0 S1 S2 S3 S4 S5 S6 S7}
+# NA first and NB last: the two DAC nodes far apart
+set tracks {NA DA0 DA1 DA2 DA3 DA4 DA5 DB0 DB1 DB2 DB3 DB4 DB5 S0 S1 S2 S3 S4 S5 S6 S7 NB}
 set i 0
 foreach t $tracks {set yt($t) [expr {$ycb - 1.5 - $i*$tp}]; incr i}
 set pins {DA0 DA1 DA2 DA3 DA4 DA5 DB0 DB1 DB2 DB3 DB4 DB5 S0 S1 S2 S3 S4 S5 S6 S7 VDDD}
