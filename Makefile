@@ -84,20 +84,21 @@ build/crossings/%.log:
 # build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
 # source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
 # writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
-# pictures in doc/plots.
+# pictures in doc/plots. Each block's abstract, CELL.lef beside its .mag, comes from layout/lef.tcl.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := $(filter-out rot_core extract draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+BLOCKS  := $(filter-out rot_core extract draw lef,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core
 
 layout: layout-rot_core $(BLOCKS:%=layout-%)
 
 layout-rot_core:
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext
+	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext build/layout/*.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rot_core.tcl \
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
+	tclsh layout/lef.tcl build/layout rot_core
 
 layout-%:
 	rm -rf build/layout/$*
@@ -107,6 +108,7 @@ layout-%:
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(rail_|devices|bbox|well)/$*: &/p' build/layout/$*/magic.log
 	@if [ -f build/layout/$*/$*.wells ]; then tclsh layout/extract.tcl build/layout/$* $*; fi
+	tclsh layout/lef.tcl build/layout/$* $*
 
 # the committed plots: the drawn blocks, and the datasheet's curves from a whole sign-off run (PLOT_RUN)
 PLOT_RUN ?= build/signoff/rotator/spec

@@ -184,7 +184,9 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
   others into `build/layout/CELL/`), each printing its computed rail drop; for the mirror and the
   buffers, whose isolated wells Magic does not extract, `layout/extract.tcl` then writes the block's
   netlist (Magic's flat extraction with one isolbox a drawn well) and matches it to the schematic with
-  netgen.
+  netgen. `layout/lef.tcl` writes each block's abstract beside it (CELL.lef: Magic's `lef write -hide`,
+  pins from the labelled ports, an obstruction of the rest), which each configuration lists for the
+  sign-off's lef check.
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
 - `make yield`: the model bench's block runs at the four corners, then the model over 1,000 fixed
   mismatch seeds on each corner's parameters (outside CI; its result is in the datasheet).
@@ -201,7 +203,7 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
 layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl;
             draw.tcl (the drawing helpers they share); extract.tcl (the netlist of a block with
-            isolated wells) and the script of the pictures
+            isolated wells); lef.tcl (a block's abstract) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
