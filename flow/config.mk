@@ -23,6 +23,8 @@ export HOLD_SLACK_MARGIN        = 0.05
 
 # ---- floorplan and placement ----
 export CORE_UTILIZATION         = 40
+# the outputs on the top edge in the order of the macro's bottom pins, the inputs on the bottom edge
+export IO_CONSTRAINTS           = $(PROJECT)/flow/io.tcl
 export PLACE_DENSITY            = 0.60
 
 # ---- clock tree ----
