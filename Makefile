@@ -15,7 +15,7 @@ CONFIG    := signoff/rotator.toml
 BENCH     ?= static
 CORNER    ?= tt
 
-.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout plots model yield clean
+.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout assembly plots model yield clean
 
 # What the benches read and CI builds; the committed generated files are remade by `make rtl synth`.
 all: netlist cosim
@@ -86,7 +86,7 @@ build/crossings/%.log:
 # writes the block's own extracted netlist (Magic's extraction has no isolbox device); then the
 # pictures in doc/plots. Each block's abstract, CELL.lef beside its .mag, comes from layout/lef.tcl.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := $(filter-out rot_core extract draw lef,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+BLOCKS  := $(filter-out rot_core extract draw lef rotator joins,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core
 
 layout: layout-rot_core $(BLOCKS:%=layout-%)
@@ -119,6 +119,26 @@ plots: layout
 	  -rd png=doc/plots/$${c}_layout.png || exit 1; done
 	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----
+
+# ---- assembly ----
+# The macro above the routed decoder, after make layout and make flow: layout/rotator.tcl in
+# build/layout/rotator writes rotator.gds (printing the pins, the wires and the size), layout/lef.tcl
+# its LEF, and layout/joins.tcl checks from Magic's extraction that each control net joins the
+# decoder's pin and the macro's pin of its name alone.
+DEC_GDS := build/flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
+
+assembly:
+	@test -s build/layout/rot_analog/rot_analog.mag || { echo "assembly: no macro (make layout)" >&2; exit 1; }
+	@test -s $(DEC_GDS) || { echo "assembly: no routed decoder $(DEC_GDS) (make flow)" >&2; exit 1; }
+	rm -rf build/layout/rotator
+	@mkdir -p build/layout/rotator
+	cd build/layout/rotator && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rotator.tcl \
+	  > magic.log 2>&1 < /dev/null || { grep '^rotator:' magic.log >&2; exit 1; }
+	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
+	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log
+	tclsh layout/lef.tcl build/layout/rotator rotator
+	tclsh layout/joins.tcl build/layout/rotator
+# ---- end assembly ----
 
 # ---- flow ----
 # The decoder through the kit's OpenROAD flow in build/flow (a fresh run each time): prints the worst
