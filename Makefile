@@ -135,6 +135,7 @@ assembly:
 	cd build/layout/rotator && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rotator.tcl \
 	  > magic.log 2>&1 < /dev/null || { grep '^rotator:' magic.log >&2; exit 1; }
 	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
+	@! grep 'Calma output error' build/layout/rotator/magic.log >&2 || { echo "assembly: rotator.gds is incomplete (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log
 	tclsh layout/lef.tcl build/layout/rotator rotator
 	tclsh layout/joins.tcl build/layout/rotator

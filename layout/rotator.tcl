@@ -109,6 +109,13 @@ gds read $dec_gds
 if {[lsearch -exact [cellname list allcells] rot_decoder] < 0} {fail "$dec_gds holds no rot_decoder"}
 addpath $ana_dir
 load rot_analog
+# a leaf's cell kept as GDS (the load's resistor: GDS_FILE names a file beside its .mag) is found
+# on the search path when the assembly's GDS is written: the folders of the macro's leaves go on it
+set fh [open $ana_dir/rot_analog.mag]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^use\s+\S+\s+\S+\s+(\S+)$} $line -> d]} {addpath [file join $ana_dir $d]}
+}
+close $fh
 lefread $ana_dir/rot_analog.lef
 set mb $lbox
 load rot_decoder
@@ -215,14 +222,21 @@ for {set i 0} {$i < 20} {incr i} {
 lassign $dring(VDD) x1 y1 x2 y2
 set xv [mid $x1 $x2]
 R metal6 $x1 $y1 $x2 [expr {$yvdd + $wp/2.0}]
+# The stack sits under the pin, or as far right as keeps it 0.5 clear of S7's riser; a metal2 jog
+# below the macro's edge then joins the two.
 lassign $mp(VDDD) x1 y1 x2 y2
-set xs [expr {[mid $x1 $x2] + $dx}]
-set xlast [expr {[lindex $xm end] + $dx}]
-if {$xs - $wp/2.0 - ($xlast + $w2/2.0) < 0.5} {fail "the macro's VDDD pin is too close to S7 for the supply stack"}
+set x1 [expr {$x1 + $dx}]
+set x2 [expr {$x2 + $dx}]
+set xlast [expr {[lindex $xm end] + $dx + $w2/2.0}]
+if {$x1 - $xlast < 0.21} {fail "the macro's VDDD pin is within 0.21 of S7"}
+set xs [expr {max([mid $x1 $x2], $xlast + 0.5 + $wp/2.0)}]
 R metal7 [expr {$xv - $wp/2.0}] [expr {$yvdd - $wp/2.0}] [expr {$xs + $wp/2.0}] [expr {$yvdd + $wp/2.0}]
 R via6 [expr {$xv - $wp/2.0 + 0.5}] [expr {$yvdd - $wp/2.0 + 0.5}] [expr {$xv + $wp/2.0 - 0.5}] [expr {$yvdd + $wp/2.0 - 0.5}]
 stack 2 $xs $yvdd $wp
-R metal2 [expr {$x1+$dx}] [expr {$yvdd}] [expr {$x2+$dx}] [expr {$ymb + 0.3}]
+set yj [expr {$ymb - $tsp/2.0}]
+R metal2 [expr {$xs - $wp/2.0}] $yvdd [expr {$xs + $wp/2.0}] [expr {$yj + 0.5}]
+R metal2 $x1 [expr {$yj - 0.5}] [expr {$xs + $wp/2.0}] [expr {$yj + 0.5}]
+R metal2 $x1 [expr {$yj - 0.5}] $x2 [expr {$ymb + 0.3}]
 
 # ---- VSS: the decoder's VSS ring to the macro's VSS pin on its left edge ----
 # TopMetal1 up from the ring's left side (under the VDD ring's TopMetal2 side), TopMetal2 across to
@@ -276,5 +290,6 @@ puts [format "size_um = %.3f x %.3f" [expr {[lindex $b 2]-[lindex $b 0]}] [expr 
 # the assembly and the decoder's cells (as read) here; the macro and its leaves stay where make
 # layout wrote them
 writeall force $top rot_decoder {*}[cellname list children rot_decoder]
+load $top
 gds write $top.gds
 quit -noprompt

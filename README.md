@@ -190,7 +190,13 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
 - `make yield`: the model bench's block runs at the four corners, then the model over 1,000 fixed
   mismatch seeds on each corner's parameters (outside CI; its result is in the datasheet).
-- `make flow`: the decoder through the kit's OpenROAD flow into `build/flow`, with its slack and DRC.
+- `make flow`: the decoder through the kit's OpenROAD flow into `build/flow`, with its slack and DRC;
+  `flow/io.tcl` puts its DA, DB and S outputs on its top edge in the order of the macro's bottom pins.
+- `make assembly` (after `make layout` and `make flow`): `layout/rotator.tcl` places the macro above the
+  routed decoder and draws the twenty control wires and the VDDD and VSS straps by coordinates read from
+  the two blocks' pins, into `build/layout/rotator/` (GDS and LEF); `layout/joins.tcl` then checks in
+  Magic's extraction that each control net joins the decoder's pin and the macro's pin of its name alone.
+  `signoff/assembly.toml` holds its drawn checks.
 - `make crossings`: the static, ac and loop benches once at each corner that the locked set leaves out
   (outside CI), then `doc/crossings.rst` from their logs.
 - `make plots`: the layout picture and the datasheet's plots in `doc/plots/`, from a whole sign-off run.
@@ -203,7 +209,8 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
 layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl;
             draw.tcl (the drawing helpers they share); extract.tcl (the netlist of a block with
-            isolated wells); lef.tcl (a block's abstract) and the script of the pictures
+            isolated wells); lef.tcl (a block's abstract); rotator.tcl (the macro above the routed
+            decoder) with joins.tcl (its control nets' check) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
