@@ -396,3 +396,9 @@ fix is still to come). Figures name the run that showed them.
     few in the last digit; its minutes of one core fell from 397 to 379, the power bench's from 37.5
     to 28.3, while the static runs' fell only from 206.5 to 197.4 and the transmit runs' not at all
     (R13, without the dummies: 154 and 84). The time stands in ``signoff/pending``.
+60. **The assembly's GDS came out with the wrong top cell.** Magic, writing the assembled rotator
+    from build/layout/rotator, could not find the load's resistor cell, which the load keeps as GDS
+    (its GDS_FILE names a file beside the load's .mag): "Calma output error: Can't find GDS file",
+    and the GDS then held only rot_mirror as its top, with no error status. Fix: the assembly script
+    puts the folder of every leaf that the macro's .mag uses on Magic's search path before it
+    writes, and ``make assembly`` fails when its log holds a Calma output error.
