@@ -15,7 +15,7 @@ CONFIG    := signoff/rotator.toml
 BENCH     ?= static
 CORNER    ?= tt
 
-.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout plots model yield clean
+.PHONY: all netlist rtl synth cosim decoder test sim signoff crossings layout assembly plots model yield clean
 
 # What the benches read and CI builds; the committed generated files are remade by `make rtl synth`.
 all: netlist cosim
@@ -83,12 +83,13 @@ build/crossings/%.log:
 # The drawn blocks: Magic runs layout/CELL.tcl, the core in build/layout and every other block in
 # build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
 # source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
-# writes the block's own extracted netlist (Magic's extraction has no isolbox device). The macro
-# rot_analog comes last, from the leaves as built: its flat netlist with the wells, matched to
-# spice/rot_analog.sp, and its joining wires' capacitance (layout/wires.tcl writes
-# rot_analog.wires.sp, generated). Then the pictures in doc/plots.
+# writes the block's own extracted netlist (Magic's extraction has no isolbox device). Each block's
+# abstract, CELL.lef beside its .mag, comes from layout/lef.tcl. The macro rot_analog comes last, from
+# the leaves as built: its flat netlist with the wells, matched to spice/rot_analog.sp, and its joining
+# wires' capacitance (layout/wires.tcl writes rot_analog.wires.sp, generated). Then the pictures in
+# doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := $(filter-out rot_core rot_analog extract draw wires,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+BLOCKS  := $(filter-out rot_core rot_analog extract draw wires lef rotator joins,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core layout-rot_analog
 
 layout: layout-rot_analog
@@ -104,14 +105,16 @@ layout-rot_analog: layout-rot_core $(BLOCKS:%=layout-%)
 	@sed -n -E 's/^(wire_len|ring_drop|bbox|area|wells|pins_)/rot_analog: &/p' build/layout/rot_analog/magic.log
 	tclsh layout/extract.tcl build/layout/rot_analog rot_analog
 	tclsh layout/wires.tcl build/layout/rot_analog rot_analog
+	tclsh layout/lef.tcl build/layout/rot_analog rot_analog
 
 layout-rot_core:
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext
+	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext build/layout/*.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rot_core.tcl \
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
+	tclsh layout/lef.tcl build/layout rot_core
 
 layout-%:
 	rm -rf build/layout/$*
@@ -121,6 +124,7 @@ layout-%:
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(rail_|devices|bbox|well)/$*: &/p' build/layout/$*/magic.log
 	@if [ -f build/layout/$*/$*.wells ]; then tclsh layout/extract.tcl build/layout/$* $*; fi
+	tclsh layout/lef.tcl build/layout/$* $*
 
 # the committed plots: the drawn blocks, and the datasheet's curves from a whole sign-off run (PLOT_RUN)
 PLOT_RUN ?= build/signoff/rotator/spec
@@ -131,6 +135,27 @@ plots: layout
 	  -rd png=doc/plots/$${c}_layout.png || exit 1; done
 	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----
+
+# ---- assembly ----
+# The macro above the routed decoder, after make layout and make flow: layout/rotator.tcl in
+# build/layout/rotator writes rotator.gds (printing the pins, the wires and the size), layout/lef.tcl
+# its LEF, and layout/joins.tcl checks from Magic's extraction that each control net joins the
+# decoder's pin and the macro's pin of its name alone.
+DEC_GDS := build/flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
+
+assembly:
+	@test -s build/layout/rot_analog/rot_analog.mag || { echo "assembly: no macro (make layout)" >&2; exit 1; }
+	@test -s $(DEC_GDS) || { echo "assembly: no routed decoder $(DEC_GDS) (make flow)" >&2; exit 1; }
+	rm -rf build/layout/rotator
+	@mkdir -p build/layout/rotator
+	cd build/layout/rotator && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rotator.tcl \
+	  > magic.log 2>&1 < /dev/null || { grep '^rotator:' magic.log >&2; exit 1; }
+	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
+	@! grep 'Calma output error' build/layout/rotator/magic.log >&2 || { echo "assembly: rotator.gds is incomplete (build/layout/rotator/magic.log)" >&2; exit 1; }
+	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log
+	tclsh layout/lef.tcl build/layout/rotator rotator
+	tclsh layout/joins.tcl build/layout/rotator
+# ---- end assembly ----
 
 # ---- flow ----
 # The decoder through the kit's OpenROAD flow in build/flow (a fresh run each time): prints the worst
