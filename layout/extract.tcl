@@ -97,13 +97,20 @@ proc dummy {line} {
     return 0
 }
 # the gathered schematic, as matched: without its shorted dummies, as the sign-off's match leaves
-# them out (the layout's are left out below)
+# them out (the layout's are left out below), and without the joining wires' capacitors and the
+# include that brings them (the drawing's parasitics, no devices of the schematic). The sign-off's
+# LVS of the macro reads this file too.
 if {!$leaf} {
     set sch $dir/ext/$cell.sch.spice
     set fh [open $sch w]
     puts $fh "* $cell: its schematic and every subcircuit under it, gathered by layout/extract.tcl,"
-    puts $fh "* without shorted dummies"
-    foreach n $done {foreach line $subs($n) {if {![dummy $line]} {puts $fh $line}}}
+    puts $fh "* without shorted dummies and wiring capacitors"
+    foreach n $done {
+        foreach line $subs($n) {
+            if {[dummy $line] || [regexp -nocase {^(\.include\s|c)} $line]} continue
+            puts $fh $line
+        }
+    }
     close $fh
 }
 if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}

@@ -13,17 +13,9 @@ xbim  VDDA VSS VBSF OIM BBIM rot_buffer
 xbqp  VDDA VSS VBSF OQP BBQP rot_buffer
 xbqm  VDDA VSS VBSF OQM BBQM rot_buffer
 
-* ---- wire loads of the nets between the drawn blocks, Metal3 at 0.2 fF/um ----
-* Each block is simulated from its extraction, with its own wiring; these nets join the blocks and
-* stay estimated until the analog half is drawn as one macro.
-* load nodes, core to loads and buffers, about 75 um each
-cwoip OIP VSS 15f
-cwoim OIM VSS 15f
-cwoqp OQP VSS 15f
-cwoqm OQM VSS 15f
-* buffer outputs to the mixer's baseband pair, about 100 um each
-cwbip BBIP VSS 20f
-cwbim BBIM VSS 20f
-cwbqp BBQP VSS 20f
-cwbqm BBQM VSS 20f
+* ---- the joining wires ----
+* Each block is simulated from its extraction, with its own wiring; the nets that join the blocks
+* take their capacitance to ground and between neighbours from the drawn macro (make layout: Magic's
+* extraction of layout/rot_analog.tcl's wires, written by layout/wires.tcl).
+.include ../build/layout/rot_analog/rot_analog.wires.sp
 .ends rot_analog
