@@ -402,3 +402,15 @@ fix is still to come). Figures name the run that showed them.
     and the GDS then held only rot_mirror as its top, with no error status. Fix: the assembly script
     puts the folder of every leaf that the macro's .mag uses on Magic's search path before it
     writes, and ``make assembly`` fails when its log holds a Calma output error.
+61. **The macro's joining wires read negative from a hierarchical extraction.** ``layout/wires.tcl``
+    took the joining nets' capacitance from Magic's extraction of the macro with the leaves as
+    subcells: NA, NB, VBN and IREF came out negative to ground and were dropped, and BBIM read
+    0.31 fF against 1.14 fF for its mirror image BBIP. Cause: in a hierarchical extraction Magic
+    moves part of a leaf's own capacitance into the top cell where the macro's shapes meet it, so
+    the top cell's netlist is not the wiring alone. Fix: each net's figure is the flat macro's
+    total on it less each leaf's own flat extraction on the port it joins (the same settings), and
+    a coupling between two joining nets is the flat macro's less the leaves' own between those
+    ports, which the leaves' netlists already hold (the core's NA to NB 25.4 fF, the mirror's IREF
+    to VBN 9.5 fF: written again, they would double the coupling and leave NA far below zero to
+    ground). A figure below -0.5 fF is an error. Each BB net then carries 2.90 fF, IREF 7.43 fF,
+    VBSF 23.42 fF, the four switch outputs 16.92 to 17.14 fF.

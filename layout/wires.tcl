@@ -1,164 +1,209 @@
 #--------------------------------------------------------------------------------------------------
 # wires.tcl: the joining wires' capacitance of a macro, for the benches of the level above
 #--------------------------------------------------------------------------------------------------
-# usage: tclsh layout/wires.tcl DIR CELL
+# usage: tclsh layout/wires.tcl [-noextract] DIR CELL
 #
-# Magic extracts DIR/CELL.mag hierarchically, each leaf a subcell of its own, with capacitance and
-# no resistance, and writes the netlist with the hierarchy kept: the top cell's subcircuit then
-# holds only the top cell's own wiring, its nets named by the top cell's labels. This script writes
-# DIR/CELL.wires.sp, plain capacitors on the nets that spice/CELL.sp's subcircuit joins:
-#   cw_NET NET VSS C    the net's capacitance to ground (to VSS and to the substrate)
-#   cc_A_B A B C        between two of these nets
-# each of at least 0.05 fF. The top cell's capacitance to a leaf's inner node (a stub that reaches
-# a port over its leaf) is counted to ground and reported. Anything missing or unread (a net of the
-# list, Magic's netlist) stops the script with an error and exit 1.
+# The benches simulate each leaf from its own extraction; what the macro adds is the wiring that
+# joins them. Magic extracts the whole macro DIR/CELL.mag flat and each leaf that spice/CELL.sp
+# places flat on its own, with extract.tcl's settings (capacitance, no resistance), into DIR/wires.
+# For each joining net (the subcircuit's ports and inner nets, supplies aside):
+#   wire total  = the flat macro's capacitance on the net (to everything)
+#                 less each leaf's own on the port that the net joins, summed over its instances
+#   cc_A_B      = between two joining nets: the flat macro's less the leaves' own between the ports
+#                 that A and B join (a leaf's netlist already holds that); written at 0.05 fF and more
+#   cw_NET      = the wire total less the couplings written for the net: to VSS, the substrate, the
+#                 other supplies and the leaves' inner nodes
+# A figure below zero by up to 0.5 fF is written as zero with a note; beyond, it is an error: the
+# subtraction no longer holds (a wire drawn over a leaf shields it). The script prints
+# `wire_cap NET = x fF` (to ground) for each net and writes DIR/CELL.wires.sp. -noextract reads the
+# netlists an earlier run left in DIR/wires. Anything missing or unread exits 1.
 
 proc fail {msg} {puts stderr "wires: $msg"; exit 1}
 
-if {[llength $argv] != 2} {fail "usage: tclsh layout/wires.tcl DIR CELL"}
+set extract 1
+if {[lindex $argv 0] eq "-noextract"} {set extract 0; set argv [lrange $argv 1 end]}
+if {[llength $argv] != 2} {fail "usage: tclsh layout/wires.tcl \[-noextract\] DIR CELL"}
 lassign $argv dir cell
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir  [file normalize $dir]
-set sch  [file join $root spice $cell.sp]
-foreach f [list $dir/$cell.mag $sch] {
-    if {![file readable $f]} {fail "$f is missing (make layout)"}
-}
-if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-if {![file readable $rc]} {fail "no ihp-sg13g2 Magic set-up under PDK_ROOT"}
-set thr 0.05e-15
+set thr  0.05    ;# fF: the least coupling written apart
+set tol  0.5     ;# fF: the most negative figure taken as zero
 
-# ---- the nets: the subcircuit's ports (supplies aside) and the inner nets between its leaves ----
-set fh [open $sch]
-set text [string map {"\n+" " "} [read $fh]]
-close $fh
-set ports {}
-set inner {}
-set in 0
-foreach line [split $text "\n"] {
-    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {set ports $rest; set in 1; continue}
-    if {!$in} continue
-    if {[regexp -nocase {^\.ends} $line]} break
-    if {[regexp {^[Xx]} $line]} {
-        foreach t [lrange [regexp -all -inline {\S+} $line] 1 end-1] {if {$t ni $ports && $t ni $inner} {lappend inner $t}}
+# ---- the schematics: the macro's instances and each leaf's port order ----
+proc readsub {file name} {
+    if {![file readable $file]} {fail "$file is missing (make netlist, make layout)"}
+    set fh [open $file]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set in 0
+    set body {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {set in 1; set body [list $ports]; continue}
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} {return $body}
+        if {[regexp {^[Xx]} $line]} {lappend body [regexp -all -inline {\S+} $line]}
     }
+    fail "$file has no .subckt $name"
 }
-if {$ports eq ""} {fail "$sch has no .subckt $cell"}
+set sch [readsub [file join $root spice $cell.sp] $cell]
+set ports [lindex $sch 0]
+set insts [lrange $sch 1 end]
 set nets {}
-foreach n [concat $inner $ports] {if {$n ni {VDDA VDDD VSS} && $n ni $nets} {lappend nets $n}}
-# the order of the file: the switch outputs, the biases, the outputs, then the rest as listed
-set first {OIP OIM OQP OQM VBN VBSF BBIP BBIM BBQP BBQM IREF NA NB}
+foreach c $insts {foreach t [lrange $c 1 end-1] {if {$t ni {VDDA VDDD VSS} && $t ni $nets} {lappend nets $t}}}
+foreach t $ports {if {$t ni {VDDA VDDD VSS} && $t ni $nets} {lappend nets $t}}
 set order {}
-foreach n $first {if {$n in $nets} {lappend order $n}}
+foreach n {OIP OIM OQP OQM VBN VBSF BBIP BBIM BBQP BBQM IREF NA NB} {if {$n in $nets} {lappend order $n}}
 foreach n $nets {if {$n ni $order} {lappend order $n}}
-
-# ---- Magic: hierarchical extraction, leaves as subcells ----
-file delete -force $dir/wires
-file mkdir $dir/wires
-set search [list $dir]
-foreach d [glob -nocomplain -type d [file join [file dirname $dir] *]] {if {$d ne $dir} {lappend search $d}}
-lappend search [file dirname $dir]
-set ms [open $dir/wires/wires_magic.tcl w]
-puts $ms "crashbackups stop
-drc off
-path search [list [join $search :]]
-load $cell
-select top cell
-expand
-cd [list $dir/wires]
-extract do local
-extract no resistance
-extract do capacitance
-extract do coupling
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice hierarchy on
-ext2spice subcircuit top on
-ext2spice -o [list $dir/wires/$cell.hier.spice]
-quit -noprompt"
-close $ms
-cd $dir/wires
-if {[catch {exec magic -dnull -noconsole -rcfile $rc wires_magic.tcl < /dev/null >& wires.log} err]
-    && ![file exists $cell.hier.spice]} {
-    fail "Magic stopped ($dir/wires/wires.log): $err"
-}
-if {![file readable $cell.hier.spice] || [file size $cell.hier.spice] == 0} {
-    fail "Magic wrote no $cell.hier.spice ($dir/wires/wires.log)"
+set leaves {}
+foreach c $insts {
+    set l [lindex $c end]
+    if {$l in $leaves} continue
+    lappend leaves $l
+    set f [file join $root spice $l.sp]
+    if {![file readable $f]} {set f [file join $root build netlist $l.spice]}
+    set lports($l) [lindex [readsub $f $l] 0]
+    if {[llength $lports($l)] != [llength $c] - 2} {fail "[lindex $c 0] has [expr {[llength $c]-2}] nodes, $l [llength $lports($l)] ports"}
 }
 
-# ---- the top cell's capacitors ----
-proc spice_value {text} {
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $text -> num suf]} {fail "unread value '$text'"}
-    return [expr {$num * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suf]]}]
+# ---- Magic: the macro and each leaf, flat ----
+if {$extract} {
+    if {![file readable $dir/$cell.mag]} {fail "$dir/$cell.mag is missing (make layout)"}
+    if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file readable $rc]} {fail "no ihp-sg13g2 Magic set-up under PDK_ROOT"}
+    file delete -force $dir/wires
+    file mkdir $dir/wires
+    set search [list $dir]
+    foreach d [glob -nocomplain -type d [file join [file dirname $dir] *]] {if {$d ne $dir} {lappend search $d}}
+    lappend search [file dirname $dir]
+    set ms [open $dir/wires/wires_magic.tcl w]
+    puts $ms "crashbackups stop\ndrc off\npath search [list [join $search :]]"
+    foreach c [concat [list $cell] $leaves] {
+        puts $ms "load $c\nselect top cell\nflatten flat_$c\nload flat_$c\nselect top cell\nexpand
+extract do local\next2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0
+extract no resistance\nextract do aliases\nextract all\next2spice -o $c.flat.spice"
+    }
+    puts $ms "quit -noprompt"
+    close $ms
+    cd $dir/wires
+    catch {exec magic -dnull -noconsole -rcfile $rc wires_magic.tcl < /dev/null >& wires.log}
 }
-set fh [open $cell.hier.spice]
-set text [string map {"\n+" " "} [read $fh]]
-close $fh
-set in 0
-set seen 0
-set mports {}
-foreach line [split $text "\n"] {
-    set line [string trim $line]
-    if {[regexp -nocase "^\\.subckt\\s+$cell\\s*(.*)\$" $line -> rest]} {set in 1; set seen 1; set mports $rest; continue}
-    if {!$in} continue
-    if {[regexp -nocase {^\.ends} $line]} break
-    regsub {\s+\$.*$} $line "" line
-    if {[regexp -nocase {^X} $line]} {foreach t [lrange $line 1 end-1] {set known($t) 1}; continue}
-    if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
-    set known($a) 1; set known($b) 1
-    lappend caps [list $a $b [spice_value $v]]
-}
-if {!$seen} {fail "Magic's netlist has no .subckt $cell"}
-foreach p $mports {set known($p) 1}
-foreach n $order {if {![info exists known($n)]} {fail "net $n is not in the top cell's netlist ($dir/wires/$cell.hier.spice)"}}
 
-# ground: VSS, the substrate, the other supplies (quiet at these frequencies) and the leaves' inner
-# nodes; coupling: between two nets of the list
-proc isnet {n} {global order; return [expr {$n in $order}]}
-foreach n $order {set cg($n) 0.0; set cl($n) 0.0}
-foreach c $caps {
-    lassign $c a b v
-    if {[isnet $a] && [isnet $b]} {
+# ---- Magic's netlists: ports and capacitors ----
+proc value {text where} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?$} $text -> num suf]} {fail "$where: unread value '$text'"}
+    return [expr {$num * [dict get {"" 1e15 a 1e-3 f 1 p 1e3 n 1e6 u 1e9 m 1e12 k 1e18 meg 1e21 g 1e24 t 1e27} [string tolower $suf]]}]
+}
+# a netlist's capacitors {a b fF} and the nets it names
+proc readnet {c} {
+    global dir
+    set f $dir/wires/$c.flat.spice
+    if {![file readable $f] || [file size $f] == 0} {fail "$f is missing (Magic: $dir/wires/wires.log)"}
+    set fh [open $f]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set caps {}
+    set known {}
+    set sub 0
+    set n 0
+    foreach line [split $text "\n"] {
+        incr n
+        regsub {\s+\$.*$} [string trim $line] "" line
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^\.subckt$} [lindex $w 0]]} {incr sub; foreach t [lrange $w 2 end] {dict set known $t 1}; continue}
+        if {[regexp -nocase {^\.ends$} $line]} continue
+        if {[regexp -nocase {^C} $line] && [llength $w] == 4} {
+            lassign $w - a b v
+            lappend caps [list $a $b [value $v "$f line $n"]]
+            dict set known $a 1; dict set known $b 1
+        } elseif {[regexp -nocase {^[XRMD]\S*$} [lindex $w 0]] && [llength $w] >= 4} {
+            foreach t [lrange $w 1 end] {if {[string first = $t] < 0} {dict set known $t 1}}
+        } else {
+            fail "$f line $n: unparsed line '$line'"
+        }
+    }
+    if {$sub != 1} {fail "$f: $sub subcircuits, one expected"}
+    return [list $caps $known]
+}
+
+# ---- the sums, in fF ----
+foreach n $order {set tot($n) 0.0}
+proc addcap {a b v sign} {
+    global tot cc order
+    if {$a eq $b} return
+    set ia [expr {$a in $order}]
+    set ib [expr {$b in $order}]
+    if {$ia} {set tot($a) [expr {$tot($a) + $sign*$v}]}
+    if {$ib} {set tot($b) [expr {$tot($b) + $sign*$v}]}
+    if {$ia && $ib} {
         set k [lsort [list $a $b]]
         if {![info exists cc($k)]} {set cc($k) 0.0}
-        set cc($k) [expr {$cc($k) + $v}]
-    } elseif {[isnet $a] || [isnet $b]} {
-        set n [expr {[isnet $a] ? $a : $b}]
-        set o [expr {[isnet $a] ? $b : $a}]
-        set cg($n) [expr {$cg($n) + $v}]
-        # a leaf's inner node: its name carries the instance (xcore/...)
-        if {[string first / $o] >= 0} {set cl($n) [expr {$cl($n) + $v}]}
+        set cc($k) [expr {$cc($k) + $sign*$v}]
     }
 }
+lassign [readnet $cell] caps known
+foreach n $order {if {![dict exists $known $n]} {fail "net $n is not in the macro's flat netlist ($dir/wires/$cell.flat.spice)"}}
+foreach c $caps {addcap {*}$c 1}
+foreach l $leaves {set leafnet($l) [readnet $l]}
+# each instance: its leaf's capacitors, the ports renamed to the nets they join (an inner node
+# keeps a name of its own)
+foreach c $insts {
+    set l [lindex $c end]
+    lassign $leafnet($l) lcaps lknown
+    set map [dict create]
+    foreach p $lports($l) t [lrange $c 1 end-1] {
+        if {$t ni $order} continue
+        if {![dict exists $lknown $p]} {fail "port $p is not in $l's flat netlist ($dir/wires/$l.flat.spice)"}
+        dict set map $p $t
+    }
+    foreach lc $lcaps {
+        lassign $lc a b v
+        set a [expr {[dict exists $map $a] ? [dict get $map $a] : "[lindex $c 0]/$a"}]
+        set b [expr {[dict exists $map $b] ? [dict get $map $b] : "[lindex $c 0]/$b"}]
+        addcap $a $b $v -1
+    }
+}
+
+# ---- to ground and between nets ----
+set notes {}
+set bad {}
+proc zero {what v} {
+    global tol notes bad
+    if {$v >= 0} {return $v}
+    if {$v < -$tol} {lappend bad [format "%s %.2f fF" $what $v]; return $v}
+    lappend notes [format "%s %.2f fF taken as zero" $what $v]
+    return 0.0
+}
+set ccw {}
+foreach k [lsort [array names cc]] {
+    if {$cc($k) < -$thr} {zero "coupling [join $k -]" $cc($k)}
+    if {$cc($k) < $thr} continue
+    lappend ccw [list {*}$k $cc($k)]
+}
+foreach n $order {set gnd($n) $tot($n)}
+foreach c $ccw {
+    lassign $c a b v
+    set gnd($a) [expr {$gnd($a) - $v}]
+    set gnd($b) [expr {$gnd($b) - $v}]
+}
+foreach n $order {set gnd($n) [zero "$n to ground" $gnd($n)]}
+foreach s $notes {puts "wires: note: $s"}
+if {[llength $bad]} {fail "below zero beyond -$tol fF (the flat macro holds less than its leaves): [join $bad {, }]"}
 
 # ---- write ----
 set out [open $dir/$cell.wires.sp w]
-puts $out "* generated by layout/wires.tcl from $cell.mag (Magic, leaves as subcells): the joining wires' capacitance, do not edit"
-puts $out "* to ground: cw_NET; between nets: cc_A_B; each at least [format %.2f [expr {$thr*1e15}]] fF"
-set ncw 0
-set neg {}
-foreach n $order {if {$cg($n) <= -$thr} {lappend neg $n}}
-if {[llength $neg]} {
-    puts $out "* left out, negative: [join [lmap n $neg {format {%s %.2f fF} $n [expr {$cg($n)*1e15}]}] {, }] (where the"
-    puts $out "* macro's wires beside a leaf's own take over part of its coupling to ground, the leaf's own"
-    puts $out "* extraction counts it; its coupling to those wires is below)"
-}
-foreach n $order {
-    if {$cg($n) < $thr} continue
-    puts $out [format "cw_%s %s VSS %.2ff" $n $n [expr {$cg($n)*1e15}]]
-    incr ncw
-}
-set ncc 0
-foreach k [lsort [array names cc]] {
-    if {$cc($k) < $thr} continue
-    lassign $k a b
-    puts $out [format "cc_%s_%s %s %s %.2ff" $a $b $a $b [expr {$cc($k)*1e15}]]
-    incr ncc
-}
+puts $out "* $cell.wires.sp: generated by layout/wires.tcl from $cell.mag, do not edit"
+puts $out "* The joining nets' capacitance: Magic's flat extraction of the macro (capacitance only, no"
+puts $out "* resistance, the settings of layout/extract.tcl) less each leaf's own flat extraction on the"
+puts $out "* ports that the net joins. cc_A_B: between two joining nets, the flat macro's less the"
+puts $out "* leaves' own, [format %.2f $thr] fF and more; cw_NET: the rest, to ground."
+foreach n $order {puts $out [format "cw_%s %s VSS %.3ff" $n $n $gnd($n)]}
+foreach c $ccw {puts $out [format "cc_%s_%s %s %s %.3ff" [lindex $c 0] [lindex $c 1] {*}$c]}
 close $out
-foreach n $neg {puts [format "wires: %s: its capacitance to ground comes out negative (%.2f fF), left out" $n [expr {$cg($n)*1e15}]]}
 foreach n $order {
-    if {$cl($n) >= $thr} {puts [format "wires: %s: %.2f fF of its %.2f fF to ground is to a leaf's inner nodes" $n [expr {$cl($n)*1e15}] [expr {$cg($n)*1e15}]]}
+    set all $gnd($n)
+    foreach c $ccw {if {$n in [lrange $c 0 1]} {set all [expr {$all + [lindex $c 2]}]}}
+    puts [format "wire_cap %s = %.2f fF (%.2f fF with its couplings)" $n $gnd($n) $all]
 }
-puts "wires: $dir/$cell.wires.sp: $ncw capacitors to ground, $ncc between nets"
+puts "wires: $cell.wires.sp: [llength $order] capacitors to ground, [llength $ccw] between nets"

@@ -2,6 +2,7 @@
 # conftest.py: shared set-up, case files and figure checks
 #--------------------------------------------------------------------------------------------------
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +14,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 # the tests import measure/ from the repository root
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+
+def tool(name):
+    """The path of an executable the test runs; its absence fails the test."""
+    exe = shutil.which(name)
+    if exe is None:
+        pytest.fail(f"{name} is not installed: these tests run it")
+    return exe
 
 
 def load_cases(name):

@@ -7,20 +7,13 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, CASES
+from conftest import ROOT, CASES, tool
 
 SCHEMATIC = """.subckt isot D G S B VSS NW
 XM D G S B sg13_lv_nmos w=7u l=0.3u ng=1 m=1
 XI B NW VSS isolbox l={l}u w={w}u
 .ends
 """
-
-
-def tool(name):
-    exe = shutil.which(name)
-    if exe is None:
-        pytest.fail(f"{name} is not installed: these tests run it")
-    return exe
 
 
 def tree(tmp_path, l=16, w=14):
