@@ -414,3 +414,10 @@ fix is still to come). Figures name the run that showed them.
     to VBN 9.5 fF: written again, they would double the coupling and leave NA far below zero to
     ground). A figure below -0.5 fF is an error. Each BB net then carries 2.90 fF, IREF 7.43 fF,
     VBSF 23.42 fF, the four switch outputs 16.92 to 17.14 fF.
+62. **Two switch controls ran beside the DAC trunks.** The macro's S5 and S2 stubs came down on
+    metal5 0.7 µm from the NA and NB trunks (1.45 µm centre to centre) over their whole 70 µm past
+    the lower array: 5.37 fF from S5 to NA and 6.05 fF from S2 to NB (``layout/wires.tcl``), so a
+    control's edge kicked a DAC node. Fix: both leave their lines midway between the output stub
+    and the trunk and, below the output stubs, jog out to the middle between the trunk and the next
+    VSS spine (2.48 µm from each): 1.94 fF to NA and 2.21 fF to NB, with S5 to OIM 0.50 → 0.72 fF
+    and S2 to OQP 0.71 fF. The S wires run 110.0 to 136.1 µm (110.8 to 136.1 before); DRC clean.

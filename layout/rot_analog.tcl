@@ -122,7 +122,13 @@ set yVDDD0 -3.0
 # 47.85, 1.5 wide), the NA/NB trunks and the via2 of the switch strips on its line
 set xO   {OIP 5.0 OIM 21.0 OQP 35.1 OQM 50.6}
 set slices {0 4 1 5 2 6 3 7}          ;# S line of each slice, left to right
-set xSs  {2.75 11.0 16.4 23.3 29.9 40.1 44.5 53.7}
+set xSs  {2.75 11.0 16.4 22.65 33.45 40.1 44.5 53.7}
+# where each stub runs below the output stubs (yOUT): S5 and S2, whose slices hold the NA and NB
+# trunks, leave their lines midway between the output stub and the trunk (1.35 from each) and jog
+# out to the middle between the trunk and the next spine (2.48 from each), so that a control's edge
+# couples little into a DAC node
+set xSl  {2.75 11.0 16.4 21.525 34.575 40.1 44.5 53.7}
+set ySj  [expr {$yOUT - 1.0}]
 # rot_mirror.tcl: port trunks (metal5, from y -1.0 to 85.125) at these x, 0.6 wide (VSS, VDDA 2.0)
 set mtr  {VSS -3.0 VDDA -6.0 IREF -8.3 VBN -9.9 VBSF -11.5}
 set mty0 -1.0
@@ -253,11 +259,18 @@ for {set k 0} {$k < 6} {incr k} {
 # below the core
 foreach p {0 1 2 3 4 5 6 7} {
     set n [lindex $slices $p]
-    set x [lindex $xSs $p]
-    V 3 $x $ylc
-    VW 4 $x [expr {$ylc-0.6}] $ylc
-    V 4 $x [expr {$ylc-0.6}]
-    VWl 5 S$n $x $ycb [expr {$ylc-0.6}]
+    set xu [lindex $xSs $p]
+    set x [lindex $xSl $p]
+    V 3 $xu $ylc
+    VW 4 $xu [expr {$ylc-0.6}] $ylc
+    V 4 $xu [expr {$ylc-0.6}]
+    if {$x != $xu} {
+        VWl 5 S$n $xu [expr {$ySj-0.15}] [expr {$ylc-0.6}]
+        HWl 5 S$n $ySj [expr {min($x,$xu)-0.15}] [expr {max($x,$xu)+0.15}]
+        VWl 5 S$n $x $ycb [expr {$ySj+0.15}]
+    } else {
+        VWl 5 S$n $x $ycb [expr {$ylc-0.6}]
+    }
     len S$n 0.6
     V 4 $x $ycb
     ctrl S$n $x $ycb
