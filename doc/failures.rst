@@ -420,4 +420,5 @@ fix is still to come). Figures name the run that showed them.
     control's edge kicked a DAC node. Fix: both leave their lines midway between the output stub
     and the trunk and, below the output stubs, jog out to the middle between the trunk and the next
     VSS spine (2.48 µm from each): 1.94 fF to NA and 2.21 fF to NB, with S5 to OIM 0.50 → 0.72 fF
-    and S2 to OQP 0.71 fF. The S wires run 110.0 to 136.1 µm (110.8 to 136.1 before); DRC clean.
+    and S2 to OQP below 0.05 → 0.71 fF. The S wires run 110.0 to 136.1 µm (110.8 to 136.1
+    before); DRC clean.
