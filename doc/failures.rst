@@ -396,6 +396,9 @@ fix is still to come). Figures name the run that showed them.
     few in the last digit; its minutes of one core fell from 397 to 379, the power bench's from 37.5
     to 28.3, while the static runs' fell only from 206.5 to 197.4 and the transmit runs' not at all
     (R13, without the dummies: 154 and 84). The time stands in ``signoff/pending``.
+9. The analog half as one macro and the assembled rotator
+---------------------------------------------------------
+
 60. **The assembly's GDS came out with the wrong top cell.** Magic, writing the assembled rotator
     from build/layout/rotator, could not find the load's resistor cell, which the load keeps as GDS
     (its GDS_FILE names a file beside the load's .mag): "Calma output error: Can't find GDS file",
@@ -422,3 +425,26 @@ fix is still to come). Figures name the run that showed them.
     VSS spine (2.48 µm from each): 1.94 fF to NA and 2.21 fF to NB, with S5 to OIM 0.50 → 0.72 fF
     and S2 to OQP below 0.05 → 0.71 fF. The S wires run 110.0 to 136.1 µm (110.8 to 136.1
     before); DRC clean.
+63. **The macro's wires came out 0.3 µm wide instead of 0.28.** Run by hand in a folder that still
+    held the last run's ``rot_analog.mag``, Magic loaded it and painted over the old wires, which
+    left DRC notches. Fix: the macro is built only through ``make layout``, which empties its folder
+    first.
+64. **The sign-off could not write the macro's GDS** ("Can't find GDS file rppd_load.gds"). Magic
+    looks the load's resistor GDS up on its search path. Fix: ``mag_path`` in ``signoff/analog.toml``
+    names the leaves' folders.
+65. **The macro's first DRC: 12 M3.b and 2 M3.d errors.** Cause: 0.3 µm DA and DB stubs against the
+    core's 0.28 µm lines left 0.01 µm notches beside the core's via pads, and the VBSF vias were
+    stacked on too small a metal3 pad. Fix: the stubs drawn 0.28 µm wide and the VBSF vias
+    staggered.
+66. **netgen found the macro's netlist and its schematic apart.** Cause: the load's two dummy
+    resistors and the DACs' dummy units, shorted on their rails in the drawing but listed in the
+    schematic. Fix: shorted dummies are left out on both sides, as the sign-off's match does; the
+    macro's units are not merged, so that each keeps its own mismatch.
+67. **The macro's bench started from a transient.** ``benches/analog.sp`` on the flat macro found a
+    singular matrix at its operating point ("check node xdut.a_10750_27105#") and fell back to
+    gmin stepping, then to a transient. Cause: Magic extracts each rppd's poly body as a node of its
+    own with only capacitance on it (about 12 fF a load resistor, to the substrate and its
+    neighbours); the sign-off's own extraction of the load does the same, and the rotator's benches
+    already carry ``rshunt``. Fix: ``signoff/analog.toml`` solves with the rotator's options (KLU,
+    rshunt 1 TOhm); the operating point then converges at the four corners without a transient
+    fallback (at tt, ss_cold and ff_hot through dynamic gmin stepping).
