@@ -2,7 +2,7 @@ The project's review table
 ==========================
 
 The table below has one row for each finding of the design review (sections A to D on the plan, E on
-the first cut, F on the drawn core, the model and the flow): the case that failed or would have failed,
+the first cut, F on the drawn core, the model and the flow, G on the macro and the receive side): the case that failed or would have failed,
 its severity, the fix or the reason for none, and the test or run that covers it. Runs are named as in
 the datasheet's list of runs, where R1 is the whole CI run of the first cut, R4 that of the corners
 and the drawn core, R8 that of the model and the decoder's flow, and R9 that of the phase updates and
@@ -183,3 +183,16 @@ while designing, named by their command. "Serious" is the review's word; the oth
        KLU; the flow, the last run to end, routes on four threads and runs its DRC in four parts
      - the times of R9 (63.7 minutes), R10 (59.9), R12 (60.4) and R14 (56.3), and the README's table
        of each bench's minutes
+   * - G4
+     - a flat netlist of the whole macro in the rotator's configuration, held to the schematic,
+       turns the planted DAC fault (a change to the schematic alone) into an error, as in R13
+     - serious
+     - the rotator keeps its leaves listed and simulated from their own extractions; the macro adds
+       only its joining wires, whose capacitance ``make layout`` writes (``layout/wires.tcl``: the
+       flat macro less each leaf's own extraction) into a generated file that ``spice/rot_analog.sp``
+       includes in place of its estimates; the flat macro is signed off alone in
+       ``signoff/analog.toml`` (DRC, LEF, ``macro_bandwidth``; LVS a ``tool:`` item, netgen's match
+       standing in)
+     - R17: the rotator's DAC fault fails ``model_agreement`` with no error, every rotator row met
+       with the drawn wiring, ``signoff/analog.toml`` SIGNOFF OPEN on its LVS item alone;
+       ``tests/test_wires.py``
