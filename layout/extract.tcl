@@ -284,22 +284,35 @@ set out [open $dir/$cell.ext.spice w]
 puts $out "* $cell: extracted by layout/extract.tcl (Magic's flat extraction with capacitance, plus one"
 puts $out "* isolbox a drawn isolated well); generated, do not edit"
 puts $out ".subckt $cell $ports"
-set nc 0
+# Magic writes the coupling capacitors in the order of a hash table keyed by memory addresses, so
+# their order and names change from one extraction to the next. ngspice sums a node's capacitances
+# in netlist order, and the transient benches' step control carries that last bit into their printed
+# figures: the capacitors follow the devices sorted by their two nodes, named C0, C1, ... in that order.
 set nd 0
+set caps {}
 foreach line $body {
-    if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s} $line -> a b]} {
+    if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b value]} {
         set skip 0
         foreach pair $drop {
             lassign $pair p q
             if {($a eq $p && $b eq $q) || ($a eq $q && $b eq $p)} {set skip 1}
         }
         if {$skip} {incr nd; continue}
-        incr nc
+        lappend caps [list {*}[lsort [list $a $b]] [spice_value $value] $value]
+        continue
+    } elseif {[regexp -nocase {^C} $line]} {
+        fail "unread capacitor in Magic's netlist: $line"
     } elseif {[regexp {^X\S*\s.*\ssg13_(lv|hv)_(nmos|pmos)\s} $line] && ![regexp {pre_layout=} $line]} {
         # the devices' own fringe and overlap capacitance is in the extraction
         append line " pre_layout=0"
     }
     puts $out $line
+}
+set nc 0
+foreach c [lsort -index 0 [lsort -index 1 [lsort -real -index 2 $caps]]] {
+    lassign $c a b - value
+    puts $out "C$nc $a $b $value"
+    incr nc
 }
 foreach line $iso {puts $out $line}
 puts $out ".ends $cell"

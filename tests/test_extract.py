@@ -101,6 +101,27 @@ def test_drawn_well(tmp_path):
             assert set(line.split()[1:3]) != {"B", "NW"}, line
 
 
+def test_capacitor_order(tmp_path):
+    """The capacitors come after the devices, sorted by their nodes and named in that order, so
+    that two extractions of one layout write the same netlist to the byte."""
+    cell = tree(tmp_path)
+    draw(cell)
+    texts = []
+    for _ in range(2):
+        status, _, err = extract(tmp_path, cell, "isot")
+        assert status == 0, err
+        texts.append((cell / "isot.ext.spice").read_text())
+    assert texts[0] == texts[1]
+    lines = texts[0].splitlines()
+    caps = [line.split() for line in lines if line.startswith("C")]
+    assert caps, "the test cell's netlist holds no capacitor"
+    assert [c[0] for c in caps] == [f"C{i}" for i in range(len(caps))]
+    assert all(c[1] < c[2] for c in caps)
+    assert [c[1:3] for c in caps] == sorted(c[1:3] for c in caps)
+    first = next(i for i, line in enumerate(lines) if line.startswith("C"))
+    assert not any(line.startswith("X") and "sg13_" in line for line in lines[first:])
+
+
 @pytest.mark.parametrize("l, w, says", [
     (16, 15, "isolbox sizes differ"),
 ])
