@@ -396,3 +396,25 @@ fix is still to come). Figures name the run that showed them.
     few in the last digit; its minutes of one core fell from 397 to 379, the power bench's from 37.5
     to 28.3, while the static runs' fell only from 206.5 to 197.4 and the transmit runs' not at all
     (R13, without the dummies: 154 and 84). The time stands in ``signoff/pending``.
+60. **Transient figures moved in their last digits from one whole run to the next.** Two whole
+    sign-off runs of one commit gave the transmit bench's EVM at ss_cold as 0.1897 and 0.1904 %, its
+    t_d as 0.3139 and 0.3130 ns, and the power as 5.5372 and 5.5374 mW, while the static, ac, loop and
+    model benches repeated to every digit. Cause: Magic writes the coupling capacitors of an
+    extraction in the order of a hash table keyed by memory addresses, so each ``make layout`` wrote
+    the mirror's 66 and each follower's 10 capacitors in another order under other names (five
+    extractions of the mirror, five orders; with address randomisation off, ``setarch -R``, one).
+    ngspice sums a node's capacitances in netlist order, which moves the last bit of the matrix: DC
+    leaves the capacitors out and AC shows no such bit, but a transient's step control turns it into
+    another time grid and moves the figures within its tolerance. Runs (``signoff sim
+    signoff/rotator.toml BENCH --samples 0 -j 1``): the update bench at ss_cold five times on one
+    netlist, two at a time, gave equal raw files; eight times, each after a new extraction, eight
+    netlists, with ``full_min_magnitude_pct`` 0.72885 to 0.72899 and ``full_settle_ns`` 73.149 to
+    73.151; the tx bench at ss_cold with the capacitors in three orders, EVM 0.18996, 0.19053 and
+    0.19035 %, t_d 0.31327, 0.31335 and 0.31353 ns; the power bench, 5.53743, 5.53740 and 5.53685 mW.
+    Fix: ``layout/extract.tcl`` writes the capacitors after the devices, sorted by their two nodes
+    and named in that order, and a test extracts one cell twice and wants the same netlist to the
+    byte. Since then two ``make layout`` write the same netlists, and on them the update bench (a
+    ``make layout`` before each run), the tx bench at ss_cold (two at once, eight settings with the
+    co-simulated decoder) and the power bench at tt (two at once) repeat to the last bit of their raw
+    files and every digit of their logs, with KLU, the co-simulation's thread and ngspice's OpenMP
+    build as they are.
