@@ -10,8 +10,11 @@
 # further out turns lower, so that no metal2 riser crosses another wire's metal3 turn. The supplies
 # cross on the top metals: the decoder's VDD ring rises on TopMetal1, turns on TopMetal2 and drops
 # through a via stack into the macro's VDDD pin; its VSS ring rises, turns to the left of the macro
-# and enters the macro's VSS pin on its left edge. Every pin position is read from the blocks' own
-# labels, so the script follows the flow and the macro as they are drawn.
+# and enters the macro's VSS pin on its left edge. Both turns run out to the assembly's left edge,
+# where VDDD and VSS are pins beside VDDA and IREF, drawn out to it from the macro's left pins; the
+# decoder's inputs stay on its bottom edge, the baseband outputs on the macro's top edge and NA, NB
+# on its right edge. Every pin position is read from the blocks' own labels, so the script follows
+# the flow and the macro as they are drawn.
 
 set top     rotator
 set dec_gds ../../flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
@@ -216,9 +219,16 @@ for {set i 0} {$i < 20} {incr i} {
     puts [format "wire %s = %.2f um" $n $len]
 }
 
+# The column of the VSS strap lies left of the macro and of the decoder's VDD ring; its left side is
+# the assembly's left edge, xl.
+set xmb [expr {[lindex $mb 0] + $dx}]
+set xc [expr {min($xmb, [lindex $dring(VDD) 0]) - $tsp - $wp/2.0}]
+set xl [expr {$xc - $wp/2.0}]
+
 # ---- VDDD: the decoder's VDD ring to the macro's VDDD pin ----
-# TopMetal1 up from the ring's left side, TopMetal2 across above the control turns, then a stack
-# down to metal2 below the macro's VDDD pin, clear of the last control riser.
+# TopMetal1 up from the ring's left side, TopMetal2 across above the control turns (from the left
+# edge, the assembly's VDDD pin), then a stack down to metal2 below the macro's VDDD pin, clear of
+# the last control riser.
 lassign $dring(VDD) x1 y1 x2 y2
 set xv [mid $x1 $x2]
 R metal6 $x1 $y1 $x2 [expr {$yvdd + $wp/2.0}]
@@ -230,7 +240,7 @@ set x2 [expr {$x2 + $dx}]
 set xlast [expr {[lindex $xm end] + $dx + $w2/2.0}]
 if {$x1 - $xlast < 0.21} {fail "the macro's VDDD pin is within 0.21 of S7"}
 set xs [expr {max([mid $x1 $x2], $xlast + 0.5 + $wp/2.0)}]
-R metal7 [expr {$xv - $wp/2.0}] [expr {$yvdd - $wp/2.0}] [expr {$xs + $wp/2.0}] [expr {$yvdd + $wp/2.0}]
+R metal7 $xl [expr {$yvdd - $wp/2.0}] [expr {$xs + $wp/2.0}] [expr {$yvdd + $wp/2.0}]
 R via6 [expr {$xv - $wp/2.0 + 0.5}] [expr {$yvdd - $wp/2.0 + 0.5}] [expr {$xv + $wp/2.0 - 0.5}] [expr {$yvdd + $wp/2.0 - 0.5}]
 stack 2 $xs $yvdd $wp
 set yj [expr {$ymb - $tsp/2.0}]
@@ -240,14 +250,12 @@ R metal2 $x1 [expr {$yj - 0.5}] $x2 [expr {$ymb + 0.3}]
 
 # ---- VSS: the decoder's VSS ring to the macro's VSS pin on its left edge ----
 # TopMetal1 up from the ring's left side (under the VDD ring's TopMetal2 side), TopMetal2 across to
-# a column left of the macro, TopMetal1 up to the pin's level, and a stack on the pin's own layer
-# drawn out from the macro's edge.
+# the column at the left edge (the assembly's VSS pin), TopMetal1 up to the pin's level, and a stack
+# on the pin's own layer drawn out from the macro's edge.
 lassign $dring(VSS) x1 y1 x2 y2
 set xg [mid $x1 $x2]
 if {$x1 - ([lindex $dring(VDD) 2]) < 1.64} {fail "the decoder's VSS and VDD ring sides are too close for a TopMetal1 strap"}
 R metal6 $x1 $y1 $x2 [expr {$yvss + $wp/2.0}]
-set xmb [expr {[lindex $mb 0] + $dx}]
-set xc [expr {min($xmb, [lindex $dring(VDD) 0]) - $tsp - $wp/2.0}]
 lassign [mpin VSS left] vl x1 y1 x2 y2
 set yp [expr {[mid $y1 $y2] + $dy}]
 set hp [expr {min($y2 - $y1, $wp)/2.0}]
@@ -260,26 +268,45 @@ stack [string index $vl end] $xc $yp $wp
 R $vl $xc [expr {$yp - $hp}] [expr {$xmb + 0.3}] [expr {$yp + $hp}]
 
 # ---- ports, in the order of spice/rotator.sp's subcircuit ----
-# Each on its block's own pin, painted again in this cell on the pin's layer; VSS on its strap
-# where it enters the macro, VDDD on the riser into the macro's pin.
-set pins(VSS)  [list $vl [expr {$xmb - 0.3}] $yp]
-set pins(VDDD) [list metal2 [expr {[mid [lindex $mp(VDDD) 0] [lindex $mp(VDDD) 2]] + $dx}] [expr {$ymb - 0.1}]]
+# Each on its block's own pin, painted again in this cell on the pin's layer. VDDD and VSS on their
+# TopMetal2 turns at the left edge; VDDA and IREF drawn out on their own layers from the macro's left
+# edge to the assembly's (under the VSS column's TopMetal1, which carries no via there).
+# VSS's label covers the column's square, over the via into TopMetal1 too: a label at one point
+# makes a pin of only the piece of metal between it and the via
+set pins(VSS)  [list metal7 $xl [expr {$yvss - $wp/2.0}] [expr {$xl + $wp}] [expr {$yvss + $wp/2.0}]]
+set pins(VDDD) [list metal7 [expr {$xl + 0.25}] $yvdd]
 foreach n $inputs {
     lassign $dp($n) x1 y1 x2 y2
     R metal2 $x1 $y1 $x2 $y2
     set pins($n) [list metal2 [mid $x1 $x2] [mid $y1 $y2]]
 }
-foreach n {VDDA IREF BBIP BBIM BBQP BBQM NA NB} {
+foreach n {VDDA IREF} {
+    lassign [mpin $n left] l x1 y1 x2 y2
+    R $l $xl [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]
+    set pins($n) [list $l [expr {$xl + 0.1}] [expr {[mid $y1 $y2]+$dy}]]
+}
+foreach n {BBIP BBIM BBQP BBQM NA NB} {
     lassign [mpin $n] l x1 y1 x2 y2
     R $l [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]
     set pins($n) [list $l [expr {[mid $x1 $x2]+$dx}] [expr {[mid $y1 $y2]+$dy}]]
 }
+# directions for the LEF: the decoder's inputs and IREF (the reference mirror's current) come from
+# outside, the baseband pair goes to the mixer, NA and NB are test pins both ways, the supplies inout
 foreach n {VDDA VDDD VSS IREF CLK RST_N PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6 I_DATA Q_DATA
            BBIP BBIM BBQP BBQM NA NB} {
-    lassign $pins($n) layer x y
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    # a point {layer x y} or a rectangle {layer x1 y1 x2 y2}
+    lassign $pins($n) layer x y x2 y2
+    if {$x2 eq ""} {lassign [list $x $y] x2 y2}
+    box [g $x]um [g $y]um [g $x2]um [g $y2]um
     label $n FreeSans 0 0 0 0 c $layer
     port make
+    if {[string match BB* $n]} {
+        port class output
+    } elseif {$n in {VDDA VDDD VSS NA NB}} {
+        port class inout
+    } else {
+        port class input
+    }
 }
 
 # ---- write ----
