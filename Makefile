@@ -133,6 +133,8 @@ plots: layout
 	klayout -zz -r layout/layout_png.py -rd gds=build/layout/rot_core.gds -rd png=doc/plots/rot_core_layout.png
 	for c in $(BLOCKS) rot_analog; do klayout -zz -r layout/layout_png.py -rd gds=build/layout/$$c/$$c.gds \
 	  -rd png=doc/plots/$${c}_layout.png || exit 1; done
+	@test -s build/layout/rotator/rotator.gds || { echo "plots: no assembly (make flow assembly)" >&2; exit 1; }
+	klayout -zz -r layout/layout_png.py -rd gds=build/layout/rotator/rotator.gds -rd png=doc/plots/rotator_layout.png
 	tclsh doc/plots.tcl $(PLOT_RUN) doc/plots
 # ---- end layout ----
 

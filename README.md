@@ -172,9 +172,10 @@ drawn block:
 
     make all layout && for c in buffer core load mirror rotator; do signoff run signoff/$c.toml; done
 
-Run the tests (the project's own extraction code, `measure/`, and the PRBS generator):
+Run the tests (the project's own extraction code, `measure/`, the PRBS generator and the assembly's
+joins check, which reads the assembly that `make flow assembly` draws):
 
-    make test
+    make flow assembly && make test
 
 `.ci/run` installs what these use and runs both, every configuration in `signoff/`. Other targets:
 
@@ -195,11 +196,16 @@ Run the tests (the project's own extraction code, `measure/`, and the PRBS gener
 - `make assembly` (after `make layout` and `make flow`): `layout/rotator.tcl` places the macro above the
   routed decoder and draws the twenty control wires and the VDDD and VSS straps by coordinates read from
   the two blocks' pins, into `build/layout/rotator/` (GDS and LEF); `layout/joins.tcl` then checks in
-  Magic's extraction that each control net joins the decoder's pin and the macro's pin of its name alone.
-  `signoff/assembly.toml` holds its drawn checks.
+  Magic's extraction that each control net joins the decoder's pin and the macro's pin of its name alone,
+  and stops with exit 1 on a wrong join (`tests/test_joins.py` plants a cut wire, a moved label and a
+  short in a copy of the assembly). The assembly's pins: the decoder's inputs on its bottom edge, the
+  baseband outputs on the top edge, NA and NB on the right edge, VDDA, VDDD, VSS and IREF on the left
+  edge. `signoff/assembly.toml` holds its drawn checks (DRC and LEF; its comments say why LVS is not
+  run there).
 - `make crossings`: the static, ac and loop benches once at each corner that the locked set leaves out
   (outside CI), then `doc/crossings.rst` from their logs.
-- `make plots`: the layout picture and the datasheet's plots in `doc/plots/`, from a whole sign-off run.
+- `make plots`: the layout pictures (each drawn block, the macro and, after `make flow assembly`, the
+  assembly) and the datasheet's plots in `doc/plots/`, from a whole sign-off run.
 - `make rtl synth`: regenerate the committed generated files (decoder table, stimulus, PRBS data,
   decoder cells); `make decoder` runs the decoder bench alone.
 
@@ -224,8 +230,8 @@ flow/       the decoder's OpenROAD configuration, constraints and flow.tcl, whic
 measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
             settling, model agreement and yield
 tests/      tests of the extraction code, the isolated wells' netlist, the headroom replicas, the loop
-            bench's loop-gain reading and the PRBS generator; faults/
-            holds the planted faults' patches
+            bench's loop-gain reading, the PRBS generator and the assembly's joins check (which reads
+            the assembly: make flow assembly first); faults/ holds the planted faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, one configuration a drawn block (core.toml,
             mirror.toml, load.toml, buffer.toml), pending
