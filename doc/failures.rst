@@ -402,3 +402,15 @@ fix is still to come). Figures name the run that showed them.
     and the GDS then held only rot_mirror as its top, with no error status. Fix: the assembly script
     puts the folder of every leaf that the macro's .mag uses on Magic's search path before it
     writes, and ``make assembly`` fails when its log holds a Calma output error.
+61. **The assembly's VSS pin came out as a dot in its LEF.** With the VSS port labelled at a point
+    on its TopMetal2 turn beside the via down into the TopMetal1 column, Magic's ``lef write`` made
+    the pin only the piece of TopMetal2 under the label: 0.01 × 0.01 µm with the label on the via's
+    edge, 0.5 × 5 µm with it between the edge and the via; signoff's lef check passed both. Fix: the
+    VSS label is a rectangle over the column's 5 × 5 µm square, via and all, and the pin is that
+    square at the assembly's left edge.
+62. **The joins test's planted faults planted nothing at first.** In a copy of the assembly, Magic
+    looked for the decoder's pin label in a cell just loaded, with no box in its window ("The box is
+    not in the same coordinate system as the window"), cut metal2 in a box near the origin where no
+    wire runs, and ended the script on a Tcl error with exit status 0; joins.tcl then passed every
+    copy. Fix: the test sets a box after each load, and a plant counts only when Magic reached the
+    script's end and rotator.mag changed; with that, all three plants stop joins.tcl with exit 1.
