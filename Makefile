@@ -142,16 +142,17 @@ plots: layout
 # The macro above the routed decoder, after make layout and make flow: layout/rotator.tcl in
 # build/layout/rotator writes rotator.gds (printing the pins, the wires and the size), layout/lef.tcl
 # its LEF, and layout/joins.tcl checks from Magic's extraction that each control net joins the
-# decoder's pin and the macro's pin of its name alone.
-DEC_GDS := build/flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
+# decoder's pin and the macro's pin of its name alone. DEC_GDS names the routed decoder: make flow's
+# by default, the rotator's flow bench's in CI.
+DEC_GDS ?= build/flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
 
 assembly:
 	@test -s build/layout/rot_analog/rot_analog.mag || { echo "assembly: no macro (make layout)" >&2; exit 1; }
 	@test -s $(DEC_GDS) || { echo "assembly: no routed decoder $(DEC_GDS) (make flow)" >&2; exit 1; }
 	rm -rf build/layout/rotator
 	@mkdir -p build/layout/rotator
-	cd build/layout/rotator && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/rotator.tcl \
-	  > magic.log 2>&1 < /dev/null || { grep '^rotator:' magic.log >&2; exit 1; }
+	cd build/layout/rotator && DEC_GDS=$(abspath $(DEC_GDS)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/rotator.tcl > magic.log 2>&1 < /dev/null || { grep '^rotator:' magic.log >&2; exit 1; }
 	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@! grep 'Calma output error' build/layout/rotator/magic.log >&2 || { echo "assembly: rotator.gds is incomplete (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log

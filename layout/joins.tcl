@@ -12,7 +12,8 @@
 #     VSS and the macro's VSS are one net, its port VSS;
 #   - every other pin of either block is a port of the assembly of the same name, or (the macro's NA,
 #     NB) too.
-# Any failure, or anything missing or unread, stops it with an error and exit 1.
+# It prints wrong_joins = N, the count of joins that are not so. Any failure, or anything missing or
+# unread, stops it with an error and exit 1.
 
 proc fail {msg} {puts stderr "joins: $msg"; exit 1}
 
@@ -120,5 +121,6 @@ foreach p {VDDA VDDD VSS IREF CLK RST_N PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE
            BBIP BBIM BBQP BBQM NA NB} {
     if {$p ni $ports(rotator)} {puts "joins: the assembly has no port $p"; incr bad}
 }
+puts "wrong_joins = $bad"
 if {$bad} {fail "$bad joins wrong ($dir/ext/rotator.spice)"}
 puts "joins: 20 control nets each join the decoder's pin and the macro's pin alone; VDDD, VSS and 19 other ports as drawn"

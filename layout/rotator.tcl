@@ -17,7 +17,6 @@
 # the flow and the macro as they are drawn.
 
 set top     rotator
-set dec_gds ../../flow/results/ihp-sg13g2/rot_decoder/base/6_final.gds
 set ana_dir ../rot_analog
 set ctl     {}
 foreach bus {DA DB S} width {6 6 8} {
@@ -31,6 +30,10 @@ set wp      5.0    ;# supply straps: the decoder's ring width
 set tsp     3.0    ;# space between the straps and from a strap to a block (TopMetal2 wants 2.0)
 
 proc fail {msg} {puts stderr "rotator: $msg"; exit 1}
+# the decoder's routed GDS: make assembly names it in DEC_GDS (make flow's, or the sign-off's flow
+# bench's)
+if {![info exists env(DEC_GDS)] || $env(DEC_GDS) eq ""} {fail "DEC_GDS names no routed decoder (make assembly)"}
+set dec_gds $env(DEC_GDS)
 
 # ---- drawing helpers (g, R, VW, HW are shared) ----
 source [file join [file dirname [info script]] draw.tcl]
