@@ -94,6 +94,21 @@ The table gives the pins of the top level, ``rotator`` (the analog half ``rot_an
      - test
      - the two DAC nodes, for the bandwidth measurement; left open in use
 
+The assembled rotator (section 9.6) carries these pins at its edges; its LEF
+(``build/layout/rotator/rotator.lef``, written by ``make assembly``) gives their rectangles. DA0 to
+DA5, DB0 to DB5 and S0 to S7 join the decoder to the macro inside it and are not its pins.
+
+.. csv-table::
+   :header: pin, side, layer, direction, driven by
+
+   "CLK, RST_N, PHASE0 to PHASE6, I_DATA, Q_DATA", "bottom (the decoder's edge)", "Metal2", "input", "the element's logic, outside"
+   "BBIP, BBIM, BBQP, BBQM", "top (the macro's edge)", "Metal3", "output", "the four followers, to the mixer's baseband pair"
+   "NA, NB", "right", "Metal3", "inout", "test pins of the ac bench, left open in use"
+   "IREF", "left", "Metal3", "input", "the reference's PMOS mirror, outside"
+   "VDDA", "left", "Metal5", "inout (power)", "the analog supply, outside"
+   "VDDD", "left", "TopMetal2", "inout (power)", "the digital supply, outside; it feeds the decoder's ring and the macro's VDDD"
+   "VSS", "left", "TopMetal2", "inout (ground)", "ground, outside; it joins the decoder's and the macro's VSS"
+
 3. Operation and timing
 -----------------------
 
@@ -169,7 +184,8 @@ The corners are the specification's: tt (1.20 V, 27 °C), ss_cold (1.08 V, −40
 ss_hot (1.08 V, 85 °C, worst-case passives) and ff_hot (1.32 V, 85 °C, best-case passives). Every leaf
 of the analog half is drawn and simulated from its extracted netlist (capacitance only): the core (the
 two DACs, the switches and their drivers), the mirror, the loads and the followers, the last two with
-their isolated wells as drawn (section 9); the nets between the blocks keep their wire-load estimates.
+their isolated wells as drawn (section 9); the nets between the blocks carry the capacitance of
+the macro's drawn joining wires (section 9.5).
 The decoder is simulated from its synthesised cells (power bench) or its RTL in co-simulation (tx
 bench). The table gives every row of
 the specification at every corner where it applies, with its margin to the limit and its source.
@@ -451,6 +467,87 @@ failures, note 53).
 
 .. image:: plots/rot_buffer_layout.png
    :width: 300
+
+9.5 The analog half as one macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/rot_analog.tcl`` places the five drawn leaves as subcells, unchanged, and draws only what joins
+them, by coordinates: the core on the macro's vertical centre line, the load row 15.8 µm above it with
+the output channel between, the followers as two mirrored pairs level with the load row (I to the
+left, Q to the right, P as drawn and M mirrored), and the mirror to the core's left, turned so that its
+VBN and VBSF trunks face the core. Three rings on TopMetal1 (VSS outside, VDDA, VDDD inside) feed each
+leaf's rails through straps. The four switch outputs run as four metal4 tracks of the output channel,
+each between VSS shields and each made up to the same length, 165.15 µm, with an open end where its
+path is shorter; the core's outputs leave it in the order IP IM QP QM and the load row takes them as
+IP QP QM IM, so the four wires are equal in length and shielding rather than mirror images, while the
+follower pairs and their outputs (35.60 µm each) are exact mirror images. The core's ports lie inside
+it: the output and S stubs cross the arrays on metal5 (about 67 and 70 µm), the NA and NB stubs 18 µm,
+the DA and DB stubs 8 µm on metal3; S5 and S2 are jogged away from the NA and NB trunks (design
+failures, note 62). Every pin of the macro is a labelled rectangle at its edge: DA0 to DA5, DB0 to DB5,
+S0 to S7 and VDDD on the bottom edge on metal2 at a 2 µm pitch, facing the decoder; BBIP, BBIM, BBQP,
+BBQM on the top edge; IREF, VDDA and VSS on the left; NA and NB on the right.
+
+The macro's joining nets enter every rotator bench: ``make layout`` extracts the flat macro and each
+leaf alone with the same settings, and ``layout/wires.tcl`` writes each joining net's capacitance to
+ground as the flat macro's total on it less the leaves' own on the ports it joins, with the couplings
+between joining nets of 0.05 fF and more written apart (121 of them); ``spice/rot_analog.sp`` includes
+that generated file where it held its estimates. The table gives the drawn figures beside the
+estimates that they replace (``make layout`` in R17; the totals count each net's couplings).
+
+.. csv-table::
+   :header: net, wire length, to ground, with couplings, estimate replaced
+
+   "OIP, OIM, OQP, OQM", "165.15 µm each", "15.93, 15.46, 15.41, 16.16 fF", "16.92, 17.31, 17.26, 17.14 fF", "15 fF each"
+   "BBIP, BBIM, BBQP, BBQM", "35.60 µm each", "2.09 fF each", "2.90, 2.90, 2.90, 2.81 fF", "20 fF each"
+   "VBN", "33.36 µm", "1.51 fF", "4.08 fF", "none"
+   "VBSF", "282.27 µm", "21.62 fF", "23.42 fF", "none"
+   "IREF", "100.85 µm", "7.01 fF", "7.43 fF", "none"
+   "NA, NB", "197.25, 207.45 µm", "12.52, 13.69 fF", "17.07, 20.00 fF", "none"
+   "DA0 to DA5, DB0 to DB5", "93.8 to 219.5 µm", "3.45 to 9.09 fF", "10.13 to 29.02 fF", "none"
+   "S0 to S7", "110.0 to 136.1 µm", "6.28 to 8.84 fF", "10.24 to 13.66 fF", "none"
+
+.. csv-table::
+   :header: figure, tt, ss_cold, ss_hot, ff_hot, run
+
+   "area", "75,251 µm² (347.1 µm × 216.8 µm)", "", "", "", "R17"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R17"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R17"
+   "LVS, the project's match (netgen)", "circuits match, six isolboxes", "", "", "", "R17"
+   "LEF (the sign-off's lef check)", "passes, 30 pins", "", "", "", "R17"
+   "row macro_bandwidth (≥ 1.5 GHz), the flat macro alone", "MBW_TT", "MBW_SSC", "MBW_SSH", "MBW_FF", "R17"
+   "computed drop from the ring: core VSS at 2.02 mA, load VDDA at 2.02 mA", "2.616 mV, 2.717 mV", "", "", "", "R17"
+   "computed drop from the ring: each follower at 0.3 mA, VDDA / VSS", "0.84 to 0.95 mV / 0.91 to 1.02 mV", "", "", "", "R17"
+   "computed drop from the ring: mirror at 0.3 mA, VDDA / VSS", "0.762 mV / 0.852 mV", "", "", "", "R17"
+
+The macro's own row, ``macro_bandwidth`` (``signoff/analog.toml``), holds the rotator's bandwidth limit
+on the flat extracted macro alone (every leaf and every joining wire, with the six isolated wells),
+loaded by the mixer's baseband pairs, the worse of the I and Q paths at code 0 (``benches/analog.sp``).
+
+.. image:: plots/rot_analog_layout.png
+   :width: 560
+
+9.6 The assembled rotator
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/rotator.tcl`` places the macro above the decoder's routed block (the flow's GDS, read as it
+is) with a 29 µm gap, the macro's bottom pins over the decoder's top pins of the same names (the flow
+places DA0 to S7 on its top edge in that order at a 0.96 µm pitch, ``flow/io.tcl``), and draws the
+twenty control wires (29.5 to 38.9 µm: metal2 up, a metal3 turn at a level of its own, metal2 into the
+macro, so that none crosses another) and the VDDD and VSS straps on the top metals. ``layout/joins.tcl``
+checks in Magic's extraction of the assembly that each control net joins the decoder's output and the
+macro's input of its name alone; the sign-off's LVS and extraction refuse the isolbox, so that check
+stands in (``signoff/pending``).
+
+.. csv-table::
+   :header: figure, value, run
+
+   "size", "355.1 µm × 415.43 µm (147,520 µm²)", "R17"
+   "DRC (the kit's deck, the whole GDS with the decoder's cells)", "no violation", "R17"
+   "LEF (the sign-off's lef check)", "passes, 21 pins", "R17"
+   "joins (layout/joins.tcl)", "20 control nets each join their two pins alone, the supplies and ports as drawn", "R17"
+
+.. image:: plots/rotator_layout.png
+   :width: 420
 
 10. How the technique was adapted to SG13G2
 -------------------------------------------

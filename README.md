@@ -11,9 +11,10 @@ CMOS, Section III.A (phase-rotating quadrature mixer).
 
 State: every block is transistors, and every leaf of the analog half is drawn in Magic and
 simulated from its extraction (capacitance only): the core (the two DACs and the eight switches with
-their gate circuits), the mirror, the loads and the buffers, each signed off on its own. A real-number
-model of the analog half
-takes its parameters from block runs at each corner and is held to the transistors, and its yield sweep
+their gate circuits), the mirror, the loads and the buffers, each signed off on its own. The analog
+half is drawn as one macro, `rot_analog`, whose joining wires every rotator bench now sees in place of
+estimates, and the rotator is assembled from the macro and the decoder's routed block; every drawn
+block has its LEF. A real-number model of the analog half takes its parameters from block runs at each corner and is held to the transistors, and its yield sweep
 counts every mismatch of the static bench; the decoder goes through the kit's OpenROAD flow. Both
 feedback loops of the bias (the mirror and the tail boost) are shown stable, and phase updates are
 measured at their worst single step. The datasheet gives every row at every corner. What is not met is
@@ -46,15 +47,17 @@ The table gives each block, the view it is made from and what it is.
 | `rot_load` | `xschem/rot_load.sch`, `layout/rot_load.tcl` (drawn) | 4 rppd, 11.6 µm x 9.15 µm, 211 Ω, in one row D IP QP QM IM D |
 | `rot_buffer` (x4) | `xschem/rot_buffer.sch`, `layout/rot_buffer.tcl` (drawn) | NMOS source follower W 25 µm L 0.35 µm, body on source in the kit's isolated well, drawn tight; tail of ten W/L 4/1 fingers sized for 300 µA |
 | `rot_core` | `layout/rot_core.tcl` (drawn), `spice/rot_core.sp` (its schematic) | the two DACs (128 sites in a common-centroid interleave with a dummy ring) and the switch row with its drivers on the array's centre line |
-| `rot_analog`, `rotator` | `spice/` | the levels above the leaves; bench fixtures: `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
+| `rot_analog` | `spice/rot_analog.sp`, `layout/rot_analog.tcl` (drawn) | the macro: the leaves placed as subcells, the core on the centre line with the load row above its switch outputs, the followers as two mirrored pairs beside the load row (I left, Q right), the mirror at the array's VBN end; the joining wires drawn by coordinates in channels, VSS, VDDA and VDDD rings on TopMetal1 with straps into each leaf's rails; its joining nets' capacitance, extracted, included by `rot_analog.sp` |
+| `rotator` | `spice/rotator.sp`, `layout/rotator.tcl` (drawn) | the assembly: the macro above the decoder's routed block, the twenty control wires and the VDDD and VSS straps between them |
+| bench fixtures | `spice/` | `spice/mixer_bb.sp` (the mixer's baseband pair, kit resistors) and `spice/iref_source.sp` (the reference's PMOS mirror) |
 | `rot_decoder` | `rtl/rot_decoder.sv` | weights from the table that `rtl/gen_table.py` generates; one-hot routes registered at CLK (one cycle of data latency); a new code taken once in four edges and shown four edges later; in reset the weights follow the PHASE pins |
 
 ## 2. Results
 
 Every leaf of the analog half is simulated from its extraction (capacitance only): the core from the
 sign-off's own, the loads likewise, and the mirror and the buffers from `layout/extract.tcl`'s, which
-adds their drawn isolated wells; the nets between the blocks keep their wire-load estimates in
-`rot_analog`. The decoder is simulated from its synthesised cells (power bench) or its RTL in
+adds their drawn isolated wells; the nets between the blocks carry the capacitance of the macro's
+drawn joining wires, which `layout/wires.tcl` extracts and `rot_analog.sp` includes. The decoder is simulated from its synthesised cells (power bench) or its RTL in
 co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
 model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
@@ -167,17 +170,20 @@ Icarus Verilog, Yosys, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`. Only a ru
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Set up and run the main job, every bench at every corner and the sign-off of the rotator and of each
-drawn block:
+Set up and run the main job, every bench at every corner and the sign-off of the rotator, of each
+drawn block and of the macro, then the assembly from the decoder that the rotator's flow bench routed:
 
-    make all layout && for c in buffer core load mirror rotator; do signoff run signoff/$c.toml; done
+    make all layout && for c in analog buffer core load mirror rotator; do signoff run signoff/$c.toml; done
+    make assembly DEC_GDS=build/signoff/rotator/spec/flow/tt/results/ihp-sg13g2/rot_decoder/base/6_final.gds
+    signoff run signoff/assembly.toml
 
 Run the tests (the project's own extraction code, `measure/`, the PRBS generator and the assembly's
 joins check, which reads the assembly that `make flow assembly` draws):
 
     make flow assembly && make test
 
-`.ci/run` installs what these use and runs both, every configuration in `signoff/`. Other targets:
+`.ci/run` installs what these use and runs both, every configuration in `signoff/` (the assembly
+after the rotator, from its flow bench's routed decoder, and the tests last). Other targets:
 
 - `make sim BENCH=static CORNER=tt`: one bench at one corner while designing (`BENCH=update` for the
   phase updates).
@@ -213,20 +219,22 @@ joins check, which reads the assembly that `make flow assembly` draws):
 
 ```
 xschem/     the five leaf cells (.sch, .sym), netlisted by `make netlist` through the kit's xschemrc
-layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl;
-            draw.tcl (the drawing helpers they share); extract.tcl (the netlist of a block with
-            isolated wells); lef.tcl (a block's abstract); rotator.tcl (the macro above the routed
+layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.tcl, rot_buffer.tcl,
+            rot_analog.tcl (the macro); draw.tcl (the drawing helpers they share); extract.tcl (the
+            netlist of a block with isolated wells, the macro's too); wires.tcl (the macro's joining
+            wires' capacitance); lef.tcl (a block's abstract); rotator.tcl (the macro above the routed
             decoder) with joins.tcl (its control nets' check) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
             with its drivers tx.tcl (eight phase settings) and update.tcl (phase updates), which share
             transient.tcl, one ngspice run at a time; power.sp; the drawn blocks' own benches core.sp,
-            mirror.sp, load.sp, buffer.sp; the headroom replicas; the decoder benches (truth table,
+            mirror.sp, load.sp, buffer.sp, and the macro's analog.sp; oplog.tcl (a plain deck's run
+            fails where ngspice's log voids it); the headroom replicas; the decoder benches (truth table,
             the decoder driving the model, reset), prbs.py (the PRBS7 and PRBS9 data)
 model/      rot_model.sv (the real-number model), its bench model.tcl with the block runs blocks.sp, the
             model's testbench and the yield sweep yield.tcl
-flow/       the decoder's OpenROAD configuration, constraints and flow.tcl, which prints slack and DRC
+flow/       the decoder's OpenROAD configuration, constraints, its pins' placement io.tcl and flow.tcl, which prints slack and DRC
 measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
             settling, model agreement and yield
 tests/      tests of the extraction code, the isolated wells' netlist, the headroom replicas, the loop
@@ -234,7 +242,8 @@ tests/      tests of the extraction code, the isolated wells' netlist, the headr
             the assembly: make flow assembly first); faults/ holds the planted faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, one configuration a drawn block (core.toml,
-            mirror.toml, load.toml, buffer.toml), pending
+            mirror.toml, load.toml, buffer.toml, analog.toml for the macro, assembly.toml for the
+            assembled rotator), pending
 doc/        datasheet.rst with plots/ and the script of its plots, failures.rst (design failures, cause
             and fix), design_review.rst (the review's findings and their runs), crossings.rst (generated),
             run_minutes.tcl (each bench's minutes of one core in a whole sign-off run)
