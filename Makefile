@@ -66,7 +66,7 @@ CROSS_CORNERS := fs_cold fs_hot sf_cold sf_hot ff_low_hot ff_low_cold ss_high_co
 CROSS_BENCHES := static ac loop
 CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)_$(c).log))
 
-crossings: netlist cosim
+crossings: netlist cosim layout
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory $(CROSS_LOGS)
 	tclsh crossings/table.tcl build/crossings > doc/crossings.rst
@@ -191,10 +191,10 @@ build/yield/%/params.txt:
 	@cp build/yield/$*/spec/model/$*/params.txt $@
 # ---- end model ----
 
-sim: netlist cosim
+sim: netlist cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 clean:
