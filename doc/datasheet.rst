@@ -492,7 +492,7 @@ leaf alone with the same settings, and ``layout/wires.tcl`` writes each joining 
 ground as the flat macro's total on it less the leaves' own on the ports it joins, with the couplings
 between joining nets of 0.05 fF and more written apart (121 of them); ``spice/rot_analog.sp`` includes
 that generated file where it held its estimates. The table gives the drawn figures beside the
-estimates that they replace (``make layout`` in R17; the totals count each net's couplings).
+estimates that they replace (``make layout`` in R18; the totals count each net's couplings).
 
 .. csv-table::
    :header: net, wire length, to ground, with couplings, estimate replaced
@@ -509,15 +509,15 @@ estimates that they replace (``make layout`` in R17; the totals count each net's
 .. csv-table::
    :header: figure, tt, ss_cold, ss_hot, ff_hot, run
 
-   "area", "75,251 µm² (347.1 µm × 216.8 µm)", "", "", "", "R17"
-   "DRC (the kit's deck)", "no violation", "", "", "", "R17"
-   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R17"
-   "LVS, the project's match (netgen)", "circuits match, six isolboxes", "", "", "", "R17"
-   "LEF (the sign-off's lef check)", "passes, 30 pins", "", "", "", "R17"
-   "row macro_bandwidth (≥ 1.5 GHz), the flat macro alone", "MBW_TT", "MBW_SSC", "MBW_SSH", "MBW_FF", "R17"
-   "computed drop from the ring: core VSS at 2.02 mA, load VDDA at 2.02 mA", "2.616 mV, 2.717 mV", "", "", "", "R17"
-   "computed drop from the ring: each follower at 0.3 mA, VDDA / VSS", "0.84 to 0.95 mV / 0.91 to 1.02 mV", "", "", "", "R17"
-   "computed drop from the ring: mirror at 0.3 mA, VDDA / VSS", "0.762 mV / 0.852 mV", "", "", "", "R17"
+   "area", "75,251 µm² (347.1 µm × 216.8 µm)", "", "", "", "R18"
+   "DRC (the kit's deck)", "no violation", "", "", "", "R18"
+   "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R18"
+   "LVS, the project's match (netgen)", "circuits match, six isolboxes", "", "", "", "R18"
+   "LEF (the sign-off's lef check)", "passes, 30 pins", "", "", "", "R18"
+   "row macro_bandwidth (≥ 1.5 GHz), the flat macro alone", "MBW_TT", "MBW_SSC", "MBW_SSH", "MBW_FF", "R18"
+   "computed drop from the ring: core VSS at 2.02 mA, load VDDA at 2.02 mA", "2.616 mV, 2.717 mV", "", "", "", "R18"
+   "computed drop from the ring: each follower at 0.3 mA, VDDA / VSS", "0.84 to 0.95 mV / 0.91 to 1.02 mV", "", "", "", "R18"
+   "computed drop from the ring: mirror at 0.3 mA, VDDA / VSS", "0.762 mV / 0.852 mV", "", "", "", "R18"
 
 The macro's own row, ``macro_bandwidth`` (``signoff/analog.toml``), holds the rotator's bandwidth limit
 on the flat extracted macro alone (every leaf and every joining wire, with the six isolated wells),
@@ -541,10 +541,10 @@ stands in (``signoff/pending``).
 .. csv-table::
    :header: figure, value, run
 
-   "size", "355.1 µm × 415.43 µm (147,520 µm²)", "R17"
-   "DRC (the kit's deck, the whole GDS with the decoder's cells)", "no violation", "R17"
-   "LEF (the sign-off's lef check)", "passes, 21 pins", "R17"
-   "joins (layout/joins.tcl)", "20 control nets each join their two pins alone, the supplies and ports as drawn", "R17"
+   "size", "355.1 µm × 415.43 µm (147,520 µm²)", "R18"
+   "DRC (the kit's deck, the whole GDS with the decoder's cells)", "no violation", "R18"
+   "LEF (the sign-off's lef check)", "passes, 21 pins", "R18"
+   "joins (layout/joins.tcl)", "20 control nets each join their two pins alone, the supplies and ports as drawn", "R18"
 
 .. image:: plots/rotator_layout.png
    :width: 420

@@ -193,6 +193,6 @@ while designing, named by their command. "Serious" is the review's word; the oth
        includes in place of its estimates; the flat macro is signed off alone in
        ``signoff/analog.toml`` (DRC, LEF, ``macro_bandwidth``; LVS a ``tool:`` item, netgen's match
        standing in)
-     - R17: the rotator's DAC fault fails ``model_agreement`` with no error, every rotator row met
+     - R18: the rotator's DAC fault fails ``model_agreement`` with no error, every rotator row met
        with the drawn wiring, ``signoff/analog.toml`` SIGNOFF OPEN on its LVS item alone;
        ``tests/test_wires.py``
