@@ -482,3 +482,9 @@ fix is still to come). Figures name the run that showed them.
     wire runs, and ended the script on a Tcl error with exit status 0; joins.tcl then passed every
     copy. Fix: the test sets a box after each load, and a plant counts only when Magic reached the
     script's end and rotator.mag changed; with that, all three plants stop joins.tcl with exit 1.
+71. **The core's planted layout fault ended in a build error.** The fault's build was ``make
+    layout``, which now draws the macro after the leaves and stops where the macro's flat netlist
+    does not match its schematic; the planted open drain did exactly that, so the fault run ended
+    "the fault's build failed, which is no catch" and the core's configuration failed (R17, a whole
+    CI run stopped there). Fix: the fault redraws the core alone (``make layout-rot_core``), and the
+    sign-off's LVS of the core catches it again.
