@@ -185,7 +185,13 @@ ss_hot (1.08 V, 85 °C, worst-case passives) and ff_hot (1.32 V, 85 °C, best-ca
 of the analog half is drawn and simulated from its extracted netlist (capacitance only): the core (the
 two DACs, the switches and their drivers), the mirror, the loads and the followers, the last two with
 their isolated wells as drawn (section 9); the nets between the blocks carry the capacitance of
-the macro's drawn joining wires (section 9.5).
+the macro's drawn joining wires (section 9.5), so every analog row below reads the drawn wiring. Against
+R14, whose joining nets were estimates, the bandwidth rose from 2.40 to 2.44 GHz at ss_cold and from
+2.01 to 2.06 GHz at ss_hot (the followers' outputs carry 2.9 fF of drawn wire where 20 fF was
+estimated), the power from 5.54 to 5.56 mW (VDDD 1.74 to 1.77 mW: the control wires), the tail loop's
+margins by 0.2°; the phase, amplitude, EVM, offset, model and update figures are R14's to the quoted
+digits but for ff_hot's offset (−6.77/+8.91 to −6.76/+8.90 mV). Figures of the other sections that
+name R14 were made with the estimated joining wires.
 The decoder is simulated from its synthesised cells (power bench) or its RTL in co-simulation (tx
 bench). The table gives every row of
 the specification at every corner where it applies, with its margin to the limit and its source.
@@ -195,25 +201,34 @@ the specification at every corner where it applies, with its margin to the limit
 
    "phase_rms (worst of 20 samples)", "≤ 1.5°", "0.220°", "0.281°", "0.234°", "0.197°", "1.219°", "every leaf extracted, mismatch"
    "phase_rms_tt (no mismatch)", "≤ 1.5°", "0.175°", "", "", "", "1.325°", "every leaf extracted"
-   "amplitude_pp", "≤ 0.8 dB", "0.213 dB", "0.223 dB", "0.219 dB", "0.207 dB", "0.577 dB", "every leaf extracted"
+   "amplitude_pp", "≤ 0.8 dB", "0.214 dB", "0.223 dB", "0.219 dB", "0.207 dB", "0.577 dB", "every leaf extracted"
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.0271", "every leaf extracted"
-   "bandwidth", "≥ 1.5 GHz", "", "2.40 GHz", "2.01 GHz", "", "0.51 GHz", "every leaf extracted"
+   "bandwidth", "≥ 1.5 GHz", "", "2.44 GHz", "2.06 GHz", "", "0.56 GHz", "every leaf extracted"
    "evm", "≤ 6 %", "0.304 %", "0.190 %", "0.238 %", "0.385 %", "5.615 %", "every leaf extracted, decoder RTL"
-   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.49/+9.28 mV", "−6.81/+8.93 mV", "−6.77/+8.91 mV", "2.72 mV", "every leaf extracted, mismatch"
-   "power", "≤ 9 mW", "5.54 mW", "", "", "", "3.46 mW", "every leaf extracted, decoder cells"
+   "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.49/+9.28 mV", "−6.81/+8.93 mV", "−6.76/+8.90 mV", "2.72 mV", "every leaf extracted, mismatch"
+   "power", "≤ 9 mW", "5.56 mW", "", "", "", "3.44 mW", "every leaf extracted, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "89.6°", "76.9°", "71.0°", "25.0°", "every leaf extracted"
    "model_agreement", "≤ 0.5°", "0.028°", "0.033°", "0.046°", "0.080°", "0.420°", "model against every leaf extracted"
    "decoder (failures)", "0", "0 of 39,665", "", "", "", "", "RTL"
-   "flow_setup (worst slack)", "≥ 0 ns", "0.021 ns", "", "", "", "0.021 ns", "routed decoder, slow and fast libraries"
-   "flow_hold (worst slack)", "≥ 0 ns", "0.100 ns", "", "", "", "0.100 ns", "routed decoder, slow and fast libraries"
+   "flow_setup (worst slack)", "≥ 0 ns", "0.051 ns", "", "", "", "0.051 ns", "routed decoder, slow and fast libraries"
+   "flow_hold (worst slack)", "≥ 0 ns", "0.016 ns", "", "", "", "0.016 ns", "routed decoder, slow and fast libraries"
    "flow_drc (violations)", "0", "0", "", "", "", "", "routed decoder's GDS"
-   "tail_loop_stability (phase margin, held at half its boost)", "≥ 45°", "102.8°", "96.1°", "98.5°", "108.2°", "51.1°", "every leaf extracted"
+   "tail_loop_stability (phase margin, held at half its boost)", "≥ 45°", "103.1°", "96.3°", "98.7°", "108.4°", "51.3°", "every leaf extracted"
    "update_settling (worst phase update to 0.5 %)", "≤ 100 ns", "77.6 ns", "74.4 ns", "76.7 ns", "85.6 ns", "14.4 ns", "every leaf extracted, decoder RTL"
    "phase_rms_stretch (printed only)", "≤ 0.8°", "0.220°", "0.281°", "0.234°", "0.197°", "0.519°", "every leaf extracted, mismatch"
-   "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.40 GHz", "2.01 GHz", "", "missed by 0.99 GHz", "every leaf extracted"
+   "bandwidth_stretch (printed only)", "≥ 3 GHz", "", "2.44 GHz", "2.06 GHz", "", "missed by 0.94 GHz", "every leaf extracted"
 
 The rows that gate nothing are printed at the end. Offset is held to \|mean\| + 3σ of the signed worst
-component, so its margin is 12 mV less the larger side. Every figure comes from R14.
+component, so its margin is 12 mV less the larger side. Every figure comes from R18.
+
+The figures repeat from run to run to their last digit. Until the extraction of the mirror and the
+followers wrote its capacitors in a fixed order, each ``make layout`` wrote them in another order
+(Magic's own, which follows memory addresses), and the transient benches' step control turned that
+last bit of the matrix into another time grid: EVM moved by up to 1.3 % of its value between two
+whole runs of one commit (R14 and R15), t_d at ss_cold by 0.9 ps, the power by 0.2 µW, while the
+static, ac, loop and model benches repeated to every digit. With the order fixed, two runs of the
+update, transmit and power benches on two ``make layout`` give equal raw files (design failures,
+note 68).
 
 5. Headroom
 -----------
@@ -328,18 +343,21 @@ quadrant truth table over every code and symbol, a self-checking bench that driv
 RTL over every code and symbol (the output phase within 1.5° of the ideal rotation and the level within
 0.5 dB of its mean, with the symbol changing each cycle so that the latency is checked too), and a
 reset test in Icarus that fails on any unknown output. ``flow/`` takes it through the kit's stock
-OpenROAD flow at a 1.000 ns clock with the slow and fast libraries and a 5 % derate. The table gives the
-results.
+OpenROAD flow at a 1.000 ns clock with the slow and fast libraries and a 5 % derate. Its pins face the
+macro: ``flow/io.tcl`` places DA0 to DA5, DB0 to DB5 and S0 to S7 on the block's top edge in that order
+(Metal2, 0.96 µm pitch) and the clock, reset, code and data pins on its bottom edge. With the pins so
+placed the hold slack fell from 0.100 ns (R14) to 0.016 ns and the setup slack rose from 0.021 ns to
+0.051 ns. The table gives the results.
 
 .. csv-table::
    :header: figure, value, run
 
-   "worst setup slack, slow and fast libraries, 5 % derate", "0.021 ns", "R14"
-   "worst hold slack", "0.100 ns", "R14"
-   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R14"
-   "routing violations, antenna nets", "0, 0", "R14"
-   "standard cells (fill excluded), area", "588, 8,185 µm²", "R14"
-   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R14"
+   "worst setup slack, slow and fast libraries, 5 % derate", "0.051 ns", "R18"
+   "worst hold slack", "0.016 ns", "R18"
+   "KLayout DRC violations (the kit's deck, density rules left to the chip)", "0", "R18"
+   "routing violations, antenna nets", "0, 0", "R18"
+   "standard cells (fill excluded), area", "581, 8,110 µm²", "R18"
+   "decoder checks: truth table, decoder into the model, reset", "27,982, 10,082 and 1,601, no failure", "R18"
 
 The slow library is the kit's at 1.08 V and 125 °C, where a flop's clock-to-Q and setup leave about
 0.4 ns of the symbol; hence the code's two-cycle path (section 3). The kit's density rules fail on any
@@ -514,7 +532,7 @@ estimates that they replace (``make layout`` in R18; the totals count each net's
    "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R18"
    "LVS, the project's match (netgen)", "circuits match, six isolboxes", "", "", "", "R18"
    "LEF (the sign-off's lef check)", "passes, 30 pins", "", "", "", "R18"
-   "row macro_bandwidth (≥ 1.5 GHz), the flat macro alone", "MBW_TT", "MBW_SSC", "MBW_SSH", "MBW_FF", "R18"
+   "row macro_bandwidth (≥ 1.5 GHz), the flat macro alone, the Q path (the worse)", "2.32 GHz (I 2.33)", "2.37 GHz (I 2.37)", "2.00 GHz (I 2.00)", "2.30 GHz (I 2.30)", "R18"
    "computed drop from the ring: core VSS at 2.02 mA, load VDDA at 2.02 mA", "2.616 mV, 2.717 mV", "", "", "", "R18"
    "computed drop from the ring: each follower at 0.3 mA, VDDA / VSS", "0.84 to 0.95 mV / 0.91 to 1.02 mV", "", "", "", "R18"
    "computed drop from the ring: mirror at 0.3 mA, VDDA / VSS", "0.762 mV / 0.852 mV", "", "", "", "R18"
@@ -585,6 +603,21 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
+- **R18**: ``bash .ci/run`` on a clean clone of commit 1b563b8, the macro's and the assembly's last
+  commit before the documents quoted it, with an empty HOME, CI=true, the stock ngspice build that CI
+  runs and the shared documents beside it (2026-12-21), on 8 cores doing nothing else: ``make all
+  layout`` (every leaf and the macro drawn, the mirror's, followers' and macro's netlists matched to
+  their schematics by netgen, every block's LEF, the joining wires' capacitance), then each
+  configuration in ``signoff/``: analog, buffer and mirror SIGNOFF OPEN (their LVS items, which the
+  sign-off cannot match for the isolbox, the only open ones), core and load SIGNOFF PASS, the rotator
+  SIGNOFF PASS (every row met at every corner, the planted faults caught: the load 2.87° on
+  ``phase_rms_tt``, the DAC slip 1.35° to 1.84° on ``model_agreement`` with no error, the sign bit
+  4,879 decoder failures); ``make assembly`` on the decoder that the rotator's flow bench routed, and
+  the assembly SIGNOFF OPEN (its LVS, extraction and joins row, tool items; DRC and LEF passed);
+  ``make test`` (282 passed); exit 0 after 3,623 s. Its power bench read 5.56 mW (VDDA 3.68, VDDD
+  1.77).
+- **R17**: the same on commit c46c593, stopped after the block configurations: the core's planted
+  layout fault ended in a build error (design failures, note 71).
 - **R14**: ``bash .ci/run`` on a clean clone of commit 9ff2b8f, the drawn leaves' last commit before
   the documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8
   cores doing nothing else: ``make all layout`` (every block drawn, the mirror's and the followers'

@@ -61,6 +61,17 @@ drawn joining wires, which `layout/wires.tcl` extracts and `rot_analog.sp` inclu
 co-simulation (tx bench). The datasheet gives every figure with its margin, each block's layout, the
 model's parameters, the yield, the headroom and the decoder's flow. Runs:
 
+- **R18**: `bash .ci/run` on a clean clone of commit 1b563b8, the macro's and the assembly's last
+  commit before the documents quoted it, with an empty HOME, CI=true, the stock ngspice build that CI
+  runs and the shared documents beside it (2026-12-21), on 8 cores running nothing else: `make all
+  layout` (every leaf and the macro drawn, the isolated-well netlists matched by netgen, every LEF,
+  the joining wires' capacitance), then each configuration: `analog`, `buffer` and `mirror`
+  `SIGNOFF OPEN` (their LVS items, for the isolbox, the only open ones), `core` and `load`
+  `SIGNOFF PASS`, `rotator` `SIGNOFF PASS` (every row met at every corner, the three planted faults
+  caught); `make assembly` from the rotator's routed decoder and `assembly` `SIGNOFF OPEN` (its LVS,
+  extraction and joins row, tool items); `make test` (282 passed); exit 0 after 3,623 s.
+- **R17**: the same on commit c46c593, stopped after the block configurations, where the core's
+  planted layout fault had ended in a build error (design failures, note 71).
 - **R14**: `bash .ci/run` on a clean clone of commit 9ff2b8f, the drawn leaves' last commit before the
   documents quoted it, with an empty HOME and the shared documents beside it (2026-12-21), on 8 cores
   running nothing else: `make all layout` (every block drawn; the mirror's and buffers' netlists
@@ -82,86 +93,100 @@ model's parameters, the yield, the headroom and the decoder's flow. Runs:
   drawn well against the first cut's estimate, OUT at 0.39, 0.6 and 0.75 V.
 
 The table gives the specification's rows at the four locked corners (phase and offset over 20 mismatch
-samples a corner, the worst sample or the mean ± 3σ of the signed worst), every leaf extracted. Every
-figure comes from R14. The rows `tail_loop_stability` and `update_settling` are the project's own, held
-in `signoff/rotator.toml` until they are locked.
+samples a corner, the worst sample or the mean ± 3σ of the signed worst), every leaf extracted and the
+joining nets drawn. Every figure comes from R18. The row `update_settling` is the project's own, held
+in `signoff/rotator.toml` until it is locked.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
 | `phase_rms` | ≤ 1.5° | 0.220° | 0.281° | 0.234° | 0.197° | every leaf extracted, mismatch |
 | `phase_rms_tt` | ≤ 1.5° | 0.175° |  |  |  | every leaf extracted |
-| `amplitude_pp` | ≤ 0.8 dB | 0.213 dB | 0.223 dB | 0.219 dB | 0.207 dB | every leaf extracted |
+| `amplitude_pp` | ≤ 0.8 dB | 0.214 dB | 0.223 dB | 0.219 dB | 0.207 dB | every leaf extracted |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | every leaf extracted |
-| `bandwidth` | ≥ 1.5 GHz |  | 2.40 GHz | 2.01 GHz |  | every leaf extracted |
+| `bandwidth` | ≥ 1.5 GHz |  | 2.44 GHz | 2.06 GHz |  | every leaf extracted |
 | `evm` | ≤ 6 % | 0.304 % | 0.190 % | 0.238 % | 0.385 % | every leaf extracted, decoder RTL |
-| `offset` | ±12 mV | −6.90/+9.04 mV | −7.49/+9.28 mV | −6.81/+8.93 mV | −6.77/+8.91 mV | every leaf extracted, mismatch |
-| `power` | ≤ 9 mW | 5.54 mW |  |  |  | every leaf extracted, decoder cells |
+| `offset` | ±12 mV | −6.90/+9.04 mV | −7.49/+9.28 mV | −6.81/+8.93 mV | −6.76/+8.90 mV | every leaf extracted, mismatch |
+| `power` | ≤ 9 mW | 5.56 mW |  |  |  | every leaf extracted, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 89.6° | 76.9° | 71.0° | every leaf extracted |
 | `model_agreement` | ≤ 0.5° | 0.028° | 0.033° | 0.046° | 0.080° | model against every leaf extracted |
 | `decoder` | 0 | 0 of 39,665 |  |  |  | RTL |
-| `flow_setup` | ≥ 0 ns | 0.021 ns |  |  |  | routed decoder, slow and fast libraries |
-| `flow_hold` | ≥ 0 ns | 0.100 ns |  |  |  | routed decoder, slow and fast libraries |
+| `flow_setup` | ≥ 0 ns | 0.051 ns |  |  |  | routed decoder, slow and fast libraries |
+| `flow_hold` | ≥ 0 ns | 0.016 ns |  |  |  | routed decoder, slow and fast libraries |
 | `flow_drc` | 0 | 0 |  |  |  | routed decoder's GDS |
-| `tail_loop_stability` | ≥ 45° | 102.8° | 96.1° | 98.5° | 108.2° | every leaf extracted |
+| `tail_loop_stability` | ≥ 45° | 103.1° | 96.3° | 98.7° | 108.4° | every leaf extracted |
 | `update_settling` | ≤ 100 ns | 77.6 ns | 74.4 ns | 76.7 ns | 85.6 ns | every leaf extracted, decoder RTL |
 | stretch `phase_rms_stretch` | ≤ 0.8° | 0.220° | 0.281° | 0.234° | 0.197° | met |
-| stretch `bandwidth_stretch` | ≥ 3 GHz |  | 2.40 GHz | 2.01 GHz |  | missed |
+| stretch `bandwidth_stretch` | ≥ 3 GHz |  | 2.44 GHz | 2.06 GHz |  | missed |
 
-Each drawn block's own configuration (R14) holds it to one row on the block alone:
+With the drawn joining wires in place of the estimates (R18 against R14), the bandwidth rose from 2.40
+to 2.44 GHz at ss_cold and from 2.01 to 2.06 GHz at ss_hot (each follower's output carries 2.9 fF of
+drawn wire where 20 fF was estimated), the power from 5.54 to 5.56 mW, and ff_hot's offset moved by
+0.01 mV; the other rows read R14's figures to the quoted digits (amplitude at tt, 0.2138 dB in R18,
+is now rounded to 0.214 dB where it was cut to 0.213). The flow's slack moved with the
+decoder's pins placed to face the macro (setup 0.021 → 0.051 ns, hold 0.100 → 0.016 ns).
 
-| block | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | verdict |
-|---|---|---|---|---|---|---|---|---|
-| `rot_core` (`signoff/core.toml`) | clean | match, 216 devices, 29 ports | `fs_mismatch` ≤ 1 %, 20 samples at tt | 0.495 % | | | | `SIGNOFF PASS`, the planted layout fault caught |
-| `rot_mirror` (`signoff/mirror.toml`) | clean | open (tool); netgen: match | `fs_drop` ≤ 0.25 V | 0.223 V | 0.221 V | 0.230 V | 0.219 V | `SIGNOFF OPEN` |
-| `rot_load` (`signoff/load.toml`) | clean | match, 4 devices, 6 ports | `load_iq_match` ≤ 0.49 %, worst of 20 | 0.343 % | 0.344 % | 0.345 % | 0.343 % | `SIGNOFF PASS` |
-| `rot_buffer` (`signoff/buffer.toml`) | clean | open (tool); netgen: match | `sf_gain_droop` within ±1 % | −0.400 % | 0.000 % | −0.110 % | −0.911 % | `SIGNOFF OPEN` |
+Each drawn block's own configuration (R18) holds it to one row on the block alone; the macro and the
+assembly have theirs:
+
+| block | DRC | LVS | LEF | row | tt | ss_cold | ss_hot | ff_hot | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| `rot_core` (`signoff/core.toml`) | clean | match, 216 devices, 29 ports | passes | `fs_mismatch` ≤ 1 %, 20 samples at tt | 0.495 % | | | | `SIGNOFF PASS`, the planted layout fault caught |
+| `rot_mirror` (`signoff/mirror.toml`) | clean | open (tool); netgen: match | passes | `fs_drop` ≤ 0.25 V | 0.223 V | 0.221 V | 0.230 V | 0.219 V | `SIGNOFF OPEN` |
+| `rot_load` (`signoff/load.toml`) | clean | match, 4 devices, 6 ports | passes | `load_iq_match` ≤ 0.49 %, worst of 20 | 0.343 % | 0.344 % | 0.345 % | 0.343 % | `SIGNOFF PASS` |
+| `rot_buffer` (`signoff/buffer.toml`) | clean | open (tool); netgen: match | passes | `sf_gain_droop` within ±1 % | −0.400 % | 0.000 % | −0.110 % | −0.911 % | `SIGNOFF OPEN` |
+| `rot_analog`, the macro (`signoff/analog.toml`), 347.1 × 216.8 µm | clean | open (tool); netgen: match, six isolboxes | passes | `macro_bandwidth` ≥ 1.5 GHz, the flat macro alone | 2.32 GHz | 2.37 GHz | 2.00 GHz | 2.30 GHz | `SIGNOFF OPEN` |
+| `rotator`, the assembly (`signoff/assembly.toml`), 355.1 × 415.4 µm | clean | open (tool); `layout/joins.tcl`: 20 control nets joined | passes | `assembly_joins` = 0: open (tool) | | | | | `SIGNOFF OPEN` |
 
 The sign-off's LVS refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device
-of the kit"), so the mirror's and the buffer's LVS items stand open with a `tool:` reason; in their place
-`make layout` matches each block's own netlist to its schematic with netgen and the kit's set-up and
-checks each drawn well's size and taps. The rotator's three planted faults are aimed at `phase_rms_tt`
-(the drawn load RQM made 30 % long: 2.87° at tt), `model_agreement` (a DAC group's length: 1.35° to 1.84°
-over the four corners) and the decoder bench (a sign bit: 4,879 failures), and R14 caught all three.
+of the kit"), so the mirror's, the buffer's and the macro's LVS items stand open with a `tool:` reason;
+in their place `make layout` matches each block's own netlist to its schematic with netgen and the
+kit's set-up and checks each drawn well's size and taps. The assembly's LVS and extraction are refused
+for the same isolbox (and its schematic's decoder is synthesis' cell list, not the routed one), and its
+row, whose bench the sign-off runs only on an extracted cell, gets no value; `make assembly` runs the
+same joins check and fails CI on a wrong join. The rotator's configuration is of kind models, which
+has no lef check: its leaves' LEFs are judged in their own configurations. The rotator's three
+planted faults are aimed at `phase_rms_tt` (the drawn load RQM made 30 % long: 2.87° at tt),
+`model_agreement` (a DAC group's length: 1.35° to 1.84° over the four corners, a failed row, not an
+error) and the decoder bench (a sign bit: 4,879 failures), and R18 caught all three.
 
 What stays open is listed in `signoff/pending`: the stretch bandwidth, the replica cascode at ff_hot
 (out of reach after three attempts, a scale error common to both DACs), the decoder's supply power
 against its 1.5 mW budget and the mirror's against its 0.25 mA (the power row itself is met), the
-isolbox LVS items (tool), and the whole
-sign-off's time, 56.3 minutes here against the 60 aimed at, with too little margin for a slower
-machine.
+isolbox items of the mirror, the buffer, the macro and the assembly (tool), and the whole sign-off's
+time, 60.4 minutes here.
 
-CI time. R14 took 56.3 minutes on 8 cores (R12 60.4, R11 71.5); the landing's CI took 67.8 minutes
-for the final commit of the phase updates and the yield. The block configurations take about 2 minutes before the
-rotator's. The table gives each bench's minutes of one core in R14, from its run folders by
-`doc/run_minutes.tcl` (minutes from each run's start to its last log line, with one run a core).
+CI time. R18 took 60.4 minutes on 8 cores with the stock ngspice build that CI runs (R14 56.3 and R12
+60.4, run with the session's environment, whose ngspice command may take a faster build); the landing's CI took 49.6 minutes for the drawn leaves'
+final commit. The block configurations and the macro's take about 3 minutes before the rotator's,
+the assembly and the tests 2 after it. The table gives each bench's minutes of one core in R18, from
+its run folders by `doc/run_minutes.tcl` (minutes from each run's start to its last log line, with one
+run a core); the assembly's row ran no bench.
 
 | configuration | bench | runs | minutes of one core | longest run |
 |---|---|---|---|---|
-| rotator | static | 84 | 197.4 | 3.7 |
-| rotator | tx | 4 | 106.6 | 27.8 |
-| rotator | power | 1 | 28.3 | 28.3 |
-| rotator | update | 4 | 12.6 | 3.2 |
-| rotator | model | 4 | 11.8 | 3.4 |
-| rotator | model (dac_unit_length) | 4 | 8.3 | 2.4 |
-| rotator | flow | 1 | 7.0 | 7.0 |
+| rotator | static | 84 | 222.3 | 3.6 |
+| rotator | tx | 4 | 116.2 | 30.0 |
+| rotator | power | 1 | 30.4 | 30.4 |
+| rotator | model | 4 | 10.6 | 3.0 |
+| rotator | update | 4 | 10.3 | 2.7 |
+| rotator | model (dac_unit_length) | 4 | 7.7 | 2.2 |
+| rotator | flow | 1 | 5.6 | 5.6 |
+| rotator | static (load_length) | 1 | 1.7 | 1.7 |
 | core | core | 20 | 1.6 | 0.1 |
-| rotator | static (load_length) | 1 | 1.6 | 1.6 |
-| load | load | 80 | 1.5 | 0.1 |
-| rotator | loop | 4 | 1.4 | 0.4 |
+| rotator | loop | 4 | 1.5 | 0.4 |
+| load | load | 80 | 1.0 | 0.0 |
+| analog | analog | 4 | 0.4 | 0.1 |
 | rotator | ac | 2 | 0.3 | 0.2 |
 | mirror | mirror | 4 | 0.1 | 0.0 |
-| rotator | decoder (sign_boundary) | 1 | 0.1 | 0.1 |
 | rotator | decoder | 1 | 0.0 | 0.0 |
+| rotator | decoder (sign_boundary) | 1 | 0.0 | 0.0 |
 | buffer | buffer | 4 | 0.0 | 0.0 |
-| all | | | 378.6 | |
+| all | | | 409.7 | |
 
-The rotator's benches now solve with KLU (design failures, note 59): the power bench fell from 37.5 to
-28.3 minutes of one core, the static runs from 206.5 to 197.4 minutes, and the decoder's flow, on four
-threads with its DRC in four parts, from 8.4 to 7.0; the transmit runs took as long as before. On
-hand-run copies of one static deck, KLU cut the matrix factoring from 34 s to 4.7 s, but a whole
-run's static and transmit minutes moved less. With the core simulated without its 90 rail dummies
-(R13) the static runs took 154 minutes and the transmit runs 84, but that netlist broke the planted
-DAC fault, so it was not kept. The run ends 3.7 minutes inside the 60 aimed at.
+The rotator's benches solve with KLU (design failures, note 59). Against R14 the static runs took 25
+minutes of one core more and the transmit runs 10 more: R18 ran the stock ngspice build, and its
+netlists carry the macro's 154 joining-wire capacitors. The figures repeat from run to run to their last
+digit since the extraction writes its capacitors in a fixed order (design failures, note 68).
 
 ## 3. Commands
 
