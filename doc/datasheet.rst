@@ -659,8 +659,9 @@ The figures above come from these runs.
 12. Plots
 ---------
 
-The plots are made by ``doc/plots.tcl`` (``make plots``) from R14's model, ac, tx and update benches;
-the layout pictures (section 9) from the drawn blocks.
+The plots are made by ``doc/plots.tcl`` (``make plots``) from R14's model, ac, tx and update benches,
+with the joining wires' estimates; they were not redrawn from R18, whose rows moved as section 4 says.
+The layout pictures (section 9) come from the drawn blocks, the macro and the assembly as R18 drew them.
 
 .. image:: plots/phase_amplitude.png
    :width: 560
