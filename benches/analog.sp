@@ -1,5 +1,5 @@
 *--------------------------------------------------------------------------------------------------
-* analog.sp: bandwidth of the drawn macro alone, from the DAC nodes to the mixer gates
+* analog.sp: bandwidth of the drawn macro alone
 *--------------------------------------------------------------------------------------------------
 * The whole analog half as one flat extraction (every leaf and the joining wires, with the isolated
 * wells), loaded by the mixer's baseband pairs. The core's test pins NA and NB take a 1 A ac current

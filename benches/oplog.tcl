@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# oplog.tcl: a plain deck's run fails where its ngspice log says the run is void
+# oplog.tcl: fails a deck run that ngspice voided
 #--------------------------------------------------------------------------------------------------
 # usage: tclsh benches/oplog.tcl LOG      (a deck's post step: signoff writes the run's log to
 #                                          $SIGNOFF_DIR/run.log)

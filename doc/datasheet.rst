@@ -345,7 +345,7 @@ RTL over every code and symbol (the output phase within 1.5° of the ideal rotat
 reset test in Icarus that fails on any unknown output. ``flow/`` takes it through the kit's stock
 OpenROAD flow at a 1.000 ns clock with the slow and fast libraries and a 5 % derate. Its pins face the
 macro: ``flow/io.tcl`` places DA0 to DA5, DB0 to DB5 and S0 to S7 on the block's top edge in that order
-(Metal2, 0.96 µm pitch) and the clock, reset, code and data pins on its bottom edge. With the pins so
+(Metal2, 0.96 µm pitch in R18) and the clock, reset, code and data pins on its bottom edge. With the pins so
 placed the hold slack fell from 0.100 ns (R14) to 0.016 ns and the setup slack rose from 0.021 ns to
 0.051 ns. The table gives the results.
 
@@ -490,7 +490,8 @@ failures, note 53).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/rot_analog.tcl`` places the five drawn leaves as subcells, unchanged, and draws only what joins
-them, by coordinates: the core on the macro's vertical centre line, the load row 15.8 µm above it with
+them, by coordinates (every length and drop of this section from R18's ``make layout``): the core on
+the macro's vertical centre line, the load row 15.8 µm above it with
 the output channel between, the followers as two mirrored pairs level with the load row (I to the
 left, Q to the right, P as drawn and M mirrored), and the mirror to the core's left, turned so that its
 VBN and VBSF trunks face the core. Three rings on TopMetal1 (VSS outside, VDDA, VDDD inside) feed each
@@ -548,7 +549,7 @@ loaded by the mixer's baseband pairs, the worse of the I and Q paths at code 0 (
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/rotator.tcl`` places the macro above the decoder's routed block (the flow's GDS, read as it
-is) with a 29 µm gap, the macro's bottom pins over the decoder's top pins of the same names (the flow
+is) with a 29 µm gap (R18's ``make assembly``, as every figure of this section), the macro's bottom pins over the decoder's top pins of the same names (the flow
 places DA0 to S7 on its top edge in that order at a 0.96 µm pitch, ``flow/io.tcl``), and draws the
 twenty control wires (29.5 to 38.9 µm: metal2 up, a metal3 turn at a level of its own, metal2 into the
 macro, so that none crosses another) and the VDDD and VSS straps on the top metals. ``layout/joins.tcl``

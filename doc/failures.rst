@@ -407,7 +407,7 @@ fix is still to come). Figures name the run that showed them.
     writes, and ``make assembly`` fails when its log holds a Calma output error.
 61. **The macro's joining wires read negative from a hierarchical extraction.** ``layout/wires.tcl``
     took the joining nets' capacitance from Magic's extraction of the macro with the leaves as
-    subcells: NA, NB, VBN and IREF came out negative to ground and were dropped, and BBIM read
+    subcells (``make layout`` while drawing): NA, NB, VBN and IREF came out negative to ground and were dropped, and BBIM read
     0.31 fF against 1.14 fF for its mirror image BBIP. Cause: in a hierarchical extraction Magic
     moves part of a leaf's own capacitance into the top cell where the macro's shapes meet it, so
     the top cell's netlist is not the wiring alone. Fix: each net's figure is the flat macro's
@@ -415,7 +415,7 @@ fix is still to come). Figures name the run that showed them.
     a coupling between two joining nets is the flat macro's less the leaves' own between those
     ports, which the leaves' netlists already hold (the core's NA to NB 25.4 fF, the mirror's IREF
     to VBN 9.5 fF: written again, they would double the coupling and leave NA far below zero to
-    ground). A figure below -0.5 fF is an error. Each BB net then carries 2.90 fF, IREF 7.43 fF,
+    ground). A figure below -0.5 fF is an error. In R18's ``make layout`` each BB net carries 2.90 fF, IREF 7.43 fF,
     VBSF 23.42 fF, the four switch outputs 16.92 to 17.14 fF.
 62. **Two switch controls ran beside the DAC trunks.** The macro's S5 and S2 stubs came down on
     metal5 0.7 µm from the NA and NB trunks (1.45 µm centre to centre) over their whole 70 µm past
@@ -440,8 +440,8 @@ fix is still to come). Figures name the run that showed them.
     resistors and the DACs' dummy units, shorted on their rails in the drawing but listed in the
     schematic. Fix: shorted dummies are left out on both sides, as the sign-off's match does; the
     macro's units are not merged, so that each keeps its own mismatch.
-67. **The macro's bench started from a transient.** ``benches/analog.sp`` on the flat macro found a
-    singular matrix at its operating point ("check node xdut.a_10750_27105#") and fell back to
+67. **The macro's bench started from a transient.** ``benches/analog.sp`` on the flat macro (``signoff run
+    signoff/analog.toml`` while designing) found a singular matrix at its operating point ("check node xdut.a_10750_27105#") and fell back to
     gmin stepping, then to a transient. Cause: Magic extracts each rppd's poly body as a node of its
     own with only capacitance on it (about 12 fF a load resistor, to the substrate and its
     neighbours); the sign-off's own extraction of the load does the same, and the rotator's benches

@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# wires.tcl: the joining wires' capacitance of a macro, for the benches of the level above
+# wires.tcl: capacitance of the macro's joining wires
 #--------------------------------------------------------------------------------------------------
 # usage: tclsh layout/wires.tcl [-noextract] DIR CELL
 #

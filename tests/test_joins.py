@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# test_joins.py: layout/joins.tcl, the assembled rotator's joins, against planted wrong joins
+# test_joins.py: joins.tcl against planted wrong joins
 #--------------------------------------------------------------------------------------------------
 # Each test copies the assembly that make assembly drew (build/layout/rotator, after make layout and
 # make flow), plants one wrong join in the copy's top cell with Magic and expects joins.tcl to stop

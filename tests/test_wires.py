@@ -1,5 +1,5 @@
 #--------------------------------------------------------------------------------------------------
-# test_wires.py: layout/wires.tcl, the joining wires' capacitance of the macro
+# test_wires.py: the joining wires' capacitance reader
 #--------------------------------------------------------------------------------------------------
 import shutil
 import subprocess
