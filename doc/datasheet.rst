@@ -38,7 +38,8 @@ The table gives the main figures at the typical corner.
    * - bandwidth, DAC node to the mixer gates (ss_hot, every leaf extracted)
      - 2.01 GHz
      - R14
-   * - EVM at 1 GS/s QPSK, eight settings
+   * - EVM at 1 GS/s QPSK: codes 0, 16, ..., 112, the first 8 symbols after release discarded and 32
+       sampled, decoder RTL co-simulated
      - 0.304 % at tt
      - R14
    * - supply power at 1 GS/s (VDDA, VDDD and IREF)
@@ -80,13 +81,13 @@ The table gives the pins of the top level, ``rotator`` (the analog half ``rot_an
      - symbol clock, 1 GHz
    * - RST_N
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low; its release timed from CLK (section 3)
    * - PHASE[6:0]
      - input
-     - phase code, θ = PHASE · 2.8125°
+     - phase code, θ = PHASE · 2.8125°; timed from CLK (section 3)
    * - I_DATA, Q_DATA
      - input
-     - symbol bits, 1 for +1 and 0 for −1
+     - symbol bits, 1 for +1 and 0 for −1; timed from CLK (section 3)
    * - BBIP, BBIM, BBQP, BBQM
      - output
      - mixer-gate voltages; vI = V(BBIP) − V(BBIM), vQ = V(BBQP) − V(BBQM)
@@ -112,7 +113,11 @@ DA5, DB0 to DB5 and S0 to S7 join the decoder to the macro inside it and are not
 3. Operation and timing
 -----------------------
 
-In normal operation the decoder samples I_DATA and Q_DATA at each rising edge of CLK. From the phase
+In normal operation the decoder samples I_DATA and Q_DATA at each rising edge of CLK. I_DATA, Q_DATA,
+PHASE and the release of RST_N change between 0.15 and 0.2 ns after a rising edge of CLK at the pins,
+as from flops clocked by the same edge; the decoder's flow closes its timing on that window (section
+8). Data launched later, on the falling edge, miss the switch flops at ss_cold with the decoder's
+synthesised cells. From the phase
 code it takes the DAC weights WA ≈ 63·\|cos(θ + 45°)\| and WB ≈ 63·\|sin(θ + 45°)\| from a 128-entry table,
 and the sign bits from k = (PHASE + 16) mod 128, so that the four codes whose weight is exactly zero
 still have a defined sign. From the symbol it takes the route (DAC A to I when I = Q, else to Q) and the
@@ -126,9 +131,14 @@ edge from its arrival at the pins. The slow path through the table then has two 
 construction; section 8 gives its timing.
 
 The output moves t_d after the clock edge that carries the new symbol, the delay of the decoder's flop
-and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with the
-kit's flop delay; the routed decoder's own clock tree adds its insertion delay ahead of that, which
-R14's flow times at the slow and fast libraries only, so no typical figure is quoted. Each of its eight settings starts from an operating point taken in reset, which already holds
+and the switch driver, counted from the clock at the flops. The tx bench co-simulates the RTL with a
+fixed flop delay of 150 ps, the typical flop's, at every corner, so the table's t_d and gate spread are
+not those of the decoder's cells at ss_cold, ss_hot and ff_hot. On the decoder's cells the switch
+gates move later at ss_cold and ss_hot than the table gives. The RTL takes its inputs with no delay
+from the pins to the flops, so the bench, which launches its data on the falling edge, does not show
+the miss above. The routed decoder's own clock tree adds its insertion delay ahead of t_d, which R14's
+flow times at the slow and fast libraries only, so no typical figure is quoted. Each of the tx bench's
+eight settings starts from an operating point taken in reset, which already holds
 the setting, with the clock held low through a 5 ns pre-roll. Over the pre-roll's last 3 ns the output
 and VBN move by at most 10 pV in R14 (``start_drift_mv``, the worst of the four corners), a settled start.
 The table gives the timing at the four corners from the tx bench.
@@ -145,7 +155,11 @@ Reset is asynchronous. While RST_N is low the weights follow the table at the PH
 switches hold a legal state (A into OIM, B into OQM), so a circuit that starts in reset already holds
 its phase setting. After release the switches hold that state through the fourth edge and follow the
 data from the fifth; from the fifth edge the weights come from their registers, those of the code
-sampled at the first.
+sampled at the first. At ss_cold, on the decoder's cells, the switch flops can miss the fifth edge,
+because their reset is released in the cycle in which their inputs change. The first data symbol after
+release is then lost, with no switch on for a cycle, and the output stays disturbed for some symbols
+after it while VBN recovers, so the first data symbols after release are not to be relied on at
+ss_cold. The tx bench's co-simulated RTL does not show this.
 
 A change of the phase code moves the DAC weights. The units' gates are switched between VBN and ground,
 so every unit gate that a change turns on takes its charge from VBN, and the bias loop restores it.
@@ -204,7 +218,7 @@ the specification at every corner where it applies, with its margin to the limit
    "amplitude_pp", "≤ 0.8 dB", "0.214 dB", "0.223 dB", "0.219 dB", "0.207 dB", "0.577 dB", "every leaf extracted"
    "efficiency (worst code)", "≥ 0.68", "0.7071", "0.7071", "0.7071", "0.7071", "0.0271", "every leaf extracted"
    "bandwidth", "≥ 1.5 GHz", "", "2.44 GHz", "2.06 GHz", "", "0.56 GHz", "every leaf extracted"
-   "evm", "≤ 6 %", "0.304 %", "0.190 %", "0.238 %", "0.385 %", "5.615 %", "every leaf extracted, decoder RTL"
+   "evm (codes 0, 16, ..., 112; the first 8 symbols after release discarded, 32 sampled)", "≤ 6 %", "0.304 %", "0.190 %", "0.238 %", "0.385 %", "5.615 %", "every leaf extracted, decoder RTL co-simulated"
    "offset (mean ± 3σ of 20 samples)", "±12 mV", "−6.90/+9.04 mV", "−7.49/+9.28 mV", "−6.81/+8.93 mV", "−6.76/+8.90 mV", "2.72 mV", "every leaf extracted, mismatch"
    "power", "≤ 9 mW", "5.56 mW", "", "", "", "3.44 mW", "every leaf extracted, decoder cells"
    "mirror_stability (phase margin)", "≥ 45°", "70.0°", "89.6°", "76.9°", "71.0°", "25.0°", "every leaf extracted"

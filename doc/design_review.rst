@@ -86,6 +86,12 @@ while designing, named by their command. "Serious" is the review's word; the oth
      - serious
      - data on the falling edge, one cycle of latency, sampling at k + t_d + 0.5 ns with t_d measured
      - tx prints ``td_ns``, ``td_spread_ps`` and the sampling instants (R9)
+   * - after D1
+     - no input timing stated; the tx bench's fixed 150 ps flop delay called the kit's; the ss_cold
+       reset hand-over and the EVM's conditions unstated
+     - finding
+     - datasheet and README state them
+     - none: documents only
    * - D2
      - a weight change dumps charge on VBN
      - serious

@@ -104,7 +104,7 @@ in `signoff/rotator.toml` until it is locked.
 | `amplitude_pp` | ≤ 0.8 dB | 0.214 dB | 0.223 dB | 0.219 dB | 0.207 dB | every leaf extracted |
 | `efficiency` | ≥ 0.68 | 0.7071 | 0.7071 | 0.7071 | 0.7071 | every leaf extracted |
 | `bandwidth` | ≥ 1.5 GHz |  | 2.44 GHz | 2.06 GHz |  | every leaf extracted |
-| `evm` | ≤ 6 % | 0.304 % | 0.190 % | 0.238 % | 0.385 % | every leaf extracted, decoder RTL |
+| `evm` (codes 0, 16, ..., 112; the first 8 symbols after release discarded, 32 sampled) | ≤ 6 % | 0.304 % | 0.190 % | 0.238 % | 0.385 % | every leaf extracted, decoder RTL co-simulated |
 | `offset` | ±12 mV | −6.90/+9.04 mV | −7.49/+9.28 mV | −6.81/+8.93 mV | −6.76/+8.90 mV | every leaf extracted, mismatch |
 | `power` | ≤ 9 mW | 5.56 mW |  |  |  | every leaf extracted, decoder cells |
 | `mirror_stability` | ≥ 45° | 70.0° | 89.6° | 76.9° | 71.0° | every leaf extracted |
