@@ -82,9 +82,11 @@ build/crossings/%.log:
 # ---- layout ----
 # The drawn blocks: Magic runs layout/CELL.tcl, the core in build/layout and every other block in
 # build/layout/CELL, each writing CELL.mag with its device subcells and CELL.gds, and printing its
-# source-rail drop. A block with an isolated well also writes CELL.wells, and layout/extract.tcl then
-# writes the block's own extracted netlist (Magic's extraction has no isolbox device). Each block's
-# abstract, CELL.lef beside its .mag, comes from layout/lef.tcl. The macro rot_analog comes last, from
+# source-rail drop; layout/latchup.py then fails the block, the macro or the assembly where a part of
+# its n+ diffusion lies beyond 20 um of a p-tap (the kit's latch-up rule, part by part). A block with
+# an isolated well also writes CELL.wells, and layout/extract.tcl then writes the block's own
+# extracted netlist (Magic's extraction has no isolbox device). Each block's abstract, CELL.lef
+# beside its .mag, comes from layout/lef.tcl. The macro rot_analog comes last, from
 # the leaves as built: its flat netlist with the wells, matched to spice/rot_analog.sp, and its joining
 # wires' capacitance (layout/wires.tcl writes rot_analog.wires.sp, generated). Then the pictures in
 # doc/plots.
@@ -103,6 +105,7 @@ layout-rot_analog: layout-rot_core $(BLOCKS:%=layout-%)
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_analog/rot_analog.gds || { echo "layout: Magic wrote no rot_analog.gds (build/layout/rot_analog/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(wire_len|ring_drop|bbox|area|wells|pins_)/rot_analog: &/p' build/layout/rot_analog/magic.log
+	klayout -zz -r layout/latchup.py -rd gds=build/layout/rot_analog/rot_analog.gds
 	tclsh layout/extract.tcl build/layout/rot_analog rot_analog
 	tclsh layout/wires.tcl build/layout/rot_analog rot_analog
 	tclsh layout/lef.tcl build/layout/rot_analog rot_analog
@@ -114,6 +117,7 @@ layout-rot_core:
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
+	klayout -zz -r layout/latchup.py -rd gds=build/layout/rot_core.gds
 	tclsh layout/lef.tcl build/layout rot_core
 
 layout-%:
@@ -123,6 +127,7 @@ layout-%:
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(rail_|devices|bbox|well)/$*: &/p' build/layout/$*/magic.log
+	klayout -zz -r layout/latchup.py -rd gds=build/layout/$*/$*.gds
 	@if [ -f build/layout/$*/$*.wells ]; then tclsh layout/extract.tcl build/layout/$* $*; fi
 	tclsh layout/lef.tcl build/layout/$* $*
 
@@ -156,6 +161,7 @@ assembly:
 	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@! grep 'Calma output error' build/layout/rotator/magic.log >&2 || { echo "assembly: rotator.gds is incomplete (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log
+	klayout -zz -r layout/latchup.py -rd gds=build/layout/rotator/rotator.gds -rd cell=rotator
 	tclsh layout/lef.tcl build/layout/rotator rotator
 	tclsh layout/joins.tcl build/layout/rotator
 # ---- end assembly ----

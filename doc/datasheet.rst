@@ -384,7 +384,10 @@ deck is.
 Every leaf of the analog half is drawn by a short Magic Tcl script of its own in ``layout/`` with the
 kit's device generators, loops over the devices and no router; ``make layout`` draws all four. Each
 has a substrate ring with taps, every port labelled on metal in its top cell, and its rail drop
-computed by its script. Each is signed off on its own (a configuration of kind analog at the four
+computed by its script. ``make layout`` holds every part of each block's n+ diffusion in a p-well,
+and the macro's and the assembly's, within 20 µm of a p-tap (``layout/latchup.py``: the kit's
+latch-up rule LU.b read part by part; the kit's deck, which the sign-off runs, passes an n+ region
+when any part of it lies near a tap). Each is signed off on its own (a configuration of kind analog at the four
 corners, with one row on the block alone), and the rotator simulates each from its extraction
 (capacitance only). The mirror and the followers hold isolated wells, which the kit's Magic set-up
 does not extract: ``layout/extract.tcl`` writes their netlists, Magic's flat extraction with one
@@ -423,7 +426,8 @@ D Mn1 Min Mref Min Mref Mn1 Mref Mn1 Min D: a 3 × 3 magic square, so that the t
 centroid on the centre site and the input and its copy the same second moment; beside them
 D Mfs Mb1 Mfs MSn Mfs Mb1 Mfs D. The PMOS mirror is D + 4 × (Mpd Mps Mps Mpd) + D, sixteen fingers of
 W 10 µm, L 2 µm. The body-tied follower that drives VBN (W/L 200/5) is two devices of ten fingers
-with their gates facing across the sense line, inside its isolated well; the tail boost's replica MSr
+with their gates facing across the sense line, inside its isolated well, with p-taps down both sides
+and one across the well between the two devices; the tail boost's replica MSr
 sits in a small well of its own; the on-switch replica, the tail diode, the tail replica and the loop
 capacitor form one row. Inner nets that the benches read (XREF, SNS, SFR, TRK and others) are
 labelled, so the extraction keeps their names.

@@ -488,3 +488,12 @@ fix is still to come). Figures name the run that showed them.
     "the fault's build failed, which is no catch" and the core's configuration failed (R17, a whole
     CI run stopped there). Fix: the fault redraws the core alone (``make layout-rot_core``), and the
     sign-off's LVS of the core catches it again.
+72. **The follower's n+ diffusion lay beyond 20 µm of a p-tap.** The follower's two devices, 54 µm
+    wide in the mirror's isolated well, were tied by p-tap strips down the well's two sides alone, so
+    the middle of each lay about 28 µm from a tap by the drawing's coordinates, against the 20 µm of
+    the kit's latch-up rule LU.b; the mirror, the macro and the assembly all held it. The kit's deck,
+    which the sign-off runs, passes an n+ region when any part of it lies within reach of a tap, so
+    neither DRC nor CI showed it. Fix: a p-tap strip across the well between the two devices, under
+    the sense line, its metal1 joined to the side strips'; and ``layout/latchup.py`` in ``make
+    layout`` and ``make assembly`` fails any part of the n+ diffusion beyond 20 µm of a p-tap
+    (``tests/test_latchup.py``).

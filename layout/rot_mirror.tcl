@@ -235,7 +235,7 @@ ringtie [expr {$xr+1.2}] [lindex $wM 1] M:SFR
 # ---- row F: the follower Mf in its isolated well ----
 # 200/5 as two devices of ten 10 um fingers, the upper one turned over, gates facing each other
 # across the SNS line, each gate jogged to it (the generator's joined gates break the metal2
-# spacing at L 5 um); p-tap strips down both sides inside the well
+# spacing at L 5 um); p-tap strips down both sides inside the well and one across it
 set hF 10.55
 lassign [row F {VDDA VBN} "" [expr {2*$hF + 2.8}] {} 1.6] yF
 set yFa [expr {$yF - 1.4 - $hF/2.0}]
@@ -268,6 +268,11 @@ foreach xpt [list [expr {$xFl - 1.0}] [expr {$xFr + 1.0}]] {
     V 1 $xpt [expr {$yFa-4.2}]
     jog $xpt [expr {$yFa-4.2}] F:VBN
 }
+# a p-tap bar across the well between the two devices, under the SNS line, its metal1 joined to the
+# side strips': the side strips alone leave the middle of each device 28 um from a tie, over the
+# 20 um that the kit allows; with it no part of either lies more than 12 um from one
+bar psub [expr {$xFl - 0.4}] $yF [expr {$xFr + 0.4}] $yF
+HW 1 $yF [expr {$xFl - 1.0}] [expr {$xFr + 1.0}] 0.3
 set wF [list [expr {$xFl - 1.25 - $em}] [expr {$yFa - 5.0 - $em}] [expr {$xFr + 1.25 + $em}] $ytopF]
 isowell {*}$wF [expr {$xFl - 1.0}] $yF
 ringtie [lindex [dict get $da gates] 0] [lindex $wF 1] F:VBN

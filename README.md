@@ -202,8 +202,8 @@ drawn block and of the macro, then the assembly from the decoder that the rotato
     make assembly DEC_GDS=build/signoff/rotator/spec/flow/tt/results/ihp-sg13g2/rot_decoder/base/6_final.gds
     signoff run signoff/assembly.toml
 
-Run the tests (the project's own extraction code, `measure/`, the PRBS generator and the assembly's
-joins check, which reads the assembly that `make flow assembly` draws):
+Run the tests (the project's own extraction code and latch-up check, `measure/`, the PRBS generator
+and the assembly's joins check, which reads the assembly that `make flow assembly` draws):
 
     make flow assembly && make test
 
@@ -213,10 +213,13 @@ after the rotator, from its flow bench's routed decoder, and the tests last). Ot
 - `make sim BENCH=static CORNER=tt`: one bench at one corner while designing (`BENCH=update` for the
   phase updates).
 - `make layout`: every drawn block from its script in `layout/` (the core into `build/layout/`, the
-  others into `build/layout/CELL/`), each printing its computed rail drop; for the mirror and the
-  buffers, whose isolated wells Magic does not extract, `layout/extract.tcl` then writes the block's
-  netlist (Magic's flat extraction with one isolbox a drawn well) and matches it to the schematic with
-  netgen. `layout/lef.tcl` writes each block's abstract beside it (CELL.lef: Magic's `lef write -hide`,
+  others into `build/layout/CELL/`), each printing its computed rail drop; `layout/latchup.py` then
+  stops with exit 1 where a part of a block's n+ diffusion in a p-well lies beyond 20 µm of a p-tap
+  (the kit's latch-up rule LU.b read part by part: the kit's deck, as the sign-off runs it, passes an
+  n+ region when any part of it is near a tap), and prints the farthest part's distance; for the
+  mirror and the buffers, whose isolated wells Magic does not extract, `layout/extract.tcl` then
+  writes the block's netlist (Magic's flat extraction with one isolbox a drawn well) and matches it
+  to the schematic with netgen. `layout/lef.tcl` writes each block's abstract beside it (CELL.lef: Magic's `lef write -hide`,
   pins from the labelled ports, an obstruction of the rest), which each configuration lists for the
   sign-off's lef check.
 - `make model CORNER=tt`: the model bench at one corner (block runs, the model and the static sweep).
@@ -226,7 +229,8 @@ after the rotator, from its flow bench's routed decoder, and the tests last). Ot
   `flow/io.tcl` puts its DA, DB and S outputs on its top edge in the order of the macro's bottom pins.
 - `make assembly` (after `make layout` and `make flow`): `layout/rotator.tcl` places the macro above the
   routed decoder and draws the twenty control wires and the VDDD and VSS straps by coordinates read from
-  the two blocks' pins, into `build/layout/rotator/` (GDS and LEF); `layout/joins.tcl` then checks in
+  the two blocks' pins, into `build/layout/rotator/` (GDS and LEF), and `layout/latchup.py` holds the
+  whole assembly to the same latch-up rule as each block and the macro; `layout/joins.tcl` then checks in
   Magic's extraction that each control net joins the decoder's pin and the macro's pin of its name alone,
   and stops with exit 1 on a wrong join (`tests/test_joins.py` plants a cut wire, a moved label and a
   short in a copy of the assembly). The assembly's pins: the decoder's inputs on its bottom edge, the
@@ -248,7 +252,8 @@ layout/     the drawn blocks, Magic Tcl: rot_core.tcl, rot_mirror.tcl, rot_load.
             rot_analog.tcl (the macro); draw.tcl (the drawing helpers they share); extract.tcl (the
             netlist of a block with isolated wells, the macro's too); wires.tcl (the macro's joining
             wires' capacitance); lef.tcl (a block's abstract); rotator.tcl (the macro above the routed
-            decoder) with joins.tcl (its control nets' check) and the script of the pictures
+            decoder) with joins.tcl (its control nets' check); latchup.py (the n+ diffusion's reach to
+            the p-taps, in KLayout) and the script of the pictures
 spice/      rot_core, rot_analog, rotator; the mixer and reference fixtures; the decoder as cells and as co-simulation
 rtl/        rot_decoder.sv, the table generator and its generated files, the synthesis script
 benches/    static.sp, ac.sp, loop.tcl (both bias loops) with its loop-gain reading loopgain.tcl, tx.sp
@@ -263,8 +268,9 @@ flow/       the decoder's OpenROAD configuration, constraints, its pins' placeme
 measure/    the extraction code: raw reader, phase, amplitude, efficiency, offset, EVM, transitions,
             settling, model agreement and yield
 tests/      tests of the extraction code, the isolated wells' netlist, the headroom replicas, the loop
-            bench's loop-gain reading, the PRBS generator and the assembly's joins check (which reads
-            the assembly: make flow assembly first); faults/ holds the planted faults' patches
+            bench's loop-gain reading, the PRBS generator, the latch-up check and the assembly's joins
+            check (which reads the assembly: make flow assembly first); faults/ holds the planted
+            faults' patches
 crossings/  the configuration of the crossed corners and the script of their table
 signoff/    rotator.limits.toml (locked copy), rotator.toml, one configuration a drawn block (core.toml,
             mirror.toml, load.toml, buffer.toml, analog.toml for the macro, assembly.toml for the
