@@ -409,6 +409,7 @@ computed drop of 0.721 mV across the array.
 
    "area", "12,452 µm² (104.4 µm × 119.2 µm)", "R14"
    "DRC (the kit's deck)", "no violation", "R14"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm)", "13.5 µm at most", "R22"
    "LVS", "match, 216 devices and 29 ports", "R14"
    "full-scale match of DAC A and B, 20 samples at tt", "0.495 % worst (limit 1 %)", "R14"
    "extracted capacitance on NA, NB", "142.3 fF, 141.6 fF", "R4"
@@ -437,6 +438,7 @@ labelled, so the extraction keeps their names.
 
    "area", "8,458 µm²", "", "", "", "R14"
    "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm)", "11.5 µm at most", "", "", "", "R22"
    "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R14"
    "LVS, the project's match (netgen)", "circuits match: 19 MOS (69 fingers, 6 dummies on rails) and 2 isolbox", "", "", "", "R14"
    "wiring capacitance", "515 fF", "", "", "", "R14"
@@ -466,6 +468,7 @@ alike.
 
    "area", "1,894 µm²", "", "", "", "R14"
    "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm)", "no n+ diffusion in a p-well", "", "", "", "R22"
    "LVS", "match, 4 devices and 6 ports (2 dummies dropped)", "", "", "", "R14"
    "wiring capacitance", "97.5 fF", "", "", "", "R14"
    "row load_iq_match: R_IP + R_IM against R_QP + R_QM, worst of 20 samples (≤ 0.49 %)", "0.343 %", "0.344 %", "0.345 %", "0.343 %", "R14"
@@ -491,6 +494,7 @@ failures, note 53).
 
    "area", "235 µm²", "", "", "", "R14"
    "DRC (the kit's deck)", "no violation", "", "", "", "R14"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm)", "3.8 µm at most", "", "", "", "R22"
    "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R14"
    "LVS, the project's match (netgen)", "circuits match: 2 MOS (14 fingers) and 1 isolbox", "", "", "", "R14"
    "wiring capacitance", "21.4 fF", "", "", "", "R14"
@@ -508,7 +512,8 @@ failures, note 53).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/rot_analog.tcl`` places the five drawn leaves as subcells, unchanged, and draws only what joins
-them, by coordinates (every length and drop of this section from R18's ``make layout``): the core on
+them, by coordinates (every length and drop of this section from R18's ``make layout``, but the
+latch-up row's distance): the core on
 the macro's vertical centre line, the load row 15.8 µm above it with
 the output channel between, the followers as two mirrored pairs level with the load row (I to the
 left, Q to the right, P as drawn and M mirrored), and the mirror to the core's left, turned so that its
@@ -548,6 +553,7 @@ estimates that they replace (``make layout`` in R18; the totals count each net's
 
    "area", "75,251 µm² (347.1 µm × 216.8 µm)", "", "", "", "R18"
    "DRC (the kit's deck)", "no violation", "", "", "", "R18"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm)", "13.5 µm at most", "", "", "", "R22"
    "LVS, the sign-off's match", "open: it refuses the isolbox (tool item)", "", "", "", "R18"
    "LVS, the project's match (netgen)", "circuits match, six isolboxes", "", "", "", "R18"
    "LEF (the sign-off's lef check)", "passes, 30 pins", "", "", "", "R18"
@@ -567,7 +573,7 @@ loaded by the mixer's baseband pairs, the worse of the I and Q paths at code 0 (
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/rotator.tcl`` places the macro above the decoder's routed block (the flow's GDS, read as it
-is) with a 29 µm gap (R18's ``make assembly``, as every figure of this section), the macro's bottom pins over the decoder's top pins of the same names (the flow
+is) with a 29 µm gap (R18's ``make assembly``, as every figure of this section but the latch-up row's), the macro's bottom pins over the decoder's top pins of the same names (the flow
 places DA0 to S7 on its top edge in that order at a 0.96 µm pitch, ``flow/io.tcl``), and draws the
 twenty control wires (29.5 to 38.9 µm: metal2 up, a metal3 turn at a level of its own, metal2 into the
 macro, so that none crosses another) and the VDDD and VSS straps on the top metals. ``layout/joins.tcl``
@@ -580,6 +586,7 @@ stands in (``signoff/pending``).
 
    "size", "355.1 µm × 415.43 µm (147,520 µm²)", "R18"
    "DRC (the kit's deck, the whole GDS with the decoder's cells)", "no violation", "R18"
+   "n+ diffusion to the nearest p-tap (LU.b part by part, ≤ 20 µm), the decoder's cells too", "13.5 µm at most", "R22"
    "LEF (the sign-off's lef check)", "passes, 21 pins", "R18"
    "joins (layout/joins.tcl)", "20 control nets each join their two pins alone, the supplies and ports as drawn", "R18"
 
@@ -622,6 +629,18 @@ binary group's centroid at the array centre.
 
 The figures above come from these runs.
 
+- **R22**: ``bash .ci/run`` on a clean clone of commit fdd2a12, which drew the p-tap across the
+  follower's well and added ``layout/latchup.py``, with an empty HOME, CI=true, the stock ngspice
+  build that CI runs and the shared documents beside it (2026-12-24), on 8 cores with nothing else
+  running but a few seconds of Magic: ``make all layout`` with the latch-up check on every block and
+  the macro (the farthest n+ within 11.5 µm of a p-tap in the mirror, 13.5 µm in the core and the
+  macro, 3.8 µm in the buffer, no n+ in a p-well in the load), then the same verdicts as R18: analog,
+  buffer and mirror SIGNOFF OPEN on their LVS items alone, core and load SIGNOFF PASS, the rotator
+  SIGNOFF PASS (16 of 16 rows, 3 of 3 planted faults; stretch phase 0.281° met, stretch bandwidth
+  2.064 GHz missed, as in R18); ``make assembly`` (13.5 µm, the decoder's cells with it; no wrong
+  join), the assembly SIGNOFF OPEN on its tool items; ``make test`` (288 passed); exit 0 after about
+  2,000 s, timed from its start to its log's last line. Its power bench read 5.56 mW. Only the figures
+  that name it were taken from it; the rest keep the runs they name.
 - **R18**: ``bash .ci/run`` on a clean clone of commit 1b563b8, the macro's and the assembly's last
   commit before the documents quoted it, with an empty HOME, CI=true, the stock ngspice build that CI
   runs and the shared documents beside it (2026-12-21), on 8 cores doing nothing else: ``make all
@@ -680,7 +699,8 @@ The figures above come from these runs.
 
 The plots are made by ``doc/plots.tcl`` (``make plots``) from R14's model, ac, tx and update benches,
 with the joining wires' estimates; they were not redrawn from R18, whose rows moved as section 4 says.
-The layout pictures (section 9) come from the drawn blocks, the macro and the assembly as R18 drew them.
+The layout pictures (section 9) come from the drawn blocks as R18 drew them, and the mirror, the macro
+and the assembly as R22 drew them, with the p-tap across the follower's well.
 
 .. image:: plots/phase_amplitude.png
    :width: 560

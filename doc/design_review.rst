@@ -202,3 +202,13 @@ while designing, named by their command. "Serious" is the review's word; the oth
      - R18: the rotator's DAC fault fails ``model_agreement`` with no error, every rotator row met
        with the drawn wiring, ``signoff/analog.toml`` SIGNOFF OPEN on its LVS item alone;
        ``tests/test_wires.py``
+   * - after G4
+     - the follower's n+ diffusion about 28 µm from a p-tap in the mirror, and so in the macro and
+       the assembly, against the 20 µm of the kit's latch-up rule LU.b read part by part; the kit's
+       deck, which the sign-off runs, passed it
+     - serious
+     - a p-tap strip across the follower's well between its two devices; ``layout/latchup.py`` fails
+       ``make layout`` and ``make assembly`` where any part of the n+ diffusion lies beyond 20 µm of
+       a p-tap
+     - R22's ``make layout`` and ``make assembly`` (the mirror's farthest n+ within 11.5 µm of a tap,
+       the core's, the macro's and the assembly's within 13.5 µm); ``tests/test_latchup.py``
