@@ -91,6 +91,8 @@ build/crossings/%.log:
 # wires' capacitance (layout/wires.tcl writes rot_analog.wires.sp, generated). Then the pictures in
 # doc/plots.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# every part of a drawn GDS's n+ diffusion within 20 um of a p-tap; append the GDS's path
+LATCHUP := klayout -zz -r layout/latchup.py -rd gds=
 BLOCKS  := $(filter-out rot_core rot_analog extract draw wires lef rotator joins,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 .PHONY: layout-rot_core layout-rot_analog
 
@@ -105,7 +107,7 @@ layout-rot_analog: layout-rot_core $(BLOCKS:%=layout-%)
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_analog/rot_analog.gds || { echo "layout: Magic wrote no rot_analog.gds (build/layout/rot_analog/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(wire_len|ring_drop|bbox|area|wells|pins_)/rot_analog: &/p' build/layout/rot_analog/magic.log
-	klayout -zz -r layout/latchup.py -rd gds=build/layout/rot_analog/rot_analog.gds
+	$(LATCHUP)build/layout/rot_analog/rot_analog.gds
 	tclsh layout/extract.tcl build/layout/rot_analog rot_analog
 	tclsh layout/wires.tcl build/layout/rot_analog rot_analog
 	tclsh layout/lef.tcl build/layout/rot_analog rot_analog
@@ -117,7 +119,7 @@ layout-rot_core:
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/rot_core.gds || { echo "layout: Magic wrote no rot_core.gds (build/layout/magic.log)" >&2; exit 1; }
 	@grep -E '^(units drawn|rail_|devices|bbox)' build/layout/magic.log
-	klayout -zz -r layout/latchup.py -rd gds=build/layout/rot_core.gds
+	$(LATCHUP)build/layout/rot_core.gds
 	tclsh layout/lef.tcl build/layout rot_core
 
 layout-%:
@@ -127,7 +129,7 @@ layout-%:
 	  > magic.log 2>&1 < /dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no $*.gds (build/layout/$*/magic.log)" >&2; exit 1; }
 	@sed -n -E 's/^(rail_|devices|bbox|well)/$*: &/p' build/layout/$*/magic.log
-	klayout -zz -r layout/latchup.py -rd gds=build/layout/$*/$*.gds
+	$(LATCHUP)build/layout/$*/$*.gds
 	@if [ -f build/layout/$*/$*.wells ]; then tclsh layout/extract.tcl build/layout/$* $*; fi
 	tclsh layout/lef.tcl build/layout/$* $*
 
@@ -161,7 +163,7 @@ assembly:
 	@test -s build/layout/rotator/rotator.gds || { echo "assembly: Magic wrote no rotator.gds (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@! grep 'Calma output error' build/layout/rotator/magic.log >&2 || { echo "assembly: rotator.gds is incomplete (build/layout/rotator/magic.log)" >&2; exit 1; }
 	@grep -E '^(decoder pins|macro pins|macro placed|wire |bbox|size_um)' build/layout/rotator/magic.log
-	klayout -zz -r layout/latchup.py -rd gds=build/layout/rotator/rotator.gds -rd cell=rotator
+	$(LATCHUP)build/layout/rotator/rotator.gds -rd cell=rotator
 	tclsh layout/lef.tcl build/layout/rotator rotator
 	tclsh layout/joins.tcl build/layout/rotator
 # ---- end assembly ----

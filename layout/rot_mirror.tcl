@@ -269,8 +269,7 @@ foreach xpt [list [expr {$xFl - 1.0}] [expr {$xFr + 1.0}]] {
     jog $xpt [expr {$yFa-4.2}] F:VBN
 }
 # a p-tap bar across the well between the two devices, under the SNS line, its metal1 joined to the
-# side strips': the side strips alone leave the middle of each device 28 um from a tie, over the
-# 20 um that the kit allows; with it no part of either lies more than 12 um from one
+# side strips': with it no part of either device lies more than 12 um from a tie (the kit allows 20)
 bar psub [expr {$xFl - 0.4}] $yF [expr {$xFr + 0.4}] $yF
 HW 1 $yF [expr {$xFl - 1.0}] [expr {$xFr + 1.0}] 0.3
 set wF [list [expr {$xFl - 1.25 - $em}] [expr {$yFa - 5.0 - $em}] [expr {$xFr + 1.25 + $em}] $ytopF]

@@ -3,7 +3,7 @@
 #--------------------------------------------------------------------------------------------------
 # out and case come from klayout's -rd options. Each case is one cell, "lu", on the kit's layer
 # numbers (Activ 1, pSD 14, NWell 31, p-well block 46/21); every size is in um.
-#   ends    an n+ strip 2 x 50 with a p-tap at each end: its middle lies 25 from both (the kit's deck
+#   ends    an n+ strip 2 x 50 with a p-tap at each end: its middle lies 25.5 from both (the kit's deck
 #           passes it, since a part of the strip is near a tap)
 #   middle  the same with a third tap across the strip's middle: every part within 12.575
 #   nwell   the strip under n-well: no n+ in a p-well
